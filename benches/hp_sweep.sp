@@ -1,0 +1,43 @@
+Libpa HP power sweep
+.include spice/libpa_xfmr.spice
+.include spice/libpa.spice
+.include benches/libpa_bench.inc
+
+* HP mode
+ven en_drive 0 {vdd}
+vmode mode_drive 0 {vdd}
+
+* staircase of available power, 1 dB a level
+* Each level lasts 24 periods and starts on a zero crossing of the carrier.
+.param f0=2.44e9 tlevel='24/f0' levels=31 pstart_dbm=-24 pstep_db=1
+benv env 0 v = 'sqrt(8*100*1e-3*pow(10, (pstart_dbm + pstep_db*min(floor(time/tlevel), levels-1))/10))'
+
+.control
+set num_threads=1
+save v(env) v(out) v(vddpa) v(vdd) i(vpa) i(vdd) v(xpa.lpp) v(xpa.lpn) v(xpa.xamp.glp_p) v(xpa.xamp.glp_n) v(xpa.xamp.xcore.xhp.csp) v(xpa.xamp.xcore.xhp.csn) l.xpa.xtank.xxfmr.lap#branch l.xpa.xtank.xxfmr.lbp#branch
+let tstep = 1/(64*2.44e9)
+let tstop = 31*24/2.44e9
+tran $&tstep $&tstop 0 $&tstep
+let env = v(env)
+let out = v(out)
+let vpa = v(vddpa)
+let ipa = -i(vpa)
+let vdd = v(vdd)
+let idd = -i(vdd)
+let lpp = v(xpa.lpp)
+let lpn = v(xpa.lpn)
+let lpmin = 0.5*(lpp + lpn) - 0.5*abs(lpp - lpn)
+let glpp = v(xpa.xamp.glp_p)
+let glpn = v(xpa.xamp.glp_n)
+let csp = v(xpa.xamp.xcore.xhp.csp)
+let csn = v(xpa.xamp.xcore.xhp.csn)
+* pair currents on the P side: LPP takes only B+, HPP takes A+ less B+
+let ioff = -i(l.xpa.xtank.xxfmr.lbp)
+let ion = -i(l.xpa.xtank.xxfmr.lap) - ioff
+linearize env out vpa ipa vdd idd lpp lpn lpmin glpp glpn csp csn ion ioff
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata sweep.txt env out vpa ipa vdd idd lpp lpn lpmin glpp glpn csp csn ion ioff
+.endc
+.end

@@ -1,0 +1,29 @@
+Libpa sequence of states at the nominal drive
+.include spice/libpa_xfmr.spice
+.include spice/libpa.spice
+.include benches/libpa_bench.inc
+
+* disabled, HP from 100 ns, LP from 700 ns, disabled from 1300 ns
+* Edges are 1 ns ramps through the 1 kOhm pin resistors.
+ven en_drive 0 pwl(0 0 100n 0 101n {vdd} 1300n {vdd} 1301n 0)
+vmode mode_drive 0 pwl(0 {vdd} 700n {vdd} 701n 0)
+
+* nominal drive
+.param f0=2.44e9 pnominal_dbm=6
+benv env 0 v = 'sqrt(8*100*1e-3*pow(10, pnominal_dbm/10))'
+
+.control
+set num_threads=1
+save v(out) v(en) v(mode)
+let tstep = 1/(48*2.44e9)
+tran $&tstep 1900n 0 $&tstep
+let out = v(out)
+let en = v(en)
+let mode = v(mode)
+linearize out en mode
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata sequence.txt out en mode
+.endc
+.end

@@ -1,0 +1,347 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Libpa mode-steering bias} -400 -520 0 0 0.5 0.5 {}
+C {devices/iopin.sym} -380 -440 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -380 -410 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} -380 -380 0 0 {name=p3 lab=IREF}
+C {devices/ipin.sym} -380 -350 0 0 {name=p4 lab=EN}
+C {devices/ipin.sym} -380 -320 0 0 {name=p5 lab=MODE}
+C {devices/opin.sym} -380 -290 0 0 {name=p6 lab=VBDH}
+C {devices/opin.sym} -380 -260 0 0 {name=p7 lab=VBDL}
+C {devices/opin.sym} -380 -230 0 0 {name=p8 lab=GHP_P}
+C {devices/opin.sym} -380 -200 0 0 {name=p9 lab=GHP_N}
+C {devices/opin.sym} -380 -170 0 0 {name=p10 lab=GLP_P}
+C {devices/opin.sym} -380 -140 0 0 {name=p11 lab=GLP_N}
+T {EN and MODE buffers} 0 -520 0 0 0.3 0.3 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -420 0 0 {name=MI0P l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -390 0 1 {name=l1 lab=ENB}
+C {devices/lab_pin.sym} -20 -420 0 0 {name=l2 lab=EN}
+C {devices/lab_pin.sym} 20 -450 0 1 {name=l3 lab=VDD}
+C {devices/lab_pin.sym} 20 -420 0 1 {name=l4 lab=VDD}
+T {EN inverted, sees the whole supply} 60 -460 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -320 0 0 {name=MI0N l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -350 0 1 {name=l5 lab=ENB}
+C {devices/lab_pin.sym} -20 -320 0 0 {name=l6 lab=EN}
+C {devices/lab_pin.sym} 20 -290 0 1 {name=l7 lab=VSS}
+C {devices/lab_pin.sym} 20 -320 0 1 {name=l8 lab=VSS}
+T {inverter pull-down, sees the whole supply} 60 -360 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -420 0 0 {name=MI1P l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 -390 0 1 {name=l9 lab=ENA}
+C {devices/lab_pin.sym} 280 -420 0 0 {name=l10 lab=ENB}
+C {devices/lab_pin.sym} 320 -450 0 1 {name=l11 lab=VDD}
+C {devices/lab_pin.sym} 320 -420 0 1 {name=l12 lab=VDD}
+T {EN buffered, sees the whole supply} 360 -460 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -320 0 0 {name=MI1N l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 -350 0 1 {name=l13 lab=ENA}
+C {devices/lab_pin.sym} 280 -320 0 0 {name=l14 lab=ENB}
+C {devices/lab_pin.sym} 320 -290 0 1 {name=l15 lab=VSS}
+C {devices/lab_pin.sym} 320 -320 0 1 {name=l16 lab=VSS}
+T {inverter pull-down, sees the whole supply} 360 -360 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -420 0 0 {name=MI2P l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 -390 0 1 {name=l17 lab=MODEB}
+C {devices/lab_pin.sym} 580 -420 0 0 {name=l18 lab=MODE}
+C {devices/lab_pin.sym} 620 -450 0 1 {name=l19 lab=VDD}
+C {devices/lab_pin.sym} 620 -420 0 1 {name=l20 lab=VDD}
+T {MODE inverted, sees the whole supply} 660 -460 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -320 0 0 {name=MI2N l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 -350 0 1 {name=l21 lab=MODEB}
+C {devices/lab_pin.sym} 580 -320 0 0 {name=l22 lab=MODE}
+C {devices/lab_pin.sym} 620 -290 0 1 {name=l23 lab=VSS}
+C {devices/lab_pin.sym} 620 -320 0 1 {name=l24 lab=VSS}
+T {inverter pull-down, sees the whole supply} 660 -360 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -420 0 0 {name=MI3P l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 -390 0 1 {name=l25 lab=MODEA}
+C {devices/lab_pin.sym} 880 -420 0 0 {name=l26 lab=MODEB}
+C {devices/lab_pin.sym} 920 -450 0 1 {name=l27 lab=VDD}
+C {devices/lab_pin.sym} 920 -420 0 1 {name=l28 lab=VDD}
+T {MODE buffered, sees the whole supply} 960 -460 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 -320 0 0 {name=MI3N l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 -350 0 1 {name=l29 lab=MODEA}
+C {devices/lab_pin.sym} 880 -320 0 0 {name=l30 lab=MODEB}
+C {devices/lab_pin.sym} 920 -290 0 1 {name=l31 lab=VSS}
+C {devices/lab_pin.sym} 920 -320 0 1 {name=l32 lab=VSS}
+T {inverter pull-down, sees the whole supply} 960 -360 0 0 0.2 0.2 {}
+T {IREF mirror, 25 uA units} 0 -170 0 0 0.3 0.3 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -60 0 0 {name=MR0 l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -90 0 1 {name=l33 lab=IREF}
+C {devices/lab_pin.sym} -20 -60 0 0 {name=l34 lab=IREF}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l35 lab=VSS}
+C {devices/lab_pin.sym} 20 -60 0 1 {name=l36 lab=VSS}
+T {IREF diode, two units for 50 uA} 60 -100 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -60 0 0 {name=MRH l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 -90 0 1 {name=l37 lab=PH}
+C {devices/lab_pin.sym} 280 -60 0 0 {name=l38 lab=IREF}
+C {devices/lab_pin.sym} 320 -30 0 1 {name=l39 lab=VSS}
+C {devices/lab_pin.sym} 320 -60 0 1 {name=l40 lab=VSS}
+T {HP group feed} 360 -100 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -60 0 0 {name=MRL l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 -90 0 1 {name=l41 lab=PL}
+C {devices/lab_pin.sym} 580 -60 0 0 {name=l42 lab=IREF}
+C {devices/lab_pin.sym} 620 -30 0 1 {name=l43 lab=VSS}
+C {devices/lab_pin.sym} 620 -60 0 1 {name=l44 lab=VSS}
+T {LP group feed} 660 -100 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 -60 0 0 {name=MSHG l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 -90 0 1 {name=l45 lab=GHG}
+C {devices/lab_pin.sym} 880 -60 0 0 {name=l46 lab=IREF}
+C {devices/lab_pin.sym} 920 -30 0 1 {name=l47 lab=VSS}
+C {devices/lab_pin.sym} 920 -60 0 1 {name=l48 lab=VSS}
+T {HP gate level-shift current} 960 -100 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -60 0 0 {name=MSLG l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -90 0 1 {name=l49 lab=GLG}
+C {devices/lab_pin.sym} 1180 -60 0 0 {name=l50 lab=IREF}
+C {devices/lab_pin.sym} 1220 -30 0 1 {name=l51 lab=VSS}
+C {devices/lab_pin.sym} 1220 -60 0 1 {name=l52 lab=VSS}
+T {LP gate level-shift current} 1260 -100 0 0 0.2 0.2 {}
+T {Group mirrors, switched off by the pull-ups} 0 90 0 0 0.3 0.3 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=MPH l=0.6u w=60u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 230 0 1 {name=l53 lab=PH}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l54 lab=PH}
+C {devices/lab_pin.sym} 20 170 0 1 {name=l55 lab=VDD}
+C {devices/lab_pin.sym} 20 200 0 1 {name=l56 lab=VDD}
+T {HP group diode} 60 160 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 200 0 0 {name=MPHG l=0.6u w=150u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 230 0 1 {name=l57 lab=XHG}
+C {devices/lab_pin.sym} 280 200 0 0 {name=l58 lab=PH}
+C {devices/lab_pin.sym} 320 170 0 1 {name=l59 lab=VDD}
+C {devices/lab_pin.sym} 320 200 0 1 {name=l60 lab=VDD}
+T {5 units, 125 uA} 360 160 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 200 0 0 {name=MPHD l=0.6u w=180u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 230 0 1 {name=l61 lab=GHD}
+C {devices/lab_pin.sym} 580 200 0 0 {name=l62 lab=PH}
+C {devices/lab_pin.sym} 620 170 0 1 {name=l63 lab=VDD}
+C {devices/lab_pin.sym} 620 200 0 1 {name=l64 lab=VDD}
+T {6 units, 150 uA} 660 160 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 200 0 0 {name=MUH0 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 230 0 1 {name=l65 lab=PH}
+C {devices/lab_pin.sym} 880 200 0 0 {name=l66 lab=ENA}
+C {devices/lab_pin.sym} 920 170 0 1 {name=l67 lab=VDD}
+C {devices/lab_pin.sym} 920 200 0 1 {name=l68 lab=VDD}
+T {takes the feed current when ENA is low} 960 160 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 200 0 0 {name=MUH1 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 230 0 1 {name=l69 lab=PH}
+C {devices/lab_pin.sym} 1180 200 0 0 {name=l70 lab=MODEA}
+C {devices/lab_pin.sym} 1220 170 0 1 {name=l71 lab=VDD}
+C {devices/lab_pin.sym} 1220 200 0 1 {name=l72 lab=VDD}
+T {takes the feed current when MODEA is low} 1260 160 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 420 0 0 {name=MPL l=0.6u w=60u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 450 0 1 {name=l73 lab=PL}
+C {devices/lab_pin.sym} -20 420 0 0 {name=l74 lab=PL}
+C {devices/lab_pin.sym} 20 390 0 1 {name=l75 lab=VDD}
+C {devices/lab_pin.sym} 20 420 0 1 {name=l76 lab=VDD}
+T {LP group diode} 60 380 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 420 0 0 {name=MPLG l=0.6u w=60u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 450 0 1 {name=l77 lab=XLG}
+C {devices/lab_pin.sym} 280 420 0 0 {name=l78 lab=PL}
+C {devices/lab_pin.sym} 320 390 0 1 {name=l79 lab=VDD}
+C {devices/lab_pin.sym} 320 420 0 1 {name=l80 lab=VDD}
+T {2 units, 50 uA} 360 380 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 420 0 0 {name=MPLD l=0.6u w=60u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 450 0 1 {name=l81 lab=GLD}
+C {devices/lab_pin.sym} 580 420 0 0 {name=l82 lab=PL}
+C {devices/lab_pin.sym} 620 390 0 1 {name=l83 lab=VDD}
+C {devices/lab_pin.sym} 620 420 0 1 {name=l84 lab=VDD}
+T {2 units, 50 uA} 660 380 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 420 0 0 {name=MUL0 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 450 0 1 {name=l85 lab=PL}
+C {devices/lab_pin.sym} 880 420 0 0 {name=l86 lab=ENA}
+C {devices/lab_pin.sym} 920 390 0 1 {name=l87 lab=VDD}
+C {devices/lab_pin.sym} 920 420 0 1 {name=l88 lab=VDD}
+T {takes the feed current when ENA is low} 960 380 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 420 0 0 {name=MUL1 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 450 0 1 {name=l89 lab=PL}
+C {devices/lab_pin.sym} 1180 420 0 0 {name=l90 lab=MODEB}
+C {devices/lab_pin.sym} 1220 390 0 1 {name=l91 lab=VDD}
+C {devices/lab_pin.sym} 1220 420 0 1 {name=l92 lab=VDD}
+T {takes the feed current when MODEB is low} 1260 380 0 0 0.2 0.2 {}
+T {Replicas, cascode gates at VDD} 0 660 0 0 0.3 0.3 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 760 0 0 {name=MCHG l=0.45u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 730 0 1 {name=l93 lab=XHG}
+C {devices/lab_pin.sym} -20 760 0 0 {name=l94 lab=VDD}
+C {devices/lab_pin.sym} 20 790 0 1 {name=l95 lab=DHG}
+C {devices/lab_pin.sym} 20 760 0 1 {name=l96 lab=VSS}
+T {1/40 of the HP CG} 60 720 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=MRHG l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 850 0 1 {name=l97 lab=DHG}
+C {devices/lab_pin.sym} -20 880 0 0 {name=l98 lab=GHG}
+C {devices/lab_pin.sym} 20 910 0 1 {name=l99 lab=VSS}
+C {devices/lab_pin.sym} 20 880 0 1 {name=l100 lab=VSS}
+T {1/40 of the HP CS, 75 uA} 60 840 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/rppd.sym} 250 820 0 0 {name=RSHG w=1e-6 l=34.35e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 250 790 0 0 {name=l101 lab=XHG}
+C {devices/lab_pin.sym} 250 850 0 0 {name=l102 lab=GHG}
+T {9 kOhm level shift keeps the cascode saturated} 290 810 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cmim.sym} 450 820 0 0 {name=CXHG w=18e-6 l=18e-6 model=cap_cmim spiceprefix=X m=1}
+C {devices/lab_pin.sym} 450 790 0 0 {name=l103 lab=XHG}
+C {devices/lab_pin.sym} 450 850 0 0 {name=l104 lab=VSS}
+T {loop compensation} 490 810 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 760 0 0 {name=MCLG l=0.45u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 720 730 0 1 {name=l105 lab=XLG}
+C {devices/lab_pin.sym} 680 760 0 0 {name=l106 lab=VDD}
+C {devices/lab_pin.sym} 720 790 0 1 {name=l107 lab=DLG}
+C {devices/lab_pin.sym} 720 760 0 1 {name=l108 lab=VSS}
+T {1/10 of the LP CG} 760 720 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 880 0 0 {name=MRLG l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 720 850 0 1 {name=l109 lab=DLG}
+C {devices/lab_pin.sym} 680 880 0 0 {name=l110 lab=GLG}
+C {devices/lab_pin.sym} 720 910 0 1 {name=l111 lab=VSS}
+C {devices/lab_pin.sym} 720 880 0 1 {name=l112 lab=VSS}
+T {1/10 of the LP CS, 25 uA} 760 840 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/rppd.sym} 950 820 0 0 {name=RSLG w=1e-6 l=84.35e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 950 790 0 0 {name=l113 lab=XLG}
+C {devices/lab_pin.sym} 950 850 0 0 {name=l114 lab=GLG}
+T {22 kOhm level shift} 990 810 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cmim.sym} 1150 820 0 0 {name=CXLG w=18e-6 l=18e-6 model=cap_cmim spiceprefix=X m=1}
+C {devices/lab_pin.sym} 1150 790 0 0 {name=l115 lab=XLG}
+C {devices/lab_pin.sym} 1150 850 0 0 {name=l116 lab=VSS}
+T {loop compensation} 1190 810 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 760 0 0 {name=MCHD l=0.45u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 730 0 1 {name=l117 lab=GHD}
+C {devices/lab_pin.sym} 1380 760 0 0 {name=l118 lab=VDD}
+C {devices/lab_pin.sym} 1420 790 0 1 {name=l119 lab=DHD}
+C {devices/lab_pin.sym} 1420 760 0 1 {name=l120 lab=VSS}
+T {puts the replica drain near the driver drain} 1460 720 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 880 0 0 {name=MRHD l=0.45u w=5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 850 0 1 {name=l121 lab=DHD}
+C {devices/lab_pin.sym} 1380 880 0 0 {name=l122 lab=GHD}
+C {devices/lab_pin.sym} 1420 910 0 1 {name=l123 lab=VSS}
+C {devices/lab_pin.sym} 1420 880 0 1 {name=l124 lab=VSS}
+T {1/48 of the HP driver, 150 uA} 1460 840 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 760 0 0 {name=MCLD l=0.45u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 730 0 1 {name=l125 lab=GLD}
+C {devices/lab_pin.sym} 1980 760 0 0 {name=l126 lab=VDD}
+C {devices/lab_pin.sym} 2020 790 0 1 {name=l127 lab=DLD}
+C {devices/lab_pin.sym} 2020 760 0 1 {name=l128 lab=VSS}
+T {puts the replica drain near the driver drain} 2060 720 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 880 0 0 {name=MRLD l=0.45u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 850 0 1 {name=l129 lab=DLD}
+C {devices/lab_pin.sym} 1980 880 0 0 {name=l130 lab=GLD}
+C {devices/lab_pin.sym} 2020 910 0 1 {name=l131 lab=VSS}
+C {devices/lab_pin.sym} 2020 880 0 1 {name=l132 lab=VSS}
+T {1/24 of the LP driver, 50 uA} 2060 840 0 0 0.2 0.2 {}
+T {Line pull-downs} 0 1010 0 0 0.3 0.3 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1100 0 0 {name=MDHG0 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1070 0 1 {name=l133 lab=GHG}
+C {devices/lab_pin.sym} -20 1100 0 0 {name=l134 lab=ENB}
+C {devices/lab_pin.sym} 20 1130 0 1 {name=l135 lab=VSS}
+C {devices/lab_pin.sym} 20 1100 0 1 {name=l136 lab=VSS}
+T {holds GHG low when ENB is high} 60 1060 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1220 0 0 {name=MDHG1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1190 0 1 {name=l137 lab=GHG}
+C {devices/lab_pin.sym} -20 1220 0 0 {name=l138 lab=MODEB}
+C {devices/lab_pin.sym} 20 1250 0 1 {name=l139 lab=VSS}
+C {devices/lab_pin.sym} 20 1220 0 1 {name=l140 lab=VSS}
+T {holds GHG low when MODEB is high} 60 1180 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1100 0 0 {name=MDHD0 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 1070 0 1 {name=l141 lab=GHD}
+C {devices/lab_pin.sym} 280 1100 0 0 {name=l142 lab=ENB}
+C {devices/lab_pin.sym} 320 1130 0 1 {name=l143 lab=VSS}
+C {devices/lab_pin.sym} 320 1100 0 1 {name=l144 lab=VSS}
+T {holds GHD low when ENB is high} 360 1060 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1220 0 0 {name=MDHD1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 1190 0 1 {name=l145 lab=GHD}
+C {devices/lab_pin.sym} 280 1220 0 0 {name=l146 lab=MODEB}
+C {devices/lab_pin.sym} 320 1250 0 1 {name=l147 lab=VSS}
+C {devices/lab_pin.sym} 320 1220 0 1 {name=l148 lab=VSS}
+T {holds GHD low when MODEB is high} 360 1180 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1100 0 0 {name=MDLG0 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 1070 0 1 {name=l149 lab=GLG}
+C {devices/lab_pin.sym} 580 1100 0 0 {name=l150 lab=ENB}
+C {devices/lab_pin.sym} 620 1130 0 1 {name=l151 lab=VSS}
+C {devices/lab_pin.sym} 620 1100 0 1 {name=l152 lab=VSS}
+T {holds GLG low when ENB is high} 660 1060 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1220 0 0 {name=MDLG1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 1190 0 1 {name=l153 lab=GLG}
+C {devices/lab_pin.sym} 580 1220 0 0 {name=l154 lab=MODEA}
+C {devices/lab_pin.sym} 620 1250 0 1 {name=l155 lab=VSS}
+C {devices/lab_pin.sym} 620 1220 0 1 {name=l156 lab=VSS}
+T {holds GLG low when MODEA is high} 660 1180 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1100 0 0 {name=MDLD0 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 1070 0 1 {name=l157 lab=GLD}
+C {devices/lab_pin.sym} 880 1100 0 0 {name=l158 lab=ENB}
+C {devices/lab_pin.sym} 920 1130 0 1 {name=l159 lab=VSS}
+C {devices/lab_pin.sym} 920 1100 0 1 {name=l160 lab=VSS}
+T {holds GLD low when ENB is high} 960 1060 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1220 0 0 {name=MDLD1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 1190 0 1 {name=l161 lab=GLD}
+C {devices/lab_pin.sym} 880 1220 0 0 {name=l162 lab=MODEA}
+C {devices/lab_pin.sym} 920 1250 0 1 {name=l163 lab=VSS}
+C {devices/lab_pin.sym} 920 1220 0 1 {name=l164 lab=VSS}
+T {holds GLD low when MODEA is high} 960 1180 0 0 0.2 0.2 {}
+T {Line resistors} 0 1370 0 0 0.3 0.3 {}
+
+C {sg13g2_pr/rppd.sym} 0 1460 0 0 {name=RHP w=1e-6 l=15.12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 0 1430 0 0 {name=l165 lab=GHG}
+C {devices/lab_pin.sym} 0 1490 0 0 {name=l166 lab=GHP_P}
+T {4 kOhm} 40 1450 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/rppd.sym} 300 1460 0 0 {name=RHN w=1e-6 l=15.12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 300 1430 0 0 {name=l167 lab=GHG}
+C {devices/lab_pin.sym} 300 1490 0 0 {name=l168 lab=GHP_N}
+T {4 kOhm} 340 1450 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/rppd.sym} 600 1460 0 0 {name=RLP w=1e-6 l=15.12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 600 1430 0 0 {name=l169 lab=GLG}
+C {devices/lab_pin.sym} 600 1490 0 0 {name=l170 lab=GLP_P}
+T {4 kOhm} 640 1450 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/rppd.sym} 900 1460 0 0 {name=RLN w=1e-6 l=15.12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 900 1430 0 0 {name=l171 lab=GLG}
+C {devices/lab_pin.sym} 900 1490 0 0 {name=l172 lab=GLP_N}
+T {4 kOhm} 940 1450 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/rppd.sym} 1200 1460 0 0 {name=RBH w=1e-6 l=3.58e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1200 1430 0 0 {name=l173 lab=GHD}
+C {devices/lab_pin.sym} 1200 1490 0 0 {name=l174 lab=VBDH}
+T {1 kOhm} 1240 1450 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/rppd.sym} 1500 1460 0 0 {name=RBL w=1e-6 l=3.58e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1500 1430 0 0 {name=l175 lab=GLD}
+C {devices/lab_pin.sym} 1500 1490 0 0 {name=l176 lab=VBDL}
+T {1 kOhm} 1540 1450 0 0 0.2 0.2 {}

@@ -1,0 +1,54 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {HP cascode pair} -400 -420 0 0 0.5 0.5 {}
+C {devices/iopin.sym} -380 -340 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -380 -310 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} -380 -280 0 0 {name=p3 lab=GP}
+C {devices/ipin.sym} -380 -250 0 0 {name=p4 lab=GN}
+C {devices/iopin.sym} -380 -220 0 0 {name=p5 lab=DP}
+C {devices/iopin.sym} -380 -190 0 0 {name=p6 lab=DN}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -150 0 0 {name=M3 l=0.45u w=800u ng=160 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -180 0 1 {name=l1 lab=DP}
+C {devices/lab_pin.sym} -20 -150 0 0 {name=l2 lab=CG}
+C {devices/lab_pin.sym} 20 -120 0 1 {name=l3 lab=CSP}
+C {devices/lab_pin.sym} 20 -150 0 1 {name=l4 lab=VSS}
+T {CG, about 1 mm for the headroom left at slow_cold; 5 um fingers} 60 -190 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=200u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l5 lab=CSP}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l6 lab=GP}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l7 lab=VSS}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l8 lab=VSS}
+T {CS, 25 to 30 mA peak at 0.4 V gate swing; 3 mA quiescent} 60 -40 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -150 0 0 {name=M4 l=0.45u w=800u ng=160 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 -180 0 1 {name=l9 lab=DN}
+C {devices/lab_pin.sym} 380 -150 0 0 {name=l10 lab=CG}
+C {devices/lab_pin.sym} 420 -120 0 1 {name=l11 lab=CSN}
+C {devices/lab_pin.sym} 420 -150 0 1 {name=l12 lab=VSS}
+T {matches M3} 460 -190 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M2 l=0.13u w=200u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 -30 0 1 {name=l13 lab=CSN}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l14 lab=GN}
+C {devices/lab_pin.sym} 420 30 0 1 {name=l15 lab=VSS}
+C {devices/lab_pin.sym} 420 0 0 1 {name=l16 lab=VSS}
+T {matches M1} 460 -40 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/rppd.sym} 800 -250 0 0 {name=R1 w=2e-6 l=2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 800 -280 0 0 {name=l17 lab=VDD}
+C {devices/lab_pin.sym} 800 -220 0 0 {name=l18 lab=CG}
+T {about 290 ohm, damps the CG gate line} 840 -260 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cmim.sym} 800 -100 0 0 {name=C1 w=60e-6 l=60e-6 model=cap_cmim spiceprefix=X m=1}
+C {devices/lab_pin.sym} 800 -130 0 0 {name=l19 lab=CG}
+C {devices/lab_pin.sym} 800 -70 0 0 {name=l20 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 900 -100 0 0 {name=C2 w=60e-6 l=60e-6 model=cap_cmim spiceprefix=X m=1}
+C {devices/lab_pin.sym} 900 -130 0 0 {name=l21 lab=CG}
+C {devices/lab_pin.sym} 900 -70 0 0 {name=l22 lab=VSS}
+T {CG bypass, 2 x 5.4 pF, more than 10 pF against the 2 pF of CG gates} 840 -50 0 0 0.2 0.2 {}
