@@ -9,18 +9,41 @@ vmode mode_drive 0 pwl(0 {vdd} 200n {vdd} 201n 0)
 .param f0=2.44e9
 venv env 0 0
 
-* second copy, up to the taps, for the tap capacitances
-vdd2 vdd2 0 {vdd}
-iref2 vdd2 iref2 50u
-ven2 en2 0 {vdd}
-vmode2 mode2 0 {vdd}
-rinp2 inp2 0 50
-rinn2 inn2 0 50
-vthpp vdd2 hpp2 dc 0 ac 0
-vthpn vdd2 hpn2 dc 0 ac 0
-vtlpp vdd2 lpp2 dc 0 ac 0
-vtlpn vdd2 lpn2 dc 0 ac 0
-xamp2 vdd2 0 inp2 inn2 en2 mode2 iref2 hpp2 hpn2 lpp2 lpn2 libpa_amp
+* copies held in one state for the AC measures
+* Each copy keeps its own supply and mode for the whole run. Switching a
+* copy's mode by alter between analyses once left ngspice on a false
+* operating point, with an LP tap at -1.5 V.
+.subckt held hpp hpn lpp lpn sup mode_level={vdd}
+vsup sup 0 {vdd}
+iref sup iref 50u
+ven en 0 {vdd}
+vmode mode 0 {mode_level}
+rinp inp 0 50
+rinn inn 0 50
+xamp sup 0 inp inn en mode iref hpp hpn lpp lpn libpa_amp
+.ends
+
+* tap capacitances, taps held at the supply by AC sources
+xcap_hp hpp2 hpn2 lpp2 lpn2 sup2 held mode_level={vdd}
+vh_hpp sup2 hpp2 dc 0 ac 0
+vh_hpn sup2 hpn2 dc 0 ac 0
+vh_lpp sup2 lpp2 dc 0 ac 0
+vh_lpn sup2 lpn2 dc 0 ac 0
+xcap_lp hpp3 hpn3 lpp3 lpn3 sup3 held mode_level=0
+vl_hpp sup3 hpp3 dc 0 ac 0
+vl_hpn sup3 hpn3 dc 0 ac 0
+vl_lpp sup3 lpp3 dc 0 ac 0
+vl_lpn sup3 lpn3 dc 0 ac 0
+
+* tap impedance with the devices on the tank, 1 A differential
+xload_hp hpp4 hpn4 lpp4 lpn4 sup4 held mode_level={vdd}
+xtank_hp hpp4 hpn4 lpp4 lpn4 sup4 out4 0 libpa_tank
+rload_hp out4 0 50
+itest_hp hpn4 hpp4 dc 0 ac 1
+xload_lp hpp5 hpn5 lpp5 lpn5 sup5 held mode_level=0
+xtank_lp hpp5 hpn5 lpp5 lpn5 sup5 out5 0 libpa_tank
+rload_lp out5 0 50
+itest_lp lpn5 lpp5 dc 0 ac 1
 
 .control
 set num_threads=1
@@ -50,24 +73,38 @@ echo "idd_lp_ma = $&idd_lp_ma"
 echo "iq_off_ua = $&iq_off_ua"
 echo "idd_off_ua = $&idd_off_ua"
 
-* tap capacitances, one tap driven at a time, others at AC ground
-alter vthpp acmag = 1
+* HP taps driven, then LP taps; each copy is its own circuit
+alter vh_hpp acmag = 1
+alter vl_hpp acmag = 1
 ac lin 1 2.44e9 2.44e9
-let c_hp_hpp_ff = -1e15*imag(i(vthpp))/(2*pi*2.44e9)
+let c_hp_hpp_ff = -1e15*imag(i(vh_hpp))/(2*pi*2.44e9)
+let c_lp_hpp_ff = -1e15*imag(i(vl_hpp))/(2*pi*2.44e9)
+let z_hp = v(hpp4) - v(hpn4)
+let r_hp_loaded_ohm = real(z_hp)
+let x_hp_loaded_ohm = imag(z_hp)
+let eff_hp_loaded_pct = 100*mag(v(out4))^2/(50*real(z_hp))
+let z_lp = v(lpp5) - v(lpn5)
+let r_lp_loaded_ohm = real(z_lp)
+let x_lp_loaded_ohm = imag(z_lp)
+let eff_lp_loaded_pct = 100*mag(v(out5))^2/(50*real(z_lp))
 echo "c_hp_hpp_ff = $&c_hp_hpp_ff"
-alter vthpp acmag = 0
-alter vtlpp acmag = 1
-ac lin 1 2.44e9 2.44e9
-let c_hp_lpp_ff = -1e15*imag(i(vtlpp))/(2*pi*2.44e9)
-echo "c_hp_lpp_ff = $&c_hp_lpp_ff"
-alter vmode2 dc = 0
-ac lin 1 2.44e9 2.44e9
-let c_lp_lpp_ff = -1e15*imag(i(vtlpp))/(2*pi*2.44e9)
-echo "c_lp_lpp_ff = $&c_lp_lpp_ff"
-alter vtlpp acmag = 0
-alter vthpp acmag = 1
-ac lin 1 2.44e9 2.44e9
-let c_lp_hpp_ff = -1e15*imag(i(vthpp))/(2*pi*2.44e9)
 echo "c_lp_hpp_ff = $&c_lp_hpp_ff"
+echo "r_hp_loaded_ohm = $&r_hp_loaded_ohm"
+echo "x_hp_loaded_ohm = $&x_hp_loaded_ohm"
+echo "eff_hp_loaded_pct = $&eff_hp_loaded_pct"
+echo "r_lp_loaded_ohm = $&r_lp_loaded_ohm"
+echo "x_lp_loaded_ohm = $&x_lp_loaded_ohm"
+echo "eff_lp_loaded_pct = $&eff_lp_loaded_pct"
+
+alter vh_hpp acmag = 0
+alter vl_hpp acmag = 0
+alter vh_lpp acmag = 1
+alter vl_lpp acmag = 1
+ac lin 1 2.44e9 2.44e9
+let c_hp_lpp_ff = -1e15*imag(i(vh_lpp))/(2*pi*2.44e9)
+let c_lp_lpp_ff = -1e15*imag(i(vl_lpp))/(2*pi*2.44e9)
+
+echo "c_hp_lpp_ff = $&c_hp_lpp_ff"
+echo "c_lp_lpp_ff = $&c_lp_lpp_ff"
 .endc
 .end
