@@ -1,0 +1,137 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who worked concrete
+cases through it by hand and by solving its lumped transformer model. A second
+reading of the plan and the specification added case S1. Nothing in either
+review was simulated, so every finding below is tied to a bench or test that
+now runs in CI, or is listed as pending where its part is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R1
+     - With capacitance only across the HP taps and 50 ohm straight on the
+       secondary, the tuned HP tap resistance is at least 178 ohm, and the
+       best efficiency with Q = 10 is 67.5%.
+     - serious
+     - Both windings are tuned: C2 from OUT to VSS and a cap_cmim across the
+       HP taps (``libpa_tank``).
+     - ``xfmr`` bench at every corner, own rows ``xfmr_known_answer``,
+       ``xfmr_r_hp``, ``xfmr_r_lp``, ``xfmr_eff_hp`` and ``xfmr_eff_lp``.
+   * - R2
+     - At 60 to 80 ohm on the HP taps, 10 dBm at 1.65 V needs so little swing
+       that class B gives under 25% drain efficiency.
+     - serious
+     - The HP taps are tuned to 95 to 100 ohm, so 10 dBm needs about 0.8 V
+       per side.
+     - ``hp_sweep`` at every corner, fast_cold included (``hp_de_10dbm``).
+   * - R3
+     - At 280 ohm on the LP taps, LP drain efficiency at 0 dBm and 1.65 V is
+       at most 14.9%.
+     - serious
+     - The LP taps see 370 to 400 ohm (four times the HP taps), and the LP
+       pair is biased near class B.
+     - ``lp_sweep`` at every corner (``lp_de_0dbm``), ``backoff`` at typical
+       (``de_ratio_0dbm``).
+   * - R4
+     - One driver output on both pairs swings the off LP gates by about
+       0.4 V in HP mode, so the off LP stack conducts once its drain falls
+       below about -0.1 V and HP saturates near 9.7 dBm at 1.35 V.
+     - serious
+     - The driver has separate HP and LP sections sharing the input. The off
+       section is unbiased, so the off pair's gates see only feed-through.
+     - ``hp_sweep`` at every corner (slow_cold and slow_hot included), own
+       rows ``offgate_hp_mode``, ``offpair_hp_mode`` and ``offlp_drain``.
+   * - R5
+     - A series sg13_hv switch in a CS bias line is subthreshold at
+       slow_cold, so the line settles in microseconds.
+     - serious
+     - Each line has its own replica tied through rppd with no switch in
+       series. A line is turned off by an sg13_hv pull-down on its replica,
+       and its reference current is steered by sg13_hv PMOS.
+     - ``sequence`` at every corner, own row ``settle_all``.
+   * - R6
+     - A 1 mm HV cascode per side puts about 0.5 pF on each HP tap, most of
+       the tank's budget, and 2 pF of CG gate on a 2 pF bypass.
+     - serious
+     - Every tap device and wire fits a per-tap budget (0.38 pF per HP tap,
+       0.12 pF per LP tap). The CG gates are tied and bypassed by 10.8 pF per
+       pair.
+     - ``quiescent`` at every corner prints the tap capacitances (own rows
+       ``tap_c_hp``, ``tap_c_lp``) and the tap resistance and efficiency with
+       the real devices on the tank. Own row ``cs_vds_peak`` in
+       ``hp_sweep`` at slow_cold.
+   * - R7
+     - A replica at VDS = 0.5 V against a CS near 0.9 V gives 1.3 to 2 times
+       the planned quiescent current at the fast corner.
+     - minor
+     - Each replica branch has an sg13_hv cascode at VDD.
+     - ``quiescent`` at every corner, own rows ``iq_hp`` and ``iq_lp``.
+   * - R8
+     - The model cards' 1.6 V VDB and VSB limits of sg13_hv devices are
+       exceeded by every HV drain on the supply.
+     - minor
+     - Not judged, because the process specification gives 12 V junction
+       breakdown. The LV bulk limits are judged.
+     - ``stress`` at fast_cold (``hv_stress``, ``lv_stress``) and the
+       stress measurement tests.
+   * - R9
+     - Class-AB gain expansion puts P1dB past the peak gain, and a plain
+       Rapp curve cannot expand.
+     - minor
+     - P1dB is taken against the gain of the lowest level, and the off-LP
+       drain row is read at 10 dBm output. The model's expansion term is not
+       built yet.
+     - Measurement test ``sweep-1.1`` (an expanding staircase). The model's
+       fit test is pending with the model.
+   * - R10
+     - About 0.5 pF on each driver output leaves 0.35 V of swing at 5 mA
+       per side.
+     - minor
+     - Each driver section loads only its own pair, within 25 mW (HP) and
+       4 mW (LP).
+     - ``hp_sweep`` and ``lp_sweep`` at slow_cold run the driver into the
+       real pairs.
+   * - R11
+     - 20 kOhm of rppd with 3 to 8 pF on a gate line gives a time constant
+       up to 160 ns against the 500 ns settling row.
+     - minor
+     - Every line's rppd is at most 8 kOhm (4 kOhm into the CS lines).
+     - ``sequence`` at every corner, own row ``settle_all``.
+   * - R12
+     - The CPU budget left out ``sequence``, ``backoff``, the model and the
+       faults.
+     - minor
+     - Every bench has a budget, and the README gives the measured time of
+       one ``hp_sweep`` and of the whole CI run.
+     - The CI run itself.
+   * - R13
+     - The sweeps go 3 dB past compression, so the stress bench must reach
+       their top drive, where the off LP CG sees about 2.9 V at 1.65 V.
+     - minor
+     - The stress bench drives each mode up to the sweeps' top level, then
+       changes mode and disables at that level.
+     - ``stress`` at fast_cold (``hv_stress``, ``lv_stress``).
+   * - R14
+     - A quarter-current driver in LP mode halves the LP gate swing.
+     - minor
+     - The LP driver section is sized for the LP pair alone.
+     - ``lp_sweep`` at every corner.
+   * - S1
+     - The plan's fallback for off LP cascode overvoltage (holding the off
+       cascode node up through a high-value rppd) cannot work. The off CG
+       conducts whenever its drain falls below about 0.9 V and pulls the
+       node down each cycle, and 20 uA through 20 kOhm cannot restore a
+       0.1 pF node in the 125 ps left before the drain's peak.
+     - serious
+     - The fallback is not built. The HP swing must be held below the level
+       where the off LP CG reaches 3.0 V (about 1.05 V per side at 1.65 V)
+       by the saturation of the HP stack and driver itself.
+     - ``stress`` at fast_cold at the sweeps' top drive (``hv_stress``).
