@@ -10,9 +10,9 @@ vmode mode_drive 0 pwl(0 {vdd} 200n {vdd} 201n 0)
 venv env 0 0
 
 * copies held in one state for the AC measures
-* Each copy keeps its own supply and mode for the whole run. Switching a
-* copy's mode by alter between analyses once left ngspice on a false
-* operating point, with an LP tap at -1.5 V.
+* Each copy keeps its own supply and mode for the whole run, because
+* switching a copy's mode by alter once left ngspice on a false operating
+* point with an LP tap at -1.5 V.
 .subckt held hpp hpn lpp lpn sup mode_level={vdd}
 vsup sup 0 {vdd}
 iref sup iref 50u
@@ -47,31 +47,25 @@ itest_lp lpn5 lpp5 dc 0 ac 1
 
 .control
 set num_threads=1
-tran 0.1n 600n
 
-* quiescent currents over the last 50 ns of each state
-meas tran iq_hp avg i(vpa) from=150n to=200n
-meas tran idd_hp avg i(vdd) from=150n to=200n
-meas tran iq_lp avg i(vpa) from=350n to=400n
-meas tran idd_lp avg i(vdd) from=350n to=400n
-meas tran iq_off avg i(vpa) from=550n to=600n
-meas tran idd_off avg i(vdd) from=550n to=600n
-if iq_hp = 0 | idd_hp = 0 | iq_lp = 0 | idd_lp = 0 | iq_off = 0 | idd_off = 0
-  echo "quiescent: a current measure failed"
-  quit 1
+* operating point of the held copies
+* The AC measures come before the transient because an operating point
+* searched from the transient's last state once put an HP tap at 93 V.
+op
+foreach tap hpp4 hpn4 lpp4 lpn4
+  let offset = abs(v($tap) - v(sup4))
+  if offset > 0.05
+    echo "error: tap $tap of the HP copy sits $&offset V from its supply"
+    quit 1
+  end
 end
-let iq_hp_ma = -1e3*iq_hp
-let idd_hp_ma = -1e3*idd_hp
-let iq_lp_ma = -1e3*iq_lp
-let idd_lp_ma = -1e3*idd_lp
-let iq_off_ua = -1e6*iq_off
-let idd_off_ua = -1e6*idd_off
-echo "iq_hp_ma = $&iq_hp_ma"
-echo "idd_hp_ma = $&idd_hp_ma"
-echo "iq_lp_ma = $&iq_lp_ma"
-echo "idd_lp_ma = $&idd_lp_ma"
-echo "iq_off_ua = $&iq_off_ua"
-echo "idd_off_ua = $&idd_off_ua"
+foreach tap hpp5 hpn5 lpp5 lpn5
+  let offset = abs(v($tap) - v(sup5))
+  if offset > 0.05
+    echo "error: tap $tap of the LP copy sits $&offset V from its supply"
+    quit 1
+  end
+end
 
 * HP taps driven, then LP taps; each copy is its own circuit
 alter vh_hpp acmag = 1
@@ -106,5 +100,31 @@ let c_lp_lpp_ff = -1e15*imag(i(vl_lpp))/(2*pi*2.44e9)
 
 echo "c_hp_lpp_ff = $&c_hp_lpp_ff"
 echo "c_lp_lpp_ff = $&c_lp_lpp_ff"
+
+tran 0.1n 600n
+
+* quiescent currents over the last 50 ns of each state
+meas tran iq_hp avg i(vpa) from=150n to=200n
+meas tran idd_hp avg i(vdd) from=150n to=200n
+meas tran iq_lp avg i(vpa) from=350n to=400n
+meas tran idd_lp avg i(vdd) from=350n to=400n
+meas tran iq_off avg i(vpa) from=550n to=600n
+meas tran idd_off avg i(vdd) from=550n to=600n
+if iq_hp = 0 | idd_hp = 0 | iq_lp = 0 | idd_lp = 0 | iq_off = 0 | idd_off = 0
+  echo "quiescent: a current measure failed"
+  quit 1
+end
+let iq_hp_ma = -1e3*iq_hp
+let idd_hp_ma = -1e3*idd_hp
+let iq_lp_ma = -1e3*iq_lp
+let idd_lp_ma = -1e3*idd_lp
+let iq_off_ua = -1e6*iq_off
+let idd_off_ua = -1e6*idd_off
+echo "iq_hp_ma = $&iq_hp_ma"
+echo "idd_hp_ma = $&idd_hp_ma"
+echo "iq_lp_ma = $&iq_lp_ma"
+echo "idd_lp_ma = $&idd_lp_ma"
+echo "iq_off_ua = $&iq_off_ua"
+echo "idd_off_ua = $&idd_off_ua"
 .endc
 .end

@@ -3,7 +3,7 @@
 .include spice/libpa_xfmr.spice
 
 * device and wire capacitance per tap to VSS
-.param ctap_hp=0.38p
+.param ctap_hp=0.42p
 .param ctap_lp=0.12p
 
 * ideal optimum with no devices, solved from the same model

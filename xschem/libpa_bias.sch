@@ -189,7 +189,7 @@ C {devices/lab_pin.sym} 20 790 0 1 {name=l95 lab=DHG}
 C {devices/lab_pin.sym} 20 760 0 1 {name=l96 lab=VSS}
 T {1/40 of the HP CG} 60 720 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=MRHG l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=MRHG l=0.13u w=15u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 850 0 1 {name=l97 lab=DHG}
 C {devices/lab_pin.sym} -20 880 0 0 {name=l98 lab=GHG}
 C {devices/lab_pin.sym} 20 910 0 1 {name=l99 lab=VSS}
@@ -242,7 +242,7 @@ C {devices/lab_pin.sym} 1420 850 0 1 {name=l121 lab=DHD}
 C {devices/lab_pin.sym} 1380 880 0 0 {name=l122 lab=GHD}
 C {devices/lab_pin.sym} 1420 910 0 1 {name=l123 lab=VSS}
 C {devices/lab_pin.sym} 1420 880 0 1 {name=l124 lab=VSS}
-T {1/48 of the HP driver, 150 uA} 1460 840 0 0 0.2 0.2 {}
+T {1/72 of the HP driver, 150 uA} 1460 840 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 760 0 0 {name=MCLD l=0.45u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 730 0 1 {name=l125 lab=GLD}

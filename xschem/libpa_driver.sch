@@ -20,61 +20,61 @@ C {sg13g2_pr/rsil.sym} 0 -300 0 0 {name=RT w=4e-6 l=56.00e-6 model=rsil body=VSS
 C {devices/lab_pin.sym} 0 -330 0 0 {name=l1 lab=INP}
 C {devices/lab_pin.sym} 0 -270 0 0 {name=l2 lab=INN}
 T {input termination, 100 ohm differential} 40 -310 0 0 0.2 0.2 {}
-T {HP section, about 7 mA per side in class A} 0 -140 0 0 0.3 0.3 {}
+T {HP section, about 11 mA per side} 0 -140 0 0 0.3 0.3 {}
 
-C {sg13g2_pr/cap_cmim.sym} 0 20 0 0 {name=CIHP w=36.51e-6 l=36.51e-6 model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 0 20 0 0 {name=CIHP w=63.19e-6 l=63.19e-6 model=cap_cmim spiceprefix=X m=1}
 C {devices/lab_pin.sym} 0 -10 0 0 {name=l3 lab=INP}
 C {devices/lab_pin.sym} 0 50 0 0 {name=l4 lab=GATE_HP_P}
-T {2 pF input coupling} 40 10 0 0 0.2 0.2 {}
+T {6 pF input coupling, so the gate keeps most of the input} 40 10 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rppd.sym} 250 20 0 0 {name=RGHP w=1e-6 l=11.27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 250 -10 0 0 {name=l5 lab=VBDH}
 C {devices/lab_pin.sym} 250 50 0 0 {name=l6 lab=GATE_HP_P}
 T {3 kOhm gate feed} 290 10 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MHP l=0.45u w=240u ng=96 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MHP l=0.45u w=360u ng=144 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l7 lab=DRAIN_HP_P}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l8 lab=GATE_HP_P}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l9 lab=VSS}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l10 lab=VSS}
-T {2.5 um fingers, the bias replica copies one or two} 60 160 0 0 0.2 0.2 {}
+T {11 mA for the swing into the 600 um CS gates; 2.5 um fingers as in the replica} 60 160 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rsil.sym} 250 200 0 0 {name=RLHP w=6e-6 l=84.57e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 250 200 0 0 {name=RLHP w=6e-6 l=51.94e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 250 170 0 0 {name=l11 lab=VDD}
 C {devices/lab_pin.sym} 250 230 0 0 {name=l12 lab=DRAIN_HP_P}
-T {100 ohm load} 290 190 0 0 0.2 0.2 {}
+T {62 ohm load, drain near 0.8 V at 11 mA} 290 190 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} 500 200 0 0 {name=COHP w=44.72e-6 l=44.72e-6 model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 500 200 0 0 {name=COHP w=72.98e-6 l=72.98e-6 model=cap_cmim spiceprefix=X m=1}
 C {devices/lab_pin.sym} 500 170 0 0 {name=l13 lab=DRAIN_HP_P}
 C {devices/lab_pin.sym} 500 230 0 0 {name=l14 lab=GHP_P}
-T {3 pF coupling to the pair gate} 540 190 0 0 0.2 0.2 {}
+T {8 pF coupling, so 0.9 of the drain swing reaches the CS gate} 540 190 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} 1000 20 0 0 {name=CIHN w=36.51e-6 l=36.51e-6 model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 1000 20 0 0 {name=CIHN w=63.19e-6 l=63.19e-6 model=cap_cmim spiceprefix=X m=1}
 C {devices/lab_pin.sym} 1000 -10 0 0 {name=l15 lab=INN}
 C {devices/lab_pin.sym} 1000 50 0 0 {name=l16 lab=GATE_HP_N}
-T {2 pF input coupling} 1040 10 0 0 0.2 0.2 {}
+T {6 pF input coupling, so the gate keeps most of the input} 1040 10 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rppd.sym} 1250 20 0 0 {name=RGHN w=1e-6 l=11.27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1250 -10 0 0 {name=l17 lab=VBDH}
 C {devices/lab_pin.sym} 1250 50 0 0 {name=l18 lab=GATE_HP_N}
 T {3 kOhm gate feed} 1290 10 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 200 0 0 {name=MHN l=0.45u w=240u ng=96 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 200 0 0 {name=MHN l=0.45u w=360u ng=144 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 170 0 1 {name=l19 lab=DRAIN_HP_N}
 C {devices/lab_pin.sym} 980 200 0 0 {name=l20 lab=GATE_HP_N}
 C {devices/lab_pin.sym} 1020 230 0 1 {name=l21 lab=VSS}
 C {devices/lab_pin.sym} 1020 200 0 1 {name=l22 lab=VSS}
-T {2.5 um fingers, the bias replica copies one or two} 1060 160 0 0 0.2 0.2 {}
+T {11 mA for the swing into the 600 um CS gates; 2.5 um fingers as in the replica} 1060 160 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rsil.sym} 1250 200 0 0 {name=RLHN w=6e-6 l=84.57e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1250 200 0 0 {name=RLHN w=6e-6 l=51.94e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1250 170 0 0 {name=l23 lab=VDD}
 C {devices/lab_pin.sym} 1250 230 0 0 {name=l24 lab=DRAIN_HP_N}
-T {100 ohm load} 1290 190 0 0 0.2 0.2 {}
+T {62 ohm load, drain near 0.8 V at 11 mA} 1290 190 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} 1500 200 0 0 {name=COHN w=44.72e-6 l=44.72e-6 model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 1500 200 0 0 {name=COHN w=72.98e-6 l=72.98e-6 model=cap_cmim spiceprefix=X m=1}
 C {devices/lab_pin.sym} 1500 170 0 0 {name=l25 lab=DRAIN_HP_N}
 C {devices/lab_pin.sym} 1500 230 0 0 {name=l26 lab=GHP_N}
-T {3 pF coupling to the pair gate} 1540 190 0 0 0.2 0.2 {}
+T {8 pF coupling, so 0.9 of the drain swing reaches the CS gate} 1540 190 0 0 0.2 0.2 {}
 T {LP section, about 1.2 mA per side} 0 380 0 0 0.3 0.3 {}
 
 C {sg13g2_pr/cap_cmim.sym} 0 540 0 0 {name=CILP w=25.82e-6 l=25.82e-6 model=cap_cmim spiceprefix=X m=1}
