@@ -9,7 +9,7 @@ vmode mode_drive 0 {vdd}
 
 * staircase of available power, 1 dB a level
 * Each level lasts 24 periods and starts on a zero crossing of the carrier.
-.param f0=2.44e9 tlevel='24/f0' levels=31 pstart_dbm=-24 pstep_db=1
+.param f0=2.44e9 tlevel='24/f0' levels=31 pstart_dbm=-21 pstep_db=1
 benv env 0 v = 'sqrt(8*100*1e-3*pow(10, (pstart_dbm + pstep_db*min(floor(time/tlevel), levels-1))/10))'
 
 .control

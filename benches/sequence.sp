@@ -9,7 +9,7 @@ ven en_drive 0 pwl(0 0 100n 0 101n {vdd} 1300n {vdd} 1301n 0)
 vmode mode_drive 0 pwl(0 {vdd} 700n {vdd} 701n 0)
 
 * nominal drive
-.param f0=2.44e9 pnominal_dbm=6
+.param f0=2.44e9 pnominal_dbm=8
 benv env 0 v = 'sqrt(8*100*1e-3*pow(10, pnominal_dbm/10))'
 
 .control

@@ -3,22 +3,23 @@ Libpa device voltages at the highest drive
 .include spice/libpa.spice
 .include benches/libpa_bench.inc
 
-* HP staircase to +6 dBm available, then LP from 90 ns and its staircase
-* from 190 ns, then at +6 dBm: HP from 300 ns, LP from 450 ns, disabled
-* from 600 ns. +6 dBm is the top level of both power sweeps.
+* HP staircase to +9 dBm available, then LP from 105 ns and its staircase
+* from 205 ns, then at +9 dBm: HP from 320 ns, LP from 470 ns, disabled
+* from 620 ns. +9 dBm is the top level of both power sweeps.
 .param f0=2.44e9
 venv env 0 pwl(0n 0.2247 15n 0.2247 15.2n 0.4483 30n 0.4483 30.2n 0.6332 45n 0.6332
-+ 45.2n 0.8944 60n 0.8944 60.2n 1.2634 75n 1.2634 75.2n 1.7846 90n 1.7846 90.2n 0.2247
-+ 190n 0.2247 190.2n 0.4483 205n 0.4483 205.2n 0.6332 220n 0.6332 220.2n 0.8944
-+ 235n 0.8944 235.2n 1.2634 250n 1.2634 250.2n 1.7846)
-ven en_drive 0 pwl(0 {vdd} 600n {vdd} 601n 0)
-vmode mode_drive 0 pwl(0 {vdd} 90n {vdd} 91n 0 300n 0 301n {vdd} 450n {vdd} 451n 0)
++ 45.2n 0.8944 60n 0.8944 60.2n 1.2634 75n 1.2634 75.2n 1.7846 90n 1.7846 90.2n 2.5208
++ 105n 2.5208 105.2n 0.2247 205n 0.2247 220n 0.2247 220.2n 0.4483 235n 0.4483
++ 235.2n 0.6332 250n 0.6332 250.2n 0.8944 265n 0.8944 265.2n 1.2634 280n 1.2634
++ 280.2n 1.7846 295n 1.7846 295.2n 2.5208 310n 2.5208)
+ven en_drive 0 pwl(0 {vdd} 620n {vdd} 621n 0)
+vmode mode_drive 0 pwl(0 {vdd} 105n {vdd} 106n 0 320n 0 321n {vdd} 470n {vdd} 471n 0)
 
 .control
 set num_threads=1
 listing e > stress.lst
 let tstep = 1/(40*2.44e9)
-tran $&tstep 700n 0 $&tstep
+tran $&tstep 720n 0 $&tstep
 set filetype=binary
 write stress.raw
 .endc
