@@ -96,19 +96,6 @@ C {devices/lab_pin.sym} 620 -30 0 1 {name=l43 lab=VSS}
 C {devices/lab_pin.sym} 620 -60 0 1 {name=l44 lab=VSS}
 T {LP group feed} 660 -100 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 -60 0 0 {name=MSHG l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 920 -90 0 1 {name=l45 lab=GHG}
-C {devices/lab_pin.sym} 880 -60 0 0 {name=l46 lab=IREF}
-C {devices/lab_pin.sym} 920 -30 0 1 {name=l47 lab=VSS}
-C {devices/lab_pin.sym} 920 -60 0 1 {name=l48 lab=VSS}
-T {HP gate level-shift current} 960 -100 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -60 0 0 {name=MSLG l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -90 0 1 {name=l49 lab=GLG}
-C {devices/lab_pin.sym} 1180 -60 0 0 {name=l50 lab=IREF}
-C {devices/lab_pin.sym} 1220 -30 0 1 {name=l51 lab=VSS}
-C {devices/lab_pin.sym} 1220 -60 0 1 {name=l52 lab=VSS}
-T {LP gate level-shift current} 1260 -100 0 0 0.2 0.2 {}
 T {Group mirrors, switched off by the pull-ups} 0 90 0 0 0.3 0.3 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=MPH l=0.6u w=60u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -201,6 +188,14 @@ C {devices/lab_pin.sym} 250 790 0 0 {name=l101 lab=XHG}
 C {devices/lab_pin.sym} 250 850 0 0 {name=l102 lab=GHG}
 T {9 kOhm level shift keeps the cascode saturated} 290 810 0 0 0.2 0.2 {}
 
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 960 0 0 {name=MSHG l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 270 930 0 1 {name=l45 lab=GHG}
+C {devices/lab_pin.sym} 230 960 0 0 {name=l46 lab=GHG}
+C {devices/lab_pin.sym} 270 990 0 1 {name=l47 lab=VSS}
+C {devices/lab_pin.sym} 270 960 0 1 {name=l48 lab=VSS}
+T {level-shift sink, 2/3 of MRHG for 50 uA} 310 920 0 0 0.2 0.2 {}
+T {A diode for the same reason as MSLG.} 310 990 0 0 0.2 0.2 {}
+
 C {sg13g2_pr/cap_cmim.sym} 450 820 0 0 {name=CXHG w=18e-6 l=18e-6 model=cap_cmim spiceprefix=X m=1}
 C {devices/lab_pin.sym} 450 790 0 0 {name=l103 lab=XHG}
 C {devices/lab_pin.sym} 450 850 0 0 {name=l104 lab=VSS}
@@ -224,6 +219,14 @@ C {sg13g2_pr/rppd.sym} 950 820 0 0 {name=RSLG w=1e-6 l=84.35e-6 model=rppd body=
 C {devices/lab_pin.sym} 950 790 0 0 {name=l113 lab=XLG}
 C {devices/lab_pin.sym} 950 850 0 0 {name=l114 lab=GLG}
 T {22 kOhm level shift} 990 810 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 950 960 0 0 {name=MSLG l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 970 930 0 1 {name=l49 lab=GLG}
+C {devices/lab_pin.sym} 930 960 0 0 {name=l50 lab=GLG}
+C {devices/lab_pin.sym} 970 990 0 1 {name=l51 lab=VSS}
+C {devices/lab_pin.sym} 970 960 0 1 {name=l52 lab=VSS}
+T {level-shift sink, a copy of MRLG for 25 uA} 1010 920 0 0 0.2 0.2 {}
+T {A diode rather than a mirror, so it takes almost nothing while the line is still low and the whole 50 uA charges the line. A fixed 25 uA sink leaves the line only 5 to 20 uA at 1.35 V, where XLG runs out of PMOS headroom.} 1010 990 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 1150 820 0 0 {name=CXLG w=18e-6 l=18e-6 model=cap_cmim spiceprefix=X m=1}
 C {devices/lab_pin.sym} 1150 790 0 0 {name=l115 lab=XLG}
@@ -259,19 +262,19 @@ C {devices/lab_pin.sym} 2020 880 0 1 {name=l132 lab=VSS}
 T {1/24 of the LP driver, 50 uA} 2060 840 0 0 0.2 0.2 {}
 T {Line pull-downs} 0 1010 0 0 0.3 0.3 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1100 0 0 {name=MDHG0 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1100 0 0 {name=MDHG0 l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1070 0 1 {name=l133 lab=GHG}
 C {devices/lab_pin.sym} -20 1100 0 0 {name=l134 lab=ENB}
 C {devices/lab_pin.sym} 20 1130 0 1 {name=l135 lab=VSS}
 C {devices/lab_pin.sym} 20 1100 0 1 {name=l136 lab=VSS}
-T {holds GHG low when ENB is high} 60 1060 0 0 0.2 0.2 {}
+T {holds GHG low when ENB is high, 8 um to empty the HP gate lines} 60 1060 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1220 0 0 {name=MDHG1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1220 0 0 {name=MDHG1 l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1190 0 1 {name=l137 lab=GHG}
 C {devices/lab_pin.sym} -20 1220 0 0 {name=l138 lab=MODEB}
 C {devices/lab_pin.sym} 20 1250 0 1 {name=l139 lab=VSS}
 C {devices/lab_pin.sym} 20 1220 0 1 {name=l140 lab=VSS}
-T {holds GHG low when MODEB is high} 60 1180 0 0 0.2 0.2 {}
+T {holds GHG low when MODEB is high, 8 um to empty the HP gate lines} 60 1180 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 1100 0 0 {name=MDHD0 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 1070 0 1 {name=l141 lab=GHD}
@@ -314,6 +317,14 @@ C {devices/lab_pin.sym} 880 1220 0 0 {name=l162 lab=MODEA}
 C {devices/lab_pin.sym} 920 1250 0 1 {name=l163 lab=VSS}
 C {devices/lab_pin.sym} 920 1220 0 1 {name=l164 lab=VSS}
 T {holds GLD low when MODEA is high} 960 1180 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1100 0 0 {name=MDREF l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1070 0 1 {name=l177 lab=IREF}
+C {devices/lab_pin.sym} 1180 1100 0 0 {name=l178 lab=ENB}
+C {devices/lab_pin.sym} 1220 1130 0 1 {name=l179 lab=VSS}
+C {devices/lab_pin.sym} 1220 1100 0 1 {name=l180 lab=VSS}
+T {sinks IREF when ENB is high, 4 um for under 0.1 V at 50 uA} 1260 1060 0 0 0.2 0.2 {}
+T {With the mirror gates low the feeds stop, instead of flowing from VDD through MUH0 and MUL0.} 1260 1140 0 0 0.2 0.2 {}
 T {Line resistors} 0 1370 0 0 0.3 0.3 {}
 
 C {sg13g2_pr/rppd.sym} 0 1460 0 0 {name=RHP w=1e-6 l=15.12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
