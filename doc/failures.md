@@ -41,10 +41,26 @@ LP taps read 353 ohm.
 
 ## Off-state supply current above its goal
 
-`quiescent` gives 154 uA from VDD when disabled at typical, the 50 uA
-reference included, against the 100 uA goal of the own row `iq_off`. Where
-the other 104 uA goes has not been traced yet. The row is a stretch goal and
-stays printed.
+`quiescent` gave 154 uA from VDD when disabled at typical, the 50 uA
+reference included, against the 100 uA goal of the own row `iq_off`. The
+two NMOS feeds of the HP and LP groups were still mirroring the reference
+and sinking 50 uA each through their pull-ups. An sg13_hv NMOS (MDREF) now
+sinks IREF when EN is low, so the mirror gates fall and the feeds stop. The
+same bench then gives 50 uA at every corner.
+
+## LP bias line late at the slow corners
+
+`quiescent` read 0.022 mA (slow_cold) and 0.060 mA (slow_hot) for the LP pair
+against 0.48 mA at typical, and `lp_sweep` at slow_cold stopped at -0.3 dBm
+output. The DC bias was right (an operating point of the bias alone gives
+0.43 to 0.53 mA at every corner). The line was late. It holds about 4 to
+5 pF, and it was charged only by what the 50 uA feed left over after a fixed
+25 uA level-shift sink, with the feed device in triode at 1.35 V. The bench
+read it 150 ns after the MODE edge, before it had settled. The fixed sinks
+of the LP and HP lines are now diode-connected copies of their replicas,
+which take almost nothing while a line is low, and the HP pull-downs are
+wider. After the change the LP pair reads 0.43 to 0.60 mA over the corners
+and `sequence` settles in 319 ns at slow_cold instead of 454 ns.
 
 ## Measurement read with too few digits
 
