@@ -77,10 +77,10 @@ C {devices/lab_pin.sym} 1500 230 0 0 {name=l26 lab=GHP_N}
 T {8 pF coupling, so 0.9 of the drain swing reaches the CS gate} 1540 190 0 0 0.2 0.2 {}
 T {LP section, about 1.2 mA per side} 0 380 0 0 0.3 0.3 {}
 
-C {sg13g2_pr/cap_cmim.sym} 0 540 0 0 {name=CILP w=25.82e-6 l=25.82e-6 model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 0 540 0 0 {name=CILP w=31.62e-6 l=31.62e-6 model=cap_cmim spiceprefix=X m=1}
 C {devices/lab_pin.sym} 0 510 0 0 {name=l27 lab=INP}
 C {devices/lab_pin.sym} 0 570 0 0 {name=l28 lab=GATE_LP_P}
-T {1 pF input coupling} 40 530 0 0 0.2 0.2 {}
+T {1.5 pF input coupling, so the driver gate keeps most of the input} 40 530 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rppd.sym} 250 540 0 0 {name=RGLP w=1e-6 l=11.27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 250 510 0 0 {name=l29 lab=VBDL}
@@ -99,15 +99,15 @@ C {devices/lab_pin.sym} 250 690 0 0 {name=l35 lab=VDD}
 C {devices/lab_pin.sym} 250 750 0 0 {name=l36 lab=DRAIN_LP_P}
 T {450 ohm load} 290 710 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} 500 720 0 0 {name=COLP w=31.62e-6 l=31.62e-6 model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 500 720 0 0 {name=COLP w=22.36e-6 l=22.36e-6 model=cap_cmim spiceprefix=X m=1}
 C {devices/lab_pin.sym} 500 690 0 0 {name=l37 lab=DRAIN_LP_P}
 C {devices/lab_pin.sym} 500 750 0 0 {name=l38 lab=GLP_P}
-T {1.5 pF coupling to the pair gate} 540 710 0 0 0.2 0.2 {}
+T {0.75 pF coupling, so the LP gate bias line has less charge to take up at turn-on} 540 710 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} 1000 540 0 0 {name=CILN w=25.82e-6 l=25.82e-6 model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 1000 540 0 0 {name=CILN w=31.62e-6 l=31.62e-6 model=cap_cmim spiceprefix=X m=1}
 C {devices/lab_pin.sym} 1000 510 0 0 {name=l39 lab=INN}
 C {devices/lab_pin.sym} 1000 570 0 0 {name=l40 lab=GATE_LP_N}
-T {1 pF input coupling} 1040 530 0 0 0.2 0.2 {}
+T {1.5 pF input coupling, so the driver gate keeps most of the input} 1040 530 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rppd.sym} 1250 540 0 0 {name=RGLN w=1e-6 l=11.27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1250 510 0 0 {name=l41 lab=VBDL}
@@ -126,7 +126,7 @@ C {devices/lab_pin.sym} 1250 690 0 0 {name=l47 lab=VDD}
 C {devices/lab_pin.sym} 1250 750 0 0 {name=l48 lab=DRAIN_LP_N}
 T {450 ohm load} 1290 710 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} 1500 720 0 0 {name=COLN w=31.62e-6 l=31.62e-6 model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 1500 720 0 0 {name=COLN w=22.36e-6 l=22.36e-6 model=cap_cmim spiceprefix=X m=1}
 C {devices/lab_pin.sym} 1500 690 0 0 {name=l49 lab=DRAIN_LP_N}
 C {devices/lab_pin.sym} 1500 750 0 0 {name=l50 lab=GLP_N}
-T {1.5 pF coupling to the pair gate} 1540 710 0 0 0.2 0.2 {}
+T {0.75 pF coupling, so the LP gate bias line has less charge to take up at turn-on} 1540 710 0 0 0.2 0.2 {}
