@@ -61,9 +61,9 @@ now runs in CI, or is listed as pending where its part is not built yet.
      - A 1 mm HV cascode per side puts about 0.5 pF on each HP tap, most of
        the tank's budget, and 2 pF of CG gate on a 2 pF bypass.
      - serious
-     - Every tap device and wire fits a per-tap budget (0.38 pF per HP tap,
-       0.12 pF per LP tap). The CG gates are tied and bypassed by 10.8 pF per
-       pair.
+     - Every tap device and wire fits a per-tap budget (0.42 pF per HP tap,
+       0.12 pF per LP tap), and the capacitor across the HP taps is sized
+       for it. The CG gates are tied and bypassed by 10.8 pF per pair.
      - ``quiescent`` at every corner prints the tap capacitances (own rows
        ``tap_c_hp``, ``tap_c_lp``) and the tap resistance and efficiency with
        the real devices on the tank. Own row ``cs_vds_peak`` in
@@ -131,7 +131,9 @@ now runs in CI, or is listed as pending where its part is not built yet.
        node down each cycle, and 20 uA through 20 kOhm cannot restore a
        0.1 pF node in the 125 ps left before the drain's peak.
      - serious
-     - The fallback is not built. The HP swing must be held below the level
-       where the off LP CG reaches 3.0 V (about 1.05 V per side at 1.65 V)
-       by the saturation of the HP stack and driver itself.
+     - The fallback is not built. The HP swing is held below the level where
+       the off LP CG reaches 3.0 V by the saturation of the HP stage itself.
+       At fast_cold with +9 dBm available, the top of the sweeps, the worst
+       sg13_hv device is that off LP CG at 2.57 V. A later stage that
+       reaches more swing must keep this margin, or clamp the outer taps.
      - ``stress`` at fast_cold at the sweeps' top drive (``hv_stress``).

@@ -20,7 +20,56 @@ IREF, EN, MODE ── bias ── rppd ── CS gate lines                   C2
 CG gates at VDD, bypassed. Tuning cap_cmim across HPP-HPN.
 ```
 
-@RESULTS@
+## Results
+
+This is the first cut: every block is transistors at the schematic level,
+with estimated wire loads, and no block is drawn yet. Every figure below is
+from the schematic, made by the whole `signoff run signoff/libpa.toml` that
+`.ci/run` starts (its report is `build/signoff/libpa/report.json`). A dash
+means that the bench's measurement stopped with an error at that corner,
+because the output never reached the level at which the row is read.
+
+| Row | Limit | typical | slow_cold | slow_hot | fast_cold | Status |
+|---|---|---|---|---|---|---|
+| HP P1dB (dBm) | ≥ 10 | 9.45 | – | – | 12.36 | pending |
+| HP drain efficiency at 10 dBm (%) | ≥ 25 | 25.2 | – | – | 24.0 | pending |
+| Total supply at 10 dBm, HP (mW) | ≤ 80 | 75.5 | | | | met |
+| LP drain efficiency at 0 dBm (%) | ≥ 15 | 17.6 | 18.8 | – | 16.0 | pending |
+| LP drain efficiency at −6 dBm (%, stretch) | ≥ 10 | 8.34 | | | | unmet |
+| LP / HP drain efficiency at 0 dBm | ≥ 2 | 2.49 (17.6% / 7.08%) | | | | met |
+| H2 at 10 dBm (dBc), 10 mismatch samples | ≤ −30 | | – | | | pending |
+| Rollett K, least from 0.5 to 8 GHz | > 1 | 156 | 170 | 169 | 176 | met |
+| Largest \|Delta\| | < 1 | 0.34 | 0.36 | 0.33 | 0.36 | met |
+| Largest sg13_lv voltage (V) | ≤ 1.6 | | | | 1.30 | met |
+| Largest sg13_hv voltage (V) | ≤ 3.0 | | | | 2.57 | met |
+| Margin of the states at +8 dBm drive (dB) | ≥ 0 | 0.43 | −2.27 | −4.19 | 3.02 | pending |
+| Settling after EN and MODE edges (ns) | ≤ 500 | 267 | 319 | 337 | 222 | met |
+| Model P1dB error (dB) | ≤ 0.5 | | | | | not built |
+
+Our own rows, from the same run:
+
+| Row | Limit | typical | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| HP tap resistance, tank alone (ohm) | 95 to 100 | 98.9 | | | |
+| LP tap resistance, tank alone (ohm) | 370 to 400 | 375.9 | | | |
+| Transformer efficiency, HP / LP (%) | ≥ 75 / ≥ 76 | 77.9 / 77.9 | 77.8 / 77.2 | 77.8 / 77.2 | 77.8 / 78.3 |
+| HP pair quiescent current (mA) | 4 to 8 | 6.27 | 5.27 | 5.58 | 7.00 |
+| LP pair quiescent current (mA) | ≤ 1 | 0.54 | 0.42 | 0.45 | 0.60 |
+| VDD current when disabled, reference included (uA) | ≤ 100 | 50.0 | 50.2 | 50.5 | 50.0 |
+| Capacitance on an HP tap (fF) | 370 to 470 | 425 | 418 | 406 | 439 |
+| Lowest off-LP drain at 10 dBm, HP mode (V) | ≥ −0.3 | −0.046 | – | – | 0.036 |
+| Off LP gate swing at 10 dBm, HP mode (mV) | ≤ 50 | 25.8 | – | – | 24.7 |
+| Off HP gate swing at 0 dBm, LP mode (mV) | ≤ 50 | 27.5 | 33.4 | – | 18.5 |
+
+The corners are typical (tt, 1.5 V, 27 C), slow_cold (ss, 1.35 V, −20 C),
+slow_hot (ss, 1.35 V, 85 C) and fast_cold (ff, 1.65 V, −20 C), with the
+resistor and capacitor corners to match. HP output power is the open
+problem. The HP driver section puts at most about 0.45 V on the CS gates,
+and the sg13_hv cascode drops 0.6 to 0.7 V at the 38 mA peak, so the stage
+compresses before 10 dBm at the slow corners. `doc/failures.md` gives the
+attempts so far, and `signoff/pending` lists every row that is not met.
+
+@TIMES@
 
 ## Blocks
 

@@ -15,29 +15,63 @@ real figures stays visible.
 
 ## HP output power short of the 10 dBm compression point
 
-`hp_sweep` at typical gave P1dB = 7.8 dBm, at most 8.3 dBm at the top drive
-(+6 dBm available), 21% drain efficiency at 8 dBm, and the HP CS drain down to
-0.15 V at 8 dBm, so the CS is in triode at the bottom of each swing. Two
-attempts on the pair did not move P1dB:
+The first cut gave P1dB = 7.9 dBm in `hp_sweep` at typical, at most 8.4 dBm
+at +6 dBm available, and the HP CS drain fell to 0.15 V at 8 dBm. Copies of
+the deck with extra columns split the compression at typical between the
+driver and the pair. The driver was down 1.5 dB at P1dB, with its drain in
+triode, and put only 0.49 V on the CS gates at the top drive. The pair
+expands first and then runs out of room at the bottom of the swing. There
+the sg13_hv CG dropped 0.70 V at about 33 mA, which left 0.13 V for the CS.
+At 2.44 GHz the CG carries about half the current that its DC curves give
+for the same terminal voltages. A lone CG driven with the circuit's own
+waveforms showed the same.
 
-1. CS 300 um per side instead of 200 um. The highest output rose to 9.3 dBm
-   but P1dB stayed at 7.8 dBm. That run did not separate the driver's
-   compression from the pair's.
-2. CG 1.2 mm per side instead of 0.8 mm, with the tank left as it was.
-   P1dB did not rise. The extra drain capacitance was not retuned out, so
-   the run says nothing about a wider CG in a retuned tank.
+| Attempt | Change | P1dB at typical | Run |
+|---|---|---|---|
+| 1 | CS 300 um per side | 7.8 dBm (top 9.3 dBm) | `hp_sweep` typical |
+| 2 | CG 1.2 mm per side, tank not retuned | no gain in P1dB | `hp_sweep` typical |
+| 3 | CS 500 um, HP driver 360 um at 10.8 mA with 62 ohm loads, 4 pF in and 6 pF out coupling, tank retuned | 9.40 dBm | `hp_sweep` typical |
+| 4 | attempt 3 with the HP bias lowered to 5.1 mA | no 1 dB compression inside the staircase | `hp_sweep` typical |
+| 5 | CS 600 um, 6 pF in and 8 pF out coupling, HP tap capacitance 0.42 pF | 9.47 dBm | `hp_sweep` typical |
 
-The row stays pending with its figure.
+Attempt 5 is in the design. In the whole sign-off run it gives 9.45 dBm at
+typical and 12.36 dBm at fast_cold, while slow_cold and slow_hot stop at
+7.65 and 6.09 dBm with +9 dBm available. Short runs with 85 mW and 95 mW of
+supply topped out at 9.6 dBm at typical, so more driver current alone does
+not close the gap. A wider CG in a retuned tank (1.6 mm) lost 1.65 dB of
+gain. The row stays pending with these figures.
 
-## False operating point after a mode change by alter
+## Staircase too short for the compression point
+
+With the HP stage of attempt 5, P1dB at typical falls at about +5 dBm
+available, but the staircases stopped at +6 dBm, so they did not reach
+3 dB past compression. Every staircase now runs from -21 to +9 dBm
+available, and the stress bench goes up to +9 dBm in each mode.
+
+## LP CS gate over its rating after a mode change
+
+With the drive raised to +9 dBm, `stress` at fast_cold gave 1.637 V across
+gate and drain of an LP CS, against 1.6 V, 37 ns after the HP to LP edge.
+The LP gate line was still charging when the LP driver section turned on.
+Its drain step pushed about 1 pC through the 1.5 pF coupling capacitor into
+the line, which stalled near 0 V, and the full driver swing then took the
+gate to -0.68 V while the CS drain sat at 1.1 V. The output coupling is now
+0.75 pF, which halves that charge, and the input coupling of the LP section
+went from 1 to 1.5 pF to win back the gain. `stress` at fast_cold now gives
+1.30 V for the worst sg13_lv device.
+
+## False operating point in the quiescent bench
 
 The first `quiescent` bench switched one copy of the amplifier from HP to LP
 by `alter` on its MODE source between AC analyses. At typical the new
 operating point had an LP tap at -1.5 V and the supply sinking 126 mA, which
 gave 20.8 ohm on the LP taps. Newton had started from the HP solution and
-settled on a false one. Each state now has its own copy with fixed sources,
-so every operating point is reached by the transient from power-up, and the
-LP taps read 353 ohm.
+settled on a false one. Each state then got its own copy with fixed
+sources, but an operating point searched from the last state of the
+transient still once put an HP tap at 93 V. The bench now runs its AC
+analyses before the transient, from a fresh operating point, and stops with
+an error when any tap of the loaded copies sits more than 50 mV from its
+supply.
 
 ## Off-state supply current above its goal
 
