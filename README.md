@@ -69,7 +69,14 @@ and the sg13_hv cascode drops 0.6 to 0.7 V at the 38 mA peak, so the stage
 compresses before 10 dBm at the slow corners. `doc/failures.md` gives the
 attempts so far, and `signoff/pending` lists every row that is not met.
 
-@TIMES@
+## Run time
+
+On the 8-core machine, `bash .ci/run` from a fresh clone took 821 s in all,
+most of it the whole `signoff run`, which runs its benches in parallel with
+one ngspice thread each. One `hp_sweep` at typical took 84 s of CPU
+(`signoff sim signoff/libpa.toml hp_sweep --corner typical`, run alone).
+The longest single runs are `sequence` at each corner, about 10 minutes
+each.
 
 ## Blocks
 
