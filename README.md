@@ -71,9 +71,9 @@ attempts so far, and `signoff/pending` lists every row that is not met.
 
 ## Run time
 
-On the 8-core machine, `bash .ci/run` from a fresh clone took 821 s in all,
-most of it the whole `signoff run`, which runs its benches in parallel with
-one ngspice thread each. One `hp_sweep` at typical took 84 s of CPU
+On the 8-core machine, `bash .ci/run` from a fresh clone took 821 s and
+1220 s in two runs of the same design, most of it the whole `signoff run`,
+which runs its benches in parallel with one ngspice thread each. One `hp_sweep` at typical took 84 s of CPU
 (`signoff sim signoff/libpa.toml hp_sweep --corner typical`, run alone).
 The longest single runs are `sequence` at each corner, about 10 minutes
 each.
