@@ -45,10 +45,28 @@ C {devices/lab_pin.sym} 800 -280 0 0 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 800 -220 0 0 {name=l18 lab=CG}
 T {about 290 ohm, damps the CG gate line} 840 -260 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} 800 -100 0 0 {name=C1 w=60e-6 l=60e-6 model=cap_cmim spiceprefix=X m=1}
-C {devices/lab_pin.sym} 800 -130 0 0 {name=l19 lab=CG}
-C {devices/lab_pin.sym} 800 -70 0 0 {name=l20 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 900 -100 0 0 {name=C2 w=60e-6 l=60e-6 model=cap_cmim spiceprefix=X m=1}
-C {devices/lab_pin.sym} 900 -130 0 0 {name=l21 lab=CG}
-C {devices/lab_pin.sym} 900 -70 0 0 {name=l22 lab=VSS}
-T {CG bypass, 2 x 5.4 pF, more than 10 pF against the 2 pF of CG gates} 840 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 -100 0 0 {name=C1 w=30e-6 l=30e-6 model=cap_cmim spiceprefix=X m=1}
+C {devices/lab_pin.sym} 800 -130 0 0 {name=lb1a lab=CG}
+C {devices/lab_pin.sym} 800 -70 0 0 {name=lb1b lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 900 -100 0 0 {name=C2 w=30e-6 l=30e-6 model=cap_cmim spiceprefix=X m=1}
+C {devices/lab_pin.sym} 900 -130 0 0 {name=lb2a lab=CG}
+C {devices/lab_pin.sym} 900 -70 0 0 {name=lb2b lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1000 -100 0 0 {name=C3 w=30e-6 l=30e-6 model=cap_cmim spiceprefix=X m=1}
+C {devices/lab_pin.sym} 1000 -130 0 0 {name=lb3a lab=CG}
+C {devices/lab_pin.sym} 1000 -70 0 0 {name=lb3b lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1100 -100 0 0 {name=C4 w=30e-6 l=30e-6 model=cap_cmim spiceprefix=X m=1}
+C {devices/lab_pin.sym} 1100 -130 0 0 {name=lb4a lab=CG}
+C {devices/lab_pin.sym} 1100 -70 0 0 {name=lb4b lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1200 -100 0 0 {name=C5 w=30e-6 l=30e-6 model=cap_cmim spiceprefix=X m=1}
+C {devices/lab_pin.sym} 1200 -130 0 0 {name=lb5a lab=CG}
+C {devices/lab_pin.sym} 1200 -70 0 0 {name=lb5b lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1300 -100 0 0 {name=C6 w=30e-6 l=30e-6 model=cap_cmim spiceprefix=X m=1}
+C {devices/lab_pin.sym} 1300 -130 0 0 {name=lb6a lab=CG}
+C {devices/lab_pin.sym} 1300 -70 0 0 {name=lb6b lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1400 -100 0 0 {name=C7 w=30e-6 l=30e-6 model=cap_cmim spiceprefix=X m=1}
+C {devices/lab_pin.sym} 1400 -130 0 0 {name=lb7a lab=CG}
+C {devices/lab_pin.sym} 1400 -70 0 0 {name=lb7b lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1500 -100 0 0 {name=C8 w=30e-6 l=30e-6 model=cap_cmim spiceprefix=X m=1}
+C {devices/lab_pin.sym} 1500 -130 0 0 {name=lb8a lab=CG}
+C {devices/lab_pin.sym} 1500 -70 0 0 {name=lb8b lab=VSS}
+T {CG bypass, 8 x 1.36 pF (the layout generator stops at 30 um plates), more than 10 pF against the 2 pF of CG gates} 840 -50 0 0 0.2 0.2 {}
