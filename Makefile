@@ -6,7 +6,7 @@ BENCHES := xfmr quiescent hp_sweep lp_sweep backoff h2 stability stress sequence
 CELLS := libpa_driver libpa_core
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists typical test check signoff pending clean
+.PHONY: all netlists typical test check signoff pending probe clean
 
 all: netlists
 
@@ -25,6 +25,21 @@ typical: netlists
 	@for bench in $(BENCHES); do \
 	    signoff sim $(CONFIG) $$bench --corner typical || exit 1; \
 	done
+
+# HP CS and CG drain currents at one corner, in a probed copy of the schematic
+CORNER ?= slow_hot
+PROBE_RUN := build/signoff/libpa.sim.hp_sweep/spec/hp_sweep/$(CORNER)
+# signoff sim exits 1 when a row misses, so the probe only needs its run folder
+probe: netlists
+	rm -rf $(PROBE_RUN)
+	-signoff sim $(CONFIG) hp_sweep --corner $(CORNER) --schematic
+	tclsh benches/probe/hp_currents.tcl $(PROBE_RUN) build/probe/$(CORNER)
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/probe/$(CORNER)/
+	cd build/probe/$(CORNER) && PDK=ihp-sg13g2 ngspice -b probe.sp > probe.log
+	cd build/probe/$(CORNER) && tclsh $(CURDIR)/benches/measure/sweep.tcl probe.txt \
+	    pout_dbm=p1db cs_peak_ma=1000*max:ics@p1db cg_peak_ma=1000*max:icg@p1db \
+	    node_low_v=min:csp@p1db node_high_v=max:csp@p1db node_excess_ma=1000*mean:excess@p1db \
+	    > probe.figures && cat probe.figures
 
 test:
 	tclsh tests/run.tcl
