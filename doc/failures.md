@@ -41,6 +41,61 @@ supply topped out at 9.6 dBm at typical, so more driver current alone does
 not close the gap. A wider CG in a retuned tank (1.6 mm) lost 1.65 dB of
 gain. The row stays pending with these figures.
 
+## HP output power at 1.35 V, from the drain currents
+
+The attempts above were judged on P1dB at typical. This section counts the
+attempts afresh, judged at slow_hot, where the stage tops out at 6.09 dBm.
+`make probe CORNER=slow_hot` saves the P-side CS and CG drain currents of
+the HP pair in a copy of the netlist. At the top drive both peak at 22 to
+25 mA, the cascode node sits at 0.06 V at the peak (the CS deep in triode)
+and the CG runs at VGS = 1.28 V with 0.77 V across it. The taps swing only
+down to 0.83 V, so the stage is short of current, not of headroom. The CG
+current lags the CS current by 29 degrees. That lag is the cascode node's
+pole, the CG's transconductance against the node capacitance, which is
+mostly the CG's own gate capacitance. A wider CG raises both.
+
+Each attempt below ran `hp_sweep` at slow_hot on a scratch copy of the
+netlist with the change, the currents probed as `make probe` does. Only
+attempt 4 is in the design.
+
+| Attempt | Change | slow_hot P1dB / top | What the currents showed |
+|---|---|---|---|
+| 1 | CS 900 um and CG 1.3 mm, then CS 1.2 mm and CG 1.6 mm | 4.85 / 6.28 dBm, 3.99 / 5.92 dBm | CG peak only 27 mA, lag 35 to 39 degrees, node charge up from 0.82 to 1.2 pC a cycle |
+| 2 | CG gates driven in phase, each through 0.7, 2 or 10 pF from its own CS gate line | 3.07 to 5.37 / 4.0 to 5.9 dBm | the driver's swing on the CS gates fell from 0.42 to 0.25 to 0.29 V |
+| 2b | CG gates driven from the opposite input pin, 1.5 pF with 0.5 pF to ground | 6.17 / 6.70 dBm | the driver lags the input by 60 degrees, so the CG gate led the CS gate by 85 degrees; at typical the top fell to 10.18 dBm |
+| 3 | HP driver section doubled (720 um, 31 ohm loads) | 5.23 / 6.12 dBm | the CS gate swing stayed at 0.42 V, because the driver's own input swing fell from 0.62 to 0.53 V |
+| 4 | HP bias replica at 1/33 of the CS instead of 1/40 (5.3 mA quiescent) | 5.23 / 6.00 dBm | typical P1dB 9.64 dBm (from 9.45), slow_cold 6.59, fast_cold 12.48 |
+
+As an upper bound, the CG gates of both pairs were held by an ideal source
+at VDD + 0.3 V and VDD + 0.6 V. At slow_hot the top rose to 8.79 and
+9.68 dBm, but P1dB only to 8.07 and 7.12 dBm, because the gain at the
+lowest level rose to 5.0 dB and the 1 dB point came earlier. Any real CG
+gate drive gives less than this, and a stronger CS gate drive needs a
+driver that the 80 mW supply row at typical cannot pay for. So we find
+HP P1dB at 1.35 V out of reach with this driver and pair. The row stays
+pending with 5.23 dBm (slow_hot) and 6.59 dBm (slow_cold), and with it
+`h2_10dbm` (10 dBm is never reached at slow_cold) and the HP state of
+`function_modes` at the slow corners.
+
+## HP drain efficiency at fast_cold
+
+`hp_sweep` at fast_cold gives 24.0% at 10 dBm against 25%. A power count
+from the probed currents at 10 dBm (scratch copy, fast_cold) gives 42.0 mW
+into VDDPA. The HP pair dissipates 23.3 mW (CG 13.0, CS 10.4), and of the
+15.6 mW of RF that leaves it, 10.2 mW reaches the load. The transformer
+alone passes 77.8% and, with the devices on its taps, 72.5% in the
+`quiescent` bench. The cascode node charge is about 8.6 mW of the pair's
+share.
+
+| Attempt | Change | DE at 10 dBm, fast_cold | Run |
+|---|---|---|---|
+| 1 | HP bias at 0.83 and 0.63 of the first cut | 24.2% and 24.4% (at 0.63 the typical staircase never compresses by 1 dB) | `hp_sweep` fast_cold, scratch copy |
+| 2 | capacitor across the HP taps 19.6 and 20.2 um instead of 19.15 um, for the bcs capacitors | 24.0% and 23.9% | `hp_sweep` fast_cold, scratch copy |
+| 3 | CG gates held at 1.4 V, to cut the node swing; CS 450 um | 24.8% (P1dB down to 10.84 dBm); 24.4% | `hp_sweep` fast_cold, scratch copy |
+
+The bias of attempt 1 at 0.83 is in the design (24.2%). None of these
+reaches 25%, and the row stays pending with that figure.
+
 ## Staircase too short for the compression point
 
 With the HP stage of attempt 5, P1dB at typical falls at about +5 dBm
