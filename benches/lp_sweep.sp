@@ -14,7 +14,7 @@ benv env 0 v = 'sqrt(8*100*1e-3*pow(10, (pstart_dbm + pstep_db*min(floor(time/tl
 
 .control
 set num_threads=1
-save v(env) v(out) v(vddpa) v(vdd) i(vpa) i(vdd) v(xpa.xamp.ghp_p) v(xpa.xamp.ghp_n) v(xpa.xamp.xcore.xlp.csp) v(xpa.xamp.xcore.xlp.csn) l.xpa.xtank.xxfmr.lap#branch l.xpa.xtank.xxfmr.lbp#branch
+save v(env) v(out) v(vddpa) v(vdd) i(vpa) i(vdd) v(xpa.xamp.ghp_p) v(xpa.xamp.ghp_n) v(xpa.xamp.xcore.xlp.csp) v(xpa.xamp.xcore.xlp.csn) l.xpa.xtank.xxfmr.lap#branch l.xpa.xtank.xxfmr.lbp#branch l.xpa.xtank.xxfmr.lan#branch l.xpa.xtank.xxfmr.lbn#branch
 let tstep = 1/(64*2.44e9)
 let tstop = 31*24/2.44e9
 tran $&tstep $&tstop 0 $&tstep
@@ -28,13 +28,16 @@ let ghpp = v(xpa.xamp.ghp_p)
 let ghpn = v(xpa.xamp.ghp_n)
 let csp = v(xpa.xamp.xcore.xlp.csp)
 let csn = v(xpa.xamp.xcore.xlp.csn)
-* pair currents on the P side: LPP takes only B+, HPP takes A+ less B+
-let ion = -i(l.xpa.xtank.xxfmr.lbp)
-let ioff = -i(l.xpa.xtank.xxfmr.lap) - ion
-linearize env out vpa ipa vdd idd ghpp ghpn csp csn ion ioff
+* pair currents: an LP drain takes only its B piece, an HP drain its A piece less B
+let ionp = -i(l.xpa.xtank.xxfmr.lbp)
+let ionn = i(l.xpa.xtank.xxfmr.lbn)
+let ion = 0.5*(ionp + ionn)
+let ioffp = -i(l.xpa.xtank.xxfmr.lap) - ionp
+let ioffn = i(l.xpa.xtank.xxfmr.lan) - ionn
+linearize env out vpa ipa vdd idd ghpp ghpn csp csn ion ioffp ioffn
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata sweep.txt env out vpa ipa vdd idd ghpp ghpn csp csn ion ioff
+wrdata sweep.txt env out vpa ipa vdd idd ghpp ghpn csp csn ion ioffp ioffn
 .endc
 .end

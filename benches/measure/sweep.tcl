@@ -78,6 +78,7 @@ proc measure_level {table drain core first count env options} {
         dict set level max:$name $high
         dict set level pp:$name [expr {$high - $low}]
         dict set level mean:$name [wave::mean $values $first $count]
+        dict set level absmean:$name [expr {abs([wave::mean $values $first $count])}]
         dict set level amp:$name [lindex [wave::harmonics $values $first $count $step $f0 1] 0]
     }
     return $level
@@ -135,7 +136,17 @@ proc place_at_p1db {levels} {
         [tcl::mathfunc::min {*}$gains] [expr {$target + 1.0}]]
 }
 
+# absmean:a,b,... is the largest |mean| of the listed columns. An off pair
+# can draw or give back current (its drain junction conducts when the tap
+# dips below ground), so its conduction is a magnitude.
 proc value_at {levels place quantity} {
+    if {[regexp {^absmean:(.+)$} $quantity -> names] && [string first , $names] >= 0} {
+        set names [split $names ,]
+        if {[lsearch -exact $names ""] >= 0} {
+            error "empty column name in '$quantity'"
+        }
+        return [tcl::mathfunc::max {*}[lmap name $names {value_at $levels $place absmean:$name}]]
+    }
     lassign $place i fraction
     set low [lindex $levels $i]
     set high [lindex $levels $i+1]

@@ -81,6 +81,46 @@ test sweep-1.6 {level table} -body {
         [synth::near $h2 -38.8 0.01]
 } -result {10 pout_dbm 5 ok ok ok ok ok ok}
 
+# Off-pair conduction
+#
+# The on pair draws 10 mA a side. The off pair gives back 0.5 mA on one side
+# and draws 0.2 mA on the other, so its largest mean current of either sign is
+# 5% of the on pair's. The signed mean of the first side reads -5%.
+
+test sweep-1.7 {off-pair conduction is a positive magnitude} -setup {
+    synth::staircase [file join $folder off.txt] [known_levels] columns {ion 0.01 ioffp -5e-4 ioffn 2e-4}
+} -body {
+    lassign [synth::run sweep $folder off.txt offpair_pct=100*absmean:ioffp,ioffn/mean:ion@10 \
+        signed_pct=100*mean:ioffp/mean:ion@10 side_pct=100*absmean:ioffp/mean:ion@10] status output
+    list $status [synth::near [synth::figure $output offpair_pct] 5.0 0.01] \
+        [synth::near [synth::figure $output signed_pct] -5.0 0.01] \
+        [synth::near [synth::figure $output side_pct] 5.0 0.01]
+} -result {0 ok ok ok}
+
+test sweep-1.8 {the larger side is taken in either order} -setup {
+    synth::staircase [file join $folder swapped.txt] [known_levels] columns {ion 0.01 ioffp 2e-4 ioffn -5e-4}
+    synth::staircase [file join $folder drawn.txt] [known_levels] columns {ion 0.01 ioffp 1e-4 ioffn 3e-4}
+} -body {
+    lassign [synth::run sweep $folder off.txt offpair_pct=100*absmean:ioffn,ioffp/mean:ion@10] status output
+    lassign [synth::run sweep $folder swapped.txt offpair_pct=100*absmean:ioffp,ioffn/mean:ion@10] \
+        status_swapped swapped
+    lassign [synth::run sweep $folder drawn.txt offpair_pct=100*absmean:ioffp,ioffn/mean:ion@10] \
+        status_drawn drawn
+    list $status [synth::near [synth::figure $output offpair_pct] 5.0 0.01] \
+        $status_swapped [synth::near [synth::figure $swapped offpair_pct] 5.0 0.01] \
+        $status_drawn [synth::near [synth::figure $drawn offpair_pct] 3.0 0.01]
+} -result {0 ok 0 ok 0 ok}
+
+test sweep-1.9 {a missing or empty column in the list} -body {
+    lassign [synth::run sweep $folder off.txt offpair_pct=100*absmean:ioffp,ioffx/mean:ion@10] status output
+    lassign [synth::run sweep $folder off.txt offpair_pct=100*absmean:ioffp,/mean:ion@10] status_empty empty
+    lassign [synth::run sweep $folder off.txt offpair_pct=100*mean:ioffp,ioffn/mean:ion@10] status_mean mean
+    list $status [string match "*unknown quantity 'absmean:ioffx'*" $output] \
+        $status_empty [string match "*empty column name*" $empty] \
+        $status_mean [string match "*unknown quantity 'mean:ioffp,ioffn'*" $mean] \
+        [synth::figure $output offpair_pct]
+} -result {1 1 1 1 1 1 {}}
+
 # Two sweeps
 
 test sweep-2.1 {DE ratio of the second sweep over the first} -setup {

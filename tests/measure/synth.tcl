@@ -83,10 +83,14 @@ proc synth::write_table {file names rows} {
 # gain (dB), de (%), h2 (dBc) and swing (V, the amplitude of the vlp
 # column). A level holds settle periods of wrong output before hold periods
 # of the right one, and the levels are joined by ramps of ramp periods.
+# Columns adds more columns, name -> mean value on every level, each with a
+# ripple at f0; they read three times that while a level settles.
 proc synth::staircase {file levels args} {
     variable pi
-    set settings [dict merge {f0 2.44e9 per_period 64 settle 4 hold 8 ramp 2 idd 0.01 drain_sign 1} $args]
+    set settings [dict merge {f0 2.44e9 per_period 64 settle 4 hold 8 ramp 2 idd 0.01 drain_sign 1
+        columns {}} $args]
     dict with settings {}
+    set extra [dict keys $columns]
     set step [expr {1.0 / ($f0 * $per_period)}]
     set omega [expr {2.0 * $pi * $f0}]
 
@@ -101,7 +105,7 @@ proc synth::staircase {file levels args} {
         set a2 [expr {$a1 * pow(10.0, $h2 / 20.0)}]
         set ipa [expr {$drain_sign * $pout / ($de / 100.0) / 1.5}]
         lappend segments [list ramp $env_previous $env [expr {$ramp * $per_period}]]
-        lappend segments [list $env [expr {2.0 * $a1}] $a2 [expr {2.0 * $ipa}] $swing [expr {$settle * $per_period}] 1]
+        lappend segments [list $env [expr {2.0 * $a1}] $a2 [expr {2.0 * $ipa}] $swing [expr {$settle * $per_period}] 0]
         lappend segments [list $env $a1 $a2 $ipa $swing [expr {$hold * $per_period}] 1]
         set env_previous $env
     }
@@ -114,23 +118,26 @@ proc synth::staircase {file levels args} {
             for {set k 0} {$k < $count} {incr k} {
                 set t [expr {$i * $step}]
                 set env [expr {$from + ($to - $from) * ($k + 0.5) / $count}]
-                lappend rows [list $t $env [expr {0.1 * sin($omega * $t)}] 1.5 1e-3 1.5 $idd 1.2]
+                lappend rows [concat [list $t $env [expr {0.1 * sin($omega * $t)}] 1.5 1e-3 1.5 $idd 1.2] \
+                    [lrepeat [llength $extra] 0.0]]
                 incr i
             }
             continue
         }
-        lassign $segment env a1 a2 ipa swing count
+        lassign $segment env a1 a2 ipa swing count right
+        set scale [expr {$right ? 1.0 : 3.0}]
         for {set k 0} {$k < $count} {incr k} {
             set t [expr {$i * $step}]
             set x [expr {$omega * $t}]
-            lappend rows [list $t $env \
+            lappend rows [concat [list $t $env \
                 [expr {$a1 * sin($x + 0.3) + $a2 * sin(2.0 * $x + 1.1)}] \
                 1.5 [expr {$ipa * (1.0 + 0.5 * cos(2.0 * $x))}] 1.5 $idd \
-                [expr {1.2 + $swing * sin($x)}]]
+                [expr {1.2 + $swing * sin($x)}]] \
+                [lmap mean [dict values $columns] {expr {$scale * $mean * (1.0 + 0.8 * sin($x - 0.7))}}]]
             incr i
         }
     }
-    write_table $file {time env out vpa ipa vdd idd vlp} $rows
+    write_table $file [concat {time env out vpa ipa vdd idd vlp} $extra] $rows
 }
 
 # Sequence
