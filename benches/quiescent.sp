@@ -23,64 +23,87 @@ rinn inn 0 50
 xamp sup 0 inp inn en mode iref hpp hpn lpp lpn libpa_amp
 .ends
 
+* Each copy is named by its mode and use (hpcap, lpcap, hpload, lpload),
+* and every tap reaches the amplifier through a vt_ source, so one loop
+* checks the operating point of all four. The sources hold the taps at the
+* supply in the cap copies and sense the tank current in the load copies.
+
 * tap capacitances, taps held at the supply by AC sources
-xcap_hp hpp2 hpn2 lpp2 lpn2 sup2 held mode_level={vdd}
-vh_hpp sup2 hpp2 dc 0 ac 0
-vh_hpn sup2 hpn2 dc 0 ac 0
-vh_lpp sup2 lpp2 dc 0 ac 0
-vh_lpn sup2 lpn2 dc 0 ac 0
-xcap_lp hpp3 hpn3 lpp3 lpn3 sup3 held mode_level=0
-vl_hpp sup3 hpp3 dc 0 ac 0
-vl_hpn sup3 hpn3 dc 0 ac 0
-vl_lpp sup3 lpp3 dc 0 ac 0
-vl_lpn sup3 lpn3 dc 0 ac 0
+xcap_hp hpp_hpcap hpn_hpcap lpp_hpcap lpn_hpcap sup_hpcap held mode_level={vdd}
+vt_hpp_hpcap sup_hpcap hpp_hpcap dc 0 ac 0
+vt_hpn_hpcap sup_hpcap hpn_hpcap dc 0 ac 0
+vt_lpp_hpcap sup_hpcap lpp_hpcap dc 0 ac 0
+vt_lpn_hpcap sup_hpcap lpn_hpcap dc 0 ac 0
+xcap_lp hpp_lpcap hpn_lpcap lpp_lpcap lpn_lpcap sup_lpcap held mode_level=0
+vt_hpp_lpcap sup_lpcap hpp_lpcap dc 0 ac 0
+vt_hpn_lpcap sup_lpcap hpn_lpcap dc 0 ac 0
+vt_lpp_lpcap sup_lpcap lpp_lpcap dc 0 ac 0
+vt_lpn_lpcap sup_lpcap lpn_lpcap dc 0 ac 0
 
 * tap impedance with the devices on the tank, 1 A differential
-xload_hp hpp4 hpn4 lpp4 lpn4 sup4 held mode_level={vdd}
-xtank_hp hpp4 hpn4 lpp4 lpn4 sup4 out4 0 libpa_tank
-rload_hp out4 0 50
-itest_hp hpn4 hpp4 dc 0 ac 1
-xload_lp hpp5 hpn5 lpp5 lpn5 sup5 held mode_level=0
-xtank_lp hpp5 hpn5 lpp5 lpn5 sup5 out5 0 libpa_tank
-rload_lp out5 0 50
-itest_lp lpn5 lpp5 dc 0 ac 1
+xload_hp hpp_hpload hpn_hpload lpp_hpload lpn_hpload sup_hpload held mode_level={vdd}
+xtank_hp thpp_hpload thpn_hpload tlpp_hpload tlpn_hpload sup_hpload out_hpload 0 libpa_tank
+vt_hpp_hpload thpp_hpload hpp_hpload dc 0
+vt_hpn_hpload thpn_hpload hpn_hpload dc 0
+vt_lpp_hpload tlpp_hpload lpp_hpload dc 0
+vt_lpn_hpload tlpn_hpload lpn_hpload dc 0
+rload_hp out_hpload 0 50
+itest_hp hpn_hpload hpp_hpload dc 0 ac 1
+xload_lp hpp_lpload hpn_lpload lpp_lpload lpn_lpload sup_lpload held mode_level=0
+xtank_lp thpp_lpload thpn_lpload tlpp_lpload tlpn_lpload sup_lpload out_lpload 0 libpa_tank
+vt_hpp_lpload thpp_lpload hpp_lpload dc 0
+vt_hpn_lpload thpn_lpload hpn_lpload dc 0
+vt_lpp_lpload tlpp_lpload lpp_lpload dc 0
+vt_lpn_lpload tlpn_lpload lpn_lpload dc 0
+rload_lp out_lpload 0 50
+itest_lp lpn_lpload lpp_lpload dc 0 ac 1
 
 .control
 set num_threads=1
 
-* operating point of the held copies
+* operating point of every copy
 * The AC measures come before the transient because an operating point
 * searched from the transient's last state once put an HP tap at 93 V.
+* windows around 5.3 to 7.0 mA (HP) and 0.44 to 0.60 mA (LP) at the four corners
+let ipa_min_hp = 4e-3
+let ipa_max_hp = 9e-3
+let ipa_min_lp = 0.2e-3
+let ipa_max_lp = 1e-3
 op
-foreach tap hpp4 hpn4 lpp4 lpn4
-  let offset = abs(v($tap) - v(sup4))
-  if offset > 0.05
-    echo "error: tap $tap of the HP copy sits $&offset V from its supply"
-    quit 1
-  end
-end
-foreach tap hpp5 hpn5 lpp5 lpn5
-  let offset = abs(v($tap) - v(sup5))
-  if offset > 0.05
-    echo "error: tap $tap of the LP copy sits $&offset V from its supply"
-    quit 1
+foreach mode hp lp
+  foreach use cap load
+    let ipa = 0
+    let offset = 0
+    foreach tap hpp hpn lpp lpn
+      let ipa = ipa + i(vt_{$tap}_$mode$use)
+      let offset = max(offset, abs(v({$tap}_$mode$use) - v(sup_$mode$use)))
+    end
+    let ipa_ma = 1e3*ipa
+    let offset_mv = 1e3*offset
+    echo "operating point of the $mode $use copy: taps draw $&ipa_ma mA, farthest tap $&offset_mv mV from the supply"
+    let low = ipa_min_$mode
+    let high = ipa_max_$mode
+    if offset > 0.05 | ipa < low | ipa > high
+      echo "error: the $mode $use copy is off its operating point"
+      quit 1
+    end
   end
 end
 
 * HP taps driven, then LP taps; each copy is its own circuit
-alter vh_hpp acmag = 1
-alter vl_hpp acmag = 1
+alter vt_hpp_hpcap acmag = 1
+alter vt_hpp_lpcap acmag = 1
 ac lin 1 2.44e9 2.44e9
-let c_hp_hpp_ff = -1e15*imag(i(vh_hpp))/(2*pi*2.44e9)
-let c_lp_hpp_ff = -1e15*imag(i(vl_hpp))/(2*pi*2.44e9)
-let z_hp = v(hpp4) - v(hpn4)
+let c_hp_hpp_ff = -1e15*imag(i(vt_hpp_hpcap))/(2*pi*2.44e9)
+let c_lp_hpp_ff = -1e15*imag(i(vt_hpp_lpcap))/(2*pi*2.44e9)
+let z_hp = v(hpp_hpload) - v(hpn_hpload)
 let r_hp_loaded_ohm = real(z_hp)
 let x_hp_loaded_ohm = imag(z_hp)
-let eff_hp_loaded_pct = 100*mag(v(out4))^2/(50*real(z_hp))
-let z_lp = v(lpp5) - v(lpn5)
+let eff_hp_loaded_pct = 100*mag(v(out_hpload))^2/(50*real(z_hp))
+let z_lp = v(lpp_lpload) - v(lpn_lpload)
 let r_lp_loaded_ohm = real(z_lp)
 let x_lp_loaded_ohm = imag(z_lp)
-let eff_lp_loaded_pct = 100*mag(v(out5))^2/(50*real(z_lp))
+let eff_lp_loaded_pct = 100*mag(v(out_lpload))^2/(50*real(z_lp))
 echo "c_hp_hpp_ff = $&c_hp_hpp_ff"
 echo "c_lp_hpp_ff = $&c_lp_hpp_ff"
 echo "r_hp_loaded_ohm = $&r_hp_loaded_ohm"
@@ -90,13 +113,13 @@ echo "r_lp_loaded_ohm = $&r_lp_loaded_ohm"
 echo "x_lp_loaded_ohm = $&x_lp_loaded_ohm"
 echo "eff_lp_loaded_pct = $&eff_lp_loaded_pct"
 
-alter vh_hpp acmag = 0
-alter vl_hpp acmag = 0
-alter vh_lpp acmag = 1
-alter vl_lpp acmag = 1
+alter vt_hpp_hpcap acmag = 0
+alter vt_hpp_lpcap acmag = 0
+alter vt_lpp_hpcap acmag = 1
+alter vt_lpp_lpcap acmag = 1
 ac lin 1 2.44e9 2.44e9
-let c_hp_lpp_ff = -1e15*imag(i(vh_lpp))/(2*pi*2.44e9)
-let c_lp_lpp_ff = -1e15*imag(i(vl_lpp))/(2*pi*2.44e9)
+let c_hp_lpp_ff = -1e15*imag(i(vt_lpp_hpcap))/(2*pi*2.44e9)
+let c_lp_lpp_ff = -1e15*imag(i(vt_lpp_lpcap))/(2*pi*2.44e9)
 
 echo "c_hp_lpp_ff = $&c_hp_lpp_ff"
 echo "c_lp_lpp_ff = $&c_lp_lpp_ff"

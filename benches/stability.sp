@@ -25,13 +25,34 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 
-* HP mode
-sp lin 151 0.5e9 8e9
-wrdata sp_hp.txt s_1_1 s_1_2 s_2_1 s_2_2
-
-* LP mode
-alter vmode dc = 0
-sp lin 151 0.5e9 8e9
-wrdata sp_lp.txt s_1_1 s_1_2 s_2_1 s_2_2
+* HP from the netlist, then LP by alter
+* The LP point is searched from the HP solution, which once gave a false
+* operating point in the quiescent bench, so each mode's point is checked
+* before its S-parameters are taken.
+* windows around 5.3 to 7.0 mA (HP) and 0.44 to 0.60 mA (LP) at the four corners
+let ipa_min_hp = 4e-3
+let ipa_max_hp = 9e-3
+let ipa_min_lp = 0.2e-3
+let ipa_max_lp = 1e-3
+foreach mode hp lp
+  op
+  let ipa = -i(vpa)
+  let offset = 0
+  foreach tap hpp hpn lpp lpn
+    let offset = max(offset, abs(v(xpa.$tap) - v(vddpa)))
+  end
+  let ipa_ma = 1e3*ipa
+  let offset_mv = 1e3*offset
+  echo "operating point in $mode mode: VDDPA draws $&ipa_ma mA, farthest tap $&offset_mv mV from the supply"
+  let low = ipa_min_$mode
+  let high = ipa_max_$mode
+  if offset > 0.05 | ipa < low | ipa > high
+    echo "error: the amplifier is off its $mode operating point"
+    quit 1
+  end
+  sp lin 151 0.5e9 8e9
+  wrdata sp_{$mode}.txt s_1_1 s_1_2 s_2_1 s_2_2
+  alter vmode dc = 0
+end
 .endc
 .end
