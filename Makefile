@@ -6,7 +6,7 @@ BENCHES := xfmr quiescent hp_sweep lp_sweep backoff h2 stability stress sequence
 CELLS := libpa_driver libpa_core
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists typical test check signoff pending clean
+.PHONY: all netlists typical test check signoff pending crossings clean
 
 all: netlists
 
@@ -28,6 +28,10 @@ typical: netlists
 
 test:
 	tclsh tests/run.tcl
+
+# short benches at the crossings of the ranges, outside CI, into build/crossings/table.txt
+crossings: netlists
+	tclsh benches/crossings.tcl
 
 signoff: netlists
 	signoff run $(CONFIG)
