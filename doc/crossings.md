@@ -123,8 +123,12 @@ and none is kept as a row yet.
   slow_hot shows the same (−1.80 dBm), and its cause is not yet known.
 - Off HP gate swing in LP mode at ff_hot_low, 52.5 mV against 50 mV
   (`offgate_lp_mode`). The row is met at typical, slow_cold and fast_cold
-  (18.5 to 33.4 mV), and slow_hot never reaches 0 dBm. The cause has not
-  been analysed.
+  (18.5 to 33.4 mV), and slow_hot never reaches 0 dBm. At this crossing
+  the LP stage has little gain. It reaches 0 dBm only at +8.6 dBm available
+  (+4.0 dBm at typical, +6.1 dBm at slow_cold) and tops out at +0.16 dBm,
+  so the off HP gates see the feed-through of a drive 4.6 dB above typical.
+  That is the likely cause, but it has not been checked further. The same
+  run leaves `lp_de_0dbm` only 0.16 dB of output to spare.
 
 The stretch rows (`lp_de_m6dbm`, `cs_vds_peak`) are unmet here as at the
 locked corners. The tap-resistance windows of the transformer bench are
