@@ -137,3 +137,99 @@ now runs in CI, or is listed as pending where its part is not built yet.
        sg13_hv device is that off LP CG at 2.57 V. A later stage that
        reaches more swing must keep this margin, or clamp the outer taps.
      - ``stress`` at fast_cold at the sweeps' top drive (``hv_stress``).
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and waveforms, with the HP CS and CG
+drain currents probed apart. A reviewer who had no part in the changed plan
+then read it against the first cut's figures (P1 to P5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - C1
+     - At slow_hot with +9 dBm available the HP stage saturates at
+       6.1 dBm. Both drain currents peak near 25 mA, the CS is deep in
+       triode and the CG current lags by about 30 degrees, with about
+       1 pC per side per cycle of cascode node charge.
+     - serious
+     - Four attempts are recorded in the design failure notes (wider CS and
+       CG, CG gates driven in phase from the CS gate lines or the input, a
+       doubled driver, a lower HP bias). An ideal CG gate source 0.6 V
+       above VDD still gives only 7.1 dBm, so the row is out of reach at
+       1.35 V with this driver and pair and stays pending. The lower HP
+       bias (replica at 1/33 of the CS) is kept.
+     - ``hp_sweep`` at every corner (``hp_p1db``), ``make probe`` for the
+       two drain currents at any corner.
+   * - C3
+     - HP drain efficiency at 10 dBm is 24.0% at fast_cold.
+     - serious
+     - Three attempts are recorded (bias, tank tuning for the bcs
+       capacitors, a lower CG gate and a smaller CS). The best in the design
+       gives 24.2%, and the row stays pending.
+     - ``hp_sweep`` at fast_cold (``hp_de_10dbm``).
+   * - C4
+     - ``offpair_pct`` reads negative, since the off LP drain dips below
+       0 V and its junction conducts.
+     - minor
+     - The off pair's conduction is the larger magnitude of the mean
+       current of either side, over the on pair's.
+     - Measurement tests ``sweep-1.7`` to ``sweep-1.9``, own rows ``offpair_hp_mode`` and
+       ``offpair_lp_mode``.
+   * - C5
+     - The stability bench switches to LP by ``alter`` with no check of the
+       new operating point.
+     - minor
+     - Each mode's operating point is checked before its S-parameters are
+       used (taps within 50 mV of VDDPA, VDDPA current in its window), and
+       the run fails otherwise.
+     - ``stability`` at every corner.
+   * - C6
+     - The HP CG's comment gave about 1 mm for an 800 um device.
+     - minor
+     - The comment gives the device's size and the reason for it.
+     - None needed.
+   * - C8
+     - A stronger HP stage raises the off LP CG toward its 3.0 V rating.
+     - minor
+     - The HP stage is no stronger than before. ``stress`` at fast_cold
+       gives 2.54 V for the worst sg13_hv device, inside the 2.85 V of the
+       plan.
+     - ``stress`` at fast_cold (``hv_stress``).
+   * - C9
+     - The quiescent bench's two held copies get no operating-point check.
+     - minor
+     - One loop checks the taps and the tap current of every copy.
+     - ``quiescent`` at every corner.
+   * - P1
+     - The first diagnosis of C1 (the CG limits at DC) did not fit the
+       figures.
+     - serious
+     - The drain currents were probed apart, which showed the lagging CG
+       current and the node charge.
+     - ``make probe``.
+   * - P2
+     - A wider CG costs drain efficiency through its node charge.
+     - serious
+     - The CG stays at 800 um. Attempt 1 of C1 showed that a wider CG adds
+       node charge without more CG current.
+     - ``hp_sweep`` at typical and fast_cold.
+   * - P3
+     - A planted fault in the core schematic alone is not simulated once
+       the core is drawn.
+     - serious
+     - The short-bench fault patches the driver, which stays schematic.
+     - The fault entry of ``signoff/libpa.toml`` (own row ``vdd_lp_mode``).
+   * - P4
+     - The model's agreement row cannot catch a fault that moves a figure of
+       the model.
+     - serious
+     - That fault comes with the model and names a transistor row.
+     - Pending with the model.
