@@ -5,12 +5,15 @@ CONFIG := signoff/libpa.toml
 BENCHES := xfmr quiescent hp_sweep lp_sweep backoff h2 stability stress sequence
 CELLS := libpa_driver libpa_core
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists typical test check signoff pending clean
+.PHONY: all netlists layout typical test check signoff pending clean
 
-all: netlists
+all: netlists layout
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/xschem_lvs/libpa_core.spice
+
+layout: build/layout/libpa_core.gds
 
 # xschem fails without a ~/.xschem folder, and parallel starts need undo in memory
 build/xschem/%.spice: xschem/%.sch xschem/*.sch xschem/*.sym
@@ -19,6 +22,21 @@ build/xschem/%.spice: xschem/%.sch xschem/*.sch xschem/*.sym
 	    --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' $<
 	@grep -q '^\.ends' $@ || { echo "xschem wrote no subcircuit for $*" >&2; rm -f $@; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { echo "xschem left a symbol out of $*" >&2; rm -f $@; exit 1; }
+
+# the core's schematic as LVS reads it, MOS as M devices
+build/xschem_lvs/libpa_core.spice: xschem/*.sch xschem/*.sym
+	@mkdir -p build/xschem_lvs $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/xschem_lvs \
+	    --tcl 'set top_is_subckt 1; set lvs_netlist 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' xschem/libpa_core.sch
+	@grep -q '^\.ends' $@ || { echo "xschem wrote no subcircuit for libpa_core" >&2; rm -f $@; exit 1; }
+	@! grep -n 'IS MISSING' $@ || { echo "xschem left a symbol out of libpa_core" >&2; rm -f $@; exit 1; }
+
+# the drawn core, generated cells included; Magic's GDS lacks the rppd
+# EXTBlock, which is added before sign-off reads it
+build/layout/libpa_core.gds: layout/libpa_core.tcl layout/extblock.py
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	@test -s build/layout/libpa_core_magic.gds || { echo "magic wrote no GDS of libpa_core" >&2; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py build/layout/libpa_core_magic.gds $@
 
 # typical-corner results, one bench after another
 typical: netlists
@@ -29,8 +47,9 @@ typical: netlists
 test:
 	tclsh tests/run.tcl
 
-signoff: netlists
+signoff: netlists layout
 	signoff run $(CONFIG)
+	signoff run signoff/libpa_core.toml
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

@@ -176,7 +176,7 @@ C {devices/lab_pin.sym} 20 790 0 1 {name=l95 lab=DHG}
 C {devices/lab_pin.sym} 20 760 0 1 {name=l96 lab=VSS}
 T {1/40 of the HP CG} 60 720 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=MRHG l=0.13u w=15u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=MRHG l=0.13u w=15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 850 0 1 {name=l97 lab=DHG}
 C {devices/lab_pin.sym} -20 880 0 0 {name=l98 lab=GHG}
 C {devices/lab_pin.sym} 20 910 0 1 {name=l99 lab=VSS}
@@ -208,7 +208,7 @@ C {devices/lab_pin.sym} 720 790 0 1 {name=l107 lab=DLG}
 C {devices/lab_pin.sym} 720 760 0 1 {name=l108 lab=VSS}
 T {1/10 of the LP CG} 760 720 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 880 0 0 {name=MRLG l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 880 0 0 {name=MRLG l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 850 0 1 {name=l109 lab=DLG}
 C {devices/lab_pin.sym} 680 880 0 0 {name=l110 lab=GLG}
 C {devices/lab_pin.sym} 720 910 0 1 {name=l111 lab=VSS}
@@ -220,7 +220,7 @@ C {devices/lab_pin.sym} 950 790 0 0 {name=l113 lab=XLG}
 C {devices/lab_pin.sym} 950 850 0 0 {name=l114 lab=GLG}
 T {22 kOhm level shift} 990 810 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 950 960 0 0 {name=MSLG l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 950 960 0 0 {name=MSLG l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 970 930 0 1 {name=l49 lab=GLG}
 C {devices/lab_pin.sym} 930 960 0 0 {name=l50 lab=GLG}
 C {devices/lab_pin.sym} 970 990 0 1 {name=l51 lab=VSS}

@@ -1,0 +1,748 @@
+# Libpa core layout, drawn from the kit's device generators into build/layout
+# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/libpa_core.tcl
+
+# HP pair, per side
+set hp_cs_finger_w 15.0
+set hp_cs_fingers 40
+set hp_cg_finger_w 20.0
+set hp_cg_fingers 40
+set hp_bypass_plates 8
+
+# LP pair, per side
+set lp_cs_finger_w 5.0
+set lp_cs_fingers 10
+set lp_cg_finger_w 20.0
+set lp_cg_fingers 10
+set lp_bypass_plates 8
+
+# stale cells in the folder would be read back instead of generated
+set out_dir build/layout
+file delete -force $out_dir
+file mkdir $out_dir
+cd $out_dir
+load libpa_core
+cellname delete (UNNAMED)
+box 0 0 0 0
+
+# Geometry helpers, in um
+
+proc snap {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    set xa [snap [expr {min($x1, $x2)}]]
+    set xb [snap [expr {max($x1, $x2)}]]
+    set ya [snap [expr {min($y1, $y2)}]]
+    set yb [snap [expr {max($y1, $y2)}]]
+    box ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+
+# square via of one layer, centred
+proc via {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# via stack over one box; every metal it joins is grown to enclose the cuts
+proc stack {vias x1 y1 x2 y2} {
+    set below {via1 metal1 via2 metal2 via3 metal3 via4 metal4 via5 metal5 via6 metal6}
+    set above {via1 metal2 via2 metal3 via3 metal4 via4 metal5 via5 metal6 via6 metal7}
+    foreach layer $vias {
+        foreach metal [list [dict get $below $layer] [dict get $above $layer]] {
+            set grow [expr {$metal in {metal6 metal7} ? 0.5 : 0.06}]
+            rect $metal [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
+        }
+    }
+    foreach layer $vias {
+        rect $layer $x1 $y1 $x2 $y2
+    }
+}
+
+set port_index 0
+proc port_label {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make [incr ::port_index]
+}
+
+# ptap (or ntap) band with contacts over its whole length
+proc tap_band {kind x1 y1 x2 y2} {
+    rect $kind $x1 $y1 $x2 $y2
+    rect ${kind}c [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+}
+
+# Device placement
+
+# One generated cell per parameter set; repeats are placed with getcell.
+proc device_size {type params} {
+    set key "$type $params"
+    if {![info exists ::device_defs($key)]} {
+        box -1000um -1000um -1000um -1000um
+        set name probe[incr ::probe_count]
+        magic::gencell sg13g2::$type $name {*}[dict merge [sg13g2::${type}_defaults] $params]
+        set ::device_defs($key) [instance list celldef $name]
+        select cell $name
+        lassign [select bbox] x1 y1 x2 y2
+        set ::device_size($key) [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+        delete
+    }
+    return $::device_size($key)
+}
+
+# Places by the lower left corner (or the upper left with align top) and
+# returns the instance's bounding box in um.
+proc place {type params x y {align bottom}} {
+    lassign [device_size $type $params] width height
+    if {$align eq "top"} {
+        set y [expr {$y - $height}]
+    }
+    set x [snap $x]
+    set y [snap $y]
+    box ${x}um ${y}um ${x}um ${y}um
+    set key "$type $params"
+    getcell $::device_defs($key)
+
+    # MIM arrays come in by their first plate, not their bounding box
+    lassign [select bbox] x1 y1
+    set dx [snap [expr {$x - $x1}]]
+    set dy [snap [expr {$y - $y1}]]
+    if {$dx != 0} {
+        move [expr {$dx > 0 ? "e" : "w"}] [expr {abs($dx)}]um
+    }
+    if {$dy != 0} {
+        move [expr {$dy > 0 ? "n" : "s"}] [expr {abs($dy)}]um
+    }
+    set bbox [select bbox]
+    select clear
+    return $bbox
+}
+
+proc mos_params {type w l nf contacts} {
+    set topc [expr {$contacts in {top both}}]
+    set botc [expr {$contacts in {bottom both}}]
+    return [list w $w l $l nf $nf conn_gates 1 viagate 0 topc $topc botc $botc]
+}
+
+# x of diffusion contact column k (0..nf) of a placed device
+proc column_x {bbox l nf k} {
+    set centre [expr {([lindex $bbox 0] + [lindex $bbox 2]) / 2.0}]
+    return [expr {$centre + ($k - $nf / 2.0) * ($l + 0.38)}]
+}
+
+set probe_count 0
+
+# Cascode pair
+
+# One pair: CS row of interleaved ABBA units with end dummies, CG row above
+# it, ptap ring with a bar between the rows, CG bypass plates on one side and
+# the CG feed resistor on the other. Returns the points the core wires to.
+proc draw_pair {x0 cs_w cs_n cg_w cg_n plates cap_side} {
+    set cs_unit [expr {$cs_n % 4 == 0 ? 4 : 2}]
+    set cg_unit [expr {$cg_n % 4 == 0 ? 4 : 2}]
+    set cs_params [mos_params sg13_lv_nmos $cs_w 0.13 $cs_unit both]
+    set cg_params [mos_params sg13_hv_nmos $cg_w 0.45 $cg_unit both]
+    set dummy_params [mos_params sg13_lv_nmos $cs_w 0.13 2 both]
+    set unit_gap 1.2
+
+    # unit sizes
+    lassign [device_size sg13_lv_nmos $cs_params] cs_width cs_height
+    lassign [device_size sg13_lv_nmos $dummy_params] dummy_width
+    lassign [device_size sg13_hv_nmos $cg_params] cg_width cg_height
+
+    # unit sequences, A side then B side in ABBA order
+    set cs_units [expr {2 * $cs_n / $cs_unit}]
+    set cg_units [expr {2 * $cg_n / $cg_unit}]
+    set cs_row_w [expr {2 * ($dummy_width + $unit_gap) + $cs_units * ($cs_width + $unit_gap) - $unit_gap}]
+    set cg_row_w [expr {$cg_units * ($cg_width + $unit_gap) - $unit_gap}]
+    set row_w [expr {max($cs_row_w, $cg_row_w)}]
+
+    # x plan
+    set ring_w 1.0
+    set gp_x [expr {$x0 + 3.0}]
+    set csp_bar [list [expr {$x0 + 5.0}] [expr {$x0 + 8.0}]]
+    set cgv_left [expr {$x0 + 10.0}]
+    set row_x1 [expr {$x0 + 12.0}]
+    set row_x2 [expr {$row_x1 + $row_w}]
+    set cgv_right [expr {$row_x2 + 2.0}]
+    set csn_bar [list [expr {$row_x2 + 4.0}] [expr {$row_x2 + 7.0}]]
+    set gn_x [expr {$row_x2 + 9.0}]
+    set ring_x2 [expr {$row_x2 + 12.0}]
+    set row_mid [expr {($row_x1 + $row_x2) / 2.0}]
+
+    # y plan
+    set strip_w 0.8
+    set cs_bot_b [list 2.2 3.0]
+    set cs_bot_a [list 3.8 4.6]
+    set cs_y1 5.6
+    set cs_y2 [expr {$cs_y1 + $cs_height}]
+    set cs_top_a [list [expr {$cs_y2 + 1.0}] [expr {$cs_y2 + 1.8}]]
+    set cs_top_b [list [expr {$cs_y2 + 2.6}] [expr {$cs_y2 + 3.4}]]
+    set mid_bar [list [expr {$cs_y2 + 4.4}] [expr {$cs_y2 + 5.4}]]
+    set cg_bot [list [expr {$cs_y2 + 6.4}] [expr {$cs_y2 + 7.2}]]
+    set cg_y1 [expr {$cs_y2 + 8.0}]
+    set cg_y2 [expr {$cg_y1 + $cg_height}]
+    set cg_top [list [expr {$cg_y2 + 1.0}] [expr {$cg_y2 + 2.0}]]
+    set ring_y2 [expr {$cg_y2 + 4.5}]
+    set north [expr {$ring_y2 + 4.0}]
+
+    # bands across the rows, inside the contact columns
+    set cs_bands [bands [expr {$cs_y1 + 0.7}] [expr {$cs_y2 - 0.7}] 3]
+    set cg_bands [bands [expr {$cg_y1 + 0.7}] [expr {$cg_y2 - 0.7}] 4]
+    lassign $cs_bands band_vss band_cs_csp band_cs_csn
+    lassign $cg_bands band_cg_csp band_cg_csn band_dp band_dn
+
+    # ptap ring and middle bar
+    tap_band ptap $x0 0 $ring_x2 $ring_w
+    tap_band ptap $x0 [expr {$ring_y2 - $ring_w}] $ring_x2 $ring_y2
+    tap_band ptap $x0 0 [expr {$x0 + $ring_w}] $ring_y2
+    tap_band ptap [expr {$ring_x2 - $ring_w}] 0 $ring_x2 $ring_y2
+    tap_band ptap $x0 [lindex $mid_bar 0] $ring_x2 [lindex $mid_bar 1]
+
+    # CS row
+    set x [expr {$row_mid - $cs_row_w / 2.0}]
+    set gaps {}
+    set sequence [list dummy]
+    for {set i 0} {$i < $cs_units} {incr i} {
+        lappend sequence [expr {(($i + 1) >> 1) & 1 ? "B" : "A"}]
+    }
+    lappend sequence dummy
+    foreach side $sequence {
+        if {$side eq "dummy"} {
+            set bbox [place sg13_lv_nmos $dummy_params $x $cs_y1]
+            lassign $bbox bx1 by1 bx2 by2
+            # dummy: gates, drains and sources all on VSS
+            gate_stub $bbox 2 0.13 top {}
+            gate_stub $bbox 2 0.13 bottom {}
+            rect metal2 [expr {$bx1 + 0.1}] [expr {$by1 - 0.55}] [expr {$bx2 - 0.1}] [expr {$by2 + 0.55}]
+            rect via2 [expr {$bx1 + 0.2}] [expr {[lindex $band_vss 0] + 0.1}] \
+                [expr {$bx2 - 0.2}] [expr {[lindex $band_vss 1] - 0.1}]
+        } else {
+            set bbox [place sg13_lv_nmos $cs_params $x $cs_y1]
+            if {$side eq "A"} {
+                gate_stub $bbox $cs_unit 0.13 top [lindex $cs_top_a 1]
+                gate_stub $bbox $cs_unit 0.13 bottom [lindex $cs_bot_a 0]
+                set drain_band $band_cs_csp
+            } else {
+                gate_stub $bbox $cs_unit 0.13 top [lindex $cs_top_b 1]
+                gate_stub $bbox $cs_unit 0.13 bottom [lindex $cs_bot_b 0]
+                set drain_band $band_cs_csn
+            }
+            for {set k 0} {$k <= $cs_unit} {incr k} {
+                set cx [column_x $bbox 0.13 $cs_unit $k]
+                column_via $cx [expr {$k % 2 ? $band_vss : $drain_band}]
+            }
+        }
+        lappend gaps [expr {[lindex $bbox 2] + $unit_gap / 2.0}]
+        set x [expr {[lindex $bbox 2] + $unit_gap}]
+    }
+    set cs_gaps [lrange $gaps 0 end-1]
+
+    # CG row
+    set x [expr {$row_mid - $cg_row_w / 2.0}]
+    set gaps {}
+    for {set i 0} {$i < $cg_units} {incr i} {
+        set side [expr {(($i + 1) >> 1) & 1 ? "B" : "A"}]
+        set bbox [place sg13_hv_nmos $cg_params $x $cg_y1]
+        gate_stub $bbox $cg_unit 0.45 top [lindex $cg_top 1]
+        gate_stub $bbox $cg_unit 0.45 bottom [lindex $cg_bot 0]
+        if {$side eq "A"} {
+            set drain_band $band_dp
+            set source_band $band_cg_csp
+        } else {
+            set drain_band $band_dn
+            set source_band $band_cg_csn
+        }
+        for {set k 0} {$k <= $cg_unit} {incr k} {
+            set cx [column_x $bbox 0.45 $cg_unit $k]
+            column_via $cx [expr {$k % 2 ? $source_band : $drain_band}]
+        }
+        lappend gaps [expr {[lindex $bbox 2] + $unit_gap / 2.0}]
+        set x [expr {[lindex $bbox 2] + $unit_gap}]
+    }
+    set cg_gaps [lrange $gaps 0 end-1]
+    set cs_rx1 [expr {$row_mid - $cs_row_w / 2.0 - 0.6}]
+    set cs_rx2 [expr {$row_mid + $cs_row_w / 2.0 + 0.6}]
+    set cg_rx1 [expr {$row_mid - $cg_row_w / 2.0 - 0.6}]
+    set cg_rx2 [expr {$row_mid + $cg_row_w / 2.0 + 0.6}]
+
+    # CS row bands: VSS to the ring sides, drains on metal3 and metal4
+    band_metal $band_vss [expr {$x0 + 0.2}] [expr {$ring_x2 - 0.2}] metal3
+    foreach side {0 1} {
+        set ring_x [expr {$side ? $ring_x2 - 0.5 : $x0 + 0.5}]
+        stack {via1 via2} [expr {$ring_x - 0.2}] [expr {[lindex $band_vss 0] + 0.2}] \
+            [expr {$ring_x + 0.2}] [expr {[lindex $band_vss 1] - 0.2}]
+    }
+    band_metal $band_cs_csp $cs_rx1 $cs_rx2 metal3
+    band_metal $band_cs_csn $cs_rx1 $cs_rx2 metal3
+    band_metal $band_cs_csp [lindex $csp_bar 0] $cs_rx2 metal4
+    band_metal $band_cs_csn $cs_rx1 [lindex $csn_bar 1] metal4
+    foreach gx $cs_gaps {
+        gap_via via3 $gx $band_cs_csp
+        gap_via via3 $gx $band_cs_csn
+    }
+
+    # CG row bands: sources on metal3 and metal4, drains up to metal5
+    foreach band [list $band_cg_csp $band_cg_csn $band_dp $band_dn] {
+        band_metal $band $cg_rx1 $cg_rx2 metal3
+    }
+    band_metal $band_cg_csp [lindex $csp_bar 0] $cg_rx2 metal4
+    band_metal $band_cg_csn $cg_rx1 [lindex $csn_bar 1] metal4
+    band_metal $band_dp $cg_rx1 $cg_rx2 metal4
+    band_metal $band_dn $cg_rx1 $cg_rx2 metal4
+    band_metal $band_dp $cg_rx1 $cg_rx2 metal5
+    band_metal $band_dn $cg_rx1 $cg_rx2 metal5
+    foreach gx $cg_gaps {
+        foreach band [list $band_cg_csp $band_cg_csn $band_dp $band_dn] {
+            gap_via via3 $gx $band
+        }
+        gap_via via4 $gx $band_dp
+        gap_via via4 $gx $band_dn
+    }
+
+    # cascode nodes: CS drains up to the CG sources at the row ends
+    rect metal4 [lindex $csp_bar 0] [lindex $band_cs_csp 0] [lindex $csp_bar 1] [lindex $band_cg_csp 1]
+    rect metal4 [lindex $csn_bar 0] [lindex $band_cs_csn 0] [lindex $csn_bar 1] [lindex $band_cg_csn 1]
+
+    # CS gate lines: A on the left, B on the right, both ends of every finger
+    rect metal3 [expr {$gp_x - 0.5}] [lindex $cs_bot_a 0] $cs_rx2 [lindex $cs_bot_a 1]
+    rect metal3 [expr {$gp_x - 0.5}] [lindex $cs_top_a 0] $cs_rx2 [lindex $cs_top_a 1]
+    rect metal3 $cs_rx1 [lindex $cs_bot_b 0] [expr {$gn_x + 0.5}] [lindex $cs_bot_b 1]
+    rect metal3 $cs_rx1 [lindex $cs_top_b 0] [expr {$gn_x + 0.5}] [lindex $cs_top_b 1]
+    foreach strip [list $cs_bot_a $cs_top_a] {
+        via via3 $gp_x [expr {([lindex $strip 0] + [lindex $strip 1]) / 2.0}] 0.3
+    }
+    foreach strip [list $cs_bot_b $cs_top_b] {
+        via via3 $gn_x [expr {([lindex $strip 0] + [lindex $strip 1]) / 2.0}] 0.3
+    }
+
+    # CG gate lines, joined at both row ends
+    rect metal3 [expr {$cgv_left - 0.5}] [lindex $cg_bot 0] [expr {$cgv_right + 0.5}] [lindex $cg_bot 1]
+    rect metal3 [expr {$cgv_left - 0.5}] [lindex $cg_bot 0] [expr {$cgv_left + 0.5}] [lindex $cg_top 1]
+    rect metal3 [expr {$cgv_right - 0.5}] [lindex $cg_bot 0] [expr {$cgv_right + 0.5}] [lindex $cg_top 1]
+
+    # taps: metal5 bands to top-metal straps, DP left and DN right
+    # Each strap is half the row wide, far more than the 40 mA peak needs.
+    set dp_x [list $cg_rx1 [expr {$row_mid - 1.5}]]
+    set dn_x [list [expr {$row_mid + 1.5}] $cg_rx2]
+    rect via5 [expr {[lindex $dp_x 0] + 0.6}] [expr {[lindex $band_dp 0] + 0.3}] \
+        [expr {[lindex $dp_x 1] - 0.6}] [expr {[lindex $band_dp 1] - 0.3}]
+    rect via5 [expr {[lindex $dn_x 0] + 0.6}] [expr {[lindex $band_dn 0] + 0.3}] \
+        [expr {[lindex $dn_x 1] - 0.6}] [expr {[lindex $band_dn 1] - 0.3}]
+    rect metal6 [lindex $dp_x 0] [expr {[lindex $band_dp 0] - 0.3}] [lindex $dp_x 1] $north
+    rect metal6 [lindex $dn_x 0] [expr {[lindex $band_dn 0] - 0.3}] [lindex $dn_x 1] $north
+    set dp_pad [list [lindex $dp_x 0] [expr {$north - 8.0}] [expr {[lindex $dp_x 1] - 2.0}] $north]
+    set dn_pad [list [expr {[lindex $dn_x 0] + 2.0}] [expr {$north - 8.0}] [lindex $dn_x 1] $north]
+    foreach pad [list $dp_pad $dn_pad] {
+        lassign $pad px1 py1 px2 py2
+        rect metal7 $px1 $py1 $px2 $py2
+        rect via6 [expr {$px1 + 1.0}] [expr {$py1 + 1.0}] [expr {$px2 - 1.0}] [expr {$py2 - 1.0}]
+    }
+
+    # ring to the south VSS rail
+    for {set vx [expr {$x0 + 2.0}]} {$vx < $ring_x2 - 1.0} {set vx [expr {$vx + 20.0}]} {
+        stack via1 $vx 0.3 [expr {$vx + 1.0}] 0.7
+        rect metal2 $vx [lindex $::rail(VSS) 0] [expr {$vx + 1.0}] 0.7
+        stack via2 $vx [expr {[lindex $::rail(VSS) 0] + 0.3}] [expr {$vx + 1.0}] [expr {[lindex $::rail(VSS) 1] - 0.3}]
+    }
+
+    # bypass plates beside the ring, CG feed resistor on the other side
+    set cg_y [expr {([lindex $cg_top 0] + [lindex $cg_top 1]) / 2.0}]
+    if {$cap_side eq "left"} {
+        set cap_edge [expr {$x0 - 8.0}]
+        set stack_x [expr {$x0 - 4.0}]
+        set res_x [expr {$ring_x2 + 3.0}]
+        set strip_x1 [expr {$stack_x - 0.7}]
+        set strip_x2 [expr {$res_x + 4.0}]
+    } else {
+        set cap_edge [expr {$ring_x2 + 8.0}]
+        set stack_x [expr {$ring_x2 + 4.0}]
+        set res_x [expr {$x0 - 7.0}]
+        set strip_x1 [expr {$res_x - 1.0}]
+        set strip_x2 [expr {$stack_x + 0.7}]
+    }
+    rect metal3 $strip_x1 [lindex $cg_top 0] $strip_x2 [lindex $cg_top 1]
+    bypass_plates $plates $cap_edge $cap_side $stack_x $cg_y
+    set vdd_x [cg_feed $res_x [expr {[lindex $cg_top 1] + 1.0}] $cg_top]
+
+    # CS gate lines down to their rails
+    set width [expr {$ring_x2 - $x0}]
+    return [dict create gp_x $gp_x gn_x $gn_x gp_top [lindex $cs_top_a 1] gn_top [lindex $cs_top_b 1] \
+        dp_pad $dp_pad dn_pad $dn_pad x1 [expr {min($x0, $cap_edge - 70)}] \
+        x2 [expr {max($ring_x2, $cap_edge + 70)}] ring_x2 $ring_x2 cs_top $cs_y2 \
+        vdd_x $vdd_x res_x $res_x height $north]
+}
+
+# n equal bands between y1 and y2 with 0.8 um gaps
+proc bands {y1 y2 n} {
+    set gap 0.8
+    set height [expr {($y2 - $y1 - ($n - 1) * $gap) / $n}]
+    set result {}
+    for {set i 0} {$i < $n} {incr i} {
+        set b1 [expr {$y1 + $i * ($height + $gap)}]
+        lappend result [list [snap $b1] [snap [expr {$b1 + $height}]]]
+    }
+    return $result
+}
+
+proc band_metal {band x1 x2 layer} {
+    rect $layer $x1 [lindex $band 0] $x2 [lindex $band 1]
+}
+
+# via between two units of a row, across a band
+proc gap_via {layer x band} {
+    rect $layer [expr {$x - 0.35}] [expr {[lindex $band 0] + 0.1}] \
+        [expr {$x + 0.35}] [expr {[lindex $band 1] - 0.1}]
+}
+
+# contact column to a metal3 band
+proc column_via {x band} {
+    rect via2 [expr {$x - 0.1}] [expr {[lindex $band 0] + 0.1}] \
+        [expr {$x + 0.1}] [expr {[lindex $band 1] - 0.1}]
+    rect metal3 [expr {$x - 0.1}] [lindex $band 0] [expr {$x + 0.1}] [lindex $band 1]
+}
+
+# Gate bar of a both-ends device raised to metal2 and run to a strip edge;
+# with no strip the stub stops at the via.
+proc gate_stub {bbox nf l end strip_edge} {
+    lassign $bbox x1 y1 x2 y2
+    set gx1 [expr {[column_x $bbox $l $nf 0] + 0.1}]
+    set gx2 [expr {[column_x $bbox $l $nf $nf] - 0.1}]
+    if {$end eq "top"} {
+        rect metal1 $gx1 [expr {$y2 - 0.23}] $gx2 [expr {$y2 + 0.6}]
+        stack via1 [expr {$gx1 + 0.1}] [expr {$y2 + 0.2}] [expr {$gx2 - 0.1}] [expr {$y2 + 0.5}]
+        if {$strip_edge ne ""} {
+            rect metal2 [expr {$gx1 + 0.04}] [expr {$y2 + 0.14}] [expr {$gx2 - 0.04}] $strip_edge
+            rect via2 [expr {$gx1 + 0.04}] [expr {$strip_edge - 0.7}] [expr {$gx2 - 0.04}] [expr {$strip_edge - 0.1}]
+        }
+    } else {
+        rect metal1 $gx1 [expr {$y1 + 0.23}] $gx2 [expr {$y1 - 0.6}]
+        stack via1 [expr {$gx1 + 0.1}] [expr {$y1 - 0.2}] [expr {$gx2 - 0.1}] [expr {$y1 - 0.5}]
+        if {$strip_edge ne ""} {
+            rect metal2 [expr {$gx1 + 0.04}] [expr {$y1 - 0.14}] [expr {$gx2 - 0.04}] $strip_edge
+            rect via2 [expr {$gx1 + 0.04}] [expr {$strip_edge + 0.7}] [expr {$gx2 - 0.04}] [expr {$strip_edge + 0.1}]
+        }
+    }
+}
+
+# CG bypass: the generator's array of 30 um plates in two columns, top
+# plates joined on TopMetal1 above the array and run down beside it to a via
+# stack on the CG strip, bottom plates taken down to the VSS rail.
+proc bypass_plates {plates edge side stack_x stack_y} {
+    set rows [expr {$plates / 2}]
+    set params [list w 30 l 30 nx 2 ny $rows]
+    lassign [device_size cap_cmim $params] width height
+    set x [expr {$side eq "left" ? $edge - $width : $edge}]
+    lassign [place cap_cmim $params $x 0] x1 y1 x2 y2
+    set ox [expr {($x1 + $x2) / 2.0}]
+    set top [expr {$y2}]
+    foreach cx [list [expr {$ox - 15.9}] [expr {$ox + 15.9}]] {
+        rect metal6 [expr {$cx - 0.82}] $top [expr {$cx + 0.82}] [expr {$top + 3.0}]
+        rect metal5 [expr {$cx - 0.5}] [lindex $::rail(VSS) 0] [expr {$cx + 0.5}] [expr {$y1 + 0.1}]
+        rect metal5 [expr {$cx - 3.0}] [lindex $::rail(VSS) 0] [expr {$cx + 3.0}] [expr {$y1 - 0.7}]
+        stack {via3 via4} [expr {$cx - 2.5}] [expr {[lindex $::rail(VSS) 0] + 0.4}] \
+            [expr {$cx + 2.5}] [expr {[lindex $::rail(VSS) 1] - 0.4}]
+    }
+    set riser [expr {$side eq "left" ? $x2 + 2.5 : $x1 - 2.5}]
+    rect metal6 [expr {$ox - 15.9 - 0.82}] [expr {$top + 1.0}] [expr {$ox + 15.9 + 0.82}] [expr {$top + 3.0}]
+    rect metal6 [expr {min($riser - 1.0, $ox)}] [expr {$top + 1.0}] [expr {max($riser + 1.0, $ox)}] [expr {$top + 3.0}]
+    rect metal6 [expr {$riser - 1.0}] [expr {$stack_y - 1.0}] [expr {$riser + 1.0}] [expr {$top + 3.0}]
+    rect metal6 [expr {min($riser, $stack_x) - 1.0}] [expr {$stack_y - 1.0}] [expr {max($riser, $stack_x) + 1.0}] [expr {$stack_y + 1.0}]
+    stack {via3 via4 via5} [expr {$stack_x - 0.5}] [expr {$stack_y - 0.5}] [expr {$stack_x + 0.5}] [expr {$stack_y + 0.5}]
+}
+
+# CG feed resistor above the CG strip: bottom end to the strip, top end to a
+# Metal4 riser down to the VDD rail. Returns the riser x.
+proc cg_feed {x y cg_strip} {
+    set bbox [place rppd {w 2 l 2 bar 0} $x $y]
+    lassign $bbox x1 y1 x2 y2
+    set xc [expr {($x1 + $x2) / 2.0}]
+    set yc [expr {($y1 + $y2) / 2.0}]
+    set r2 [expr {$yc - 1.0 - 0.26}]
+    set r1 [expr {$yc + 1.0 + 0.26}]
+    rect metal2 [expr {$xc - 0.3}] [lindex $cg_strip 0] [expr {$xc + 0.3}] $r2
+    rect via2 [expr {$xc - 0.3}] [expr {[lindex $cg_strip 0] + 0.1}] [expr {$xc + 0.3}] [expr {[lindex $cg_strip 1] - 0.1}]
+    set riser [expr {$x2 + 1.5}]
+    rect metal2 [expr {$xc - 0.3}] $r1 [expr {$xc + 0.3}] [expr {$y2 + 1.2}]
+    rect metal2 [expr {$xc - 0.3}] [expr {$y2 + 0.6}] [expr {$riser + 0.4}] [expr {$y2 + 1.2}]
+    stack {via2 via3} [expr {$riser - 0.25}] [expr {$y2 + 0.65}] [expr {$riser + 0.25}] [expr {$y2 + 1.15}]
+    rect metal4 [expr {$riser - 0.5}] [lindex $::rail(VDD) 0] [expr {$riser + 0.5}] [expr {$y2 + 1.2}]
+    stack via3 [expr {$riser - 0.4}] [expr {[lindex $::rail(VDD) 0] + 0.3}] [expr {$riser + 0.4}] [expr {[lindex $::rail(VDD) 1] - 0.3}]
+    return $riser
+}
+
+# South rails, top down
+set rail_nets {VSS VDD GHP_P GHP_N GLP_P GLP_N IREF EN MODE VBDH VBDL}
+set y -1.0
+foreach net $rail_nets {
+    set width [expr {$net in {VSS VDD} ? 3.0 : 1.0}]
+    set rail($net) [list [expr {$y - $width}] $y]
+    set y [expr {$y - $width - 1.0}]
+}
+
+
+# Mode-steering bias
+
+# Channel of Metal3 tracks, one per net. NMOS sit below it, top aligned
+# with the HP CS row, and reach up; PMOS and resistors sit above it and
+# reach down. The two sides never share an x range, so their Metal2 drops
+# cannot meet.
+set bias_nets {VSS VDD IREF EN MODE ENB ENA MODEB MODEA PH PL XHG XLG GHD GLD
+    DHG GHG DLG GLG DHD DLD VBDH VBDL GHP_P GHP_N GLP_P GLP_N}
+
+# name type w_finger l nf {D G S}
+set bias_lower_a {
+    MRHG  sg13_lv_nmos 15   0.13 1 {DHG GHG VSS}
+    MSHG  sg13_lv_nmos 2.5  0.13 4 {GHG GHG VSS}
+    -     gap          4    0    0 {}
+    MCHG  sg13_hv_nmos 5    0.45 4 {XHG VDD DHG}
+    MR0   sg13_hv_nmos 10   1.0  2 {IREF IREF VSS}
+    MRH   sg13_hv_nmos 10   1.0  2 {PH IREF VSS}
+    MRL   sg13_hv_nmos 10   1.0  2 {PL IREF VSS}
+    MI0N  sg13_hv_nmos 2    0.45 1 {ENB EN VSS}
+    MI1N  sg13_hv_nmos 2    0.45 1 {ENA ENB VSS}
+    MI2N  sg13_hv_nmos 2    0.45 1 {MODEB MODE VSS}
+    MI3N  sg13_hv_nmos 2    0.45 1 {MODEA MODEB VSS}
+    MCHD  sg13_hv_nmos 5    0.45 4 {GHD VDD DHD}
+    MRHD  sg13_hv_nmos 2.5  0.45 2 {DHD GHD VSS}
+    MCLD  sg13_hv_nmos 5    0.45 4 {GLD VDD DLD}
+    MRLD  sg13_hv_nmos 2.5  0.45 1 {DLD GLD VSS}
+    MDHG0 sg13_hv_nmos 4    0.45 2 {GHG ENB VSS}
+    MDHG1 sg13_hv_nmos 4    0.45 2 {GHG MODEB VSS}
+    MDHD0 sg13_hv_nmos 2    0.45 1 {GHD ENB VSS}
+    MDHD1 sg13_hv_nmos 2    0.45 1 {GHD MODEB VSS}
+    MDLG0 sg13_hv_nmos 2    0.45 1 {GLG ENB VSS}
+    MDLG1 sg13_hv_nmos 2    0.45 1 {GLG MODEA VSS}
+    MDLD0 sg13_hv_nmos 2    0.45 1 {GLD ENB VSS}
+    MDLD1 sg13_hv_nmos 2    0.45 1 {GLD MODEA VSS}
+    MDREF sg13_hv_nmos 4    0.45 1 {IREF ENB VSS}
+    MCLG  sg13_hv_nmos 5    0.45 4 {XLG VDD DLG}
+}
+set bias_lower_b {
+    MRLG  sg13_lv_nmos 5    0.13 1 {DLG GLG VSS}
+    MSLG  sg13_lv_nmos 5    0.13 1 {GLG GLG VSS}
+}
+set bias_upper {
+    MI0P  sg13_hv_pmos 4    0.4  1 {ENB EN VDD}
+    MI1P  sg13_hv_pmos 4    0.4  1 {ENA ENB VDD}
+    MI2P  sg13_hv_pmos 4    0.4  1 {MODEB MODE VDD}
+    MI3P  sg13_hv_pmos 4    0.4  1 {MODEA MODEB VDD}
+    MPH   sg13_hv_pmos 30   0.6  2 {PH PH VDD}
+    MPHG  sg13_hv_pmos 30   0.6  5 {XHG PH VDD}
+    MPHD  sg13_hv_pmos 30   0.6  6 {GHD PH VDD}
+    MUH0  sg13_hv_pmos 4    0.4  1 {PH ENA VDD}
+    MUH1  sg13_hv_pmos 4    0.4  1 {PH MODEA VDD}
+    MPL   sg13_hv_pmos 30   0.6  2 {PL PL VDD}
+    MPLG  sg13_hv_pmos 30   0.6  2 {XLG PL VDD}
+    MPLD  sg13_hv_pmos 30   0.6  2 {GLD PL VDD}
+    MUL0  sg13_hv_pmos 4    0.4  1 {PL ENA VDD}
+    MUL1  sg13_hv_pmos 4    0.4  1 {PL MODEB VDD}
+}
+# name w l {R1 R2}, R1 at the top
+set bias_resistors {
+    RSHG 1 34.35 {XHG GHG}
+    RSLG 1 84.35 {XLG GLG}
+    RHP  1 15.12 {GHG GHP_P}
+    RHN  1 15.12 {GHG GHP_N}
+    RLP  1 15.12 {GLG GLP_P}
+    RLN  1 15.12 {GLG GLP_N}
+    RBH  1 3.58  {GHD VBDH}
+    RBL  1 3.58  {GLD VBDL}
+}
+
+proc track_y {net} {
+    return $::track($net)
+}
+
+# Metal2 drop from (x, y) to a track, via2 on the track
+proc drop {x y net half} {
+    set ty [track_y $net]
+    if {$ty > $y} {
+        rect metal2 [expr {$x - $half}] $y [expr {$x + $half}] [expr {$ty + 0.25}]
+    } else {
+        rect metal2 [expr {$x - $half}] [expr {$ty - 0.25}] [expr {$x + $half}] $y
+    }
+    rect via2 [expr {$x - $half}] [expr {$ty - 0.15}] [expr {$x + $half}] [expr {$ty + 0.15}]
+}
+
+# A transistor next to the channel: contact columns straight to their
+# tracks, the gate bar run out to the right and dropped from there.
+# Returns the x where the next device may start.
+proc bias_mos {x y_edge side type w l nf nets} {
+    lassign $nets drain gate source
+    set contacts [expr {$side eq "lower" ? "top" : "bottom"}]
+    set params [mos_params $type $w $l $nf $contacts]
+    set bbox [place $type $params $x $y_edge [expr {$side eq "lower" ? "top" : "bottom"}]]
+    lassign $bbox x1 y1 x2 y2
+    if {$side eq "lower"} {
+        set column_end [expr {$y2 - 0.8}]
+        set bar [list [expr {$y2 - 0.23}] [expr {$y2 - 0.07}]]
+    } elseif {$type eq "sg13_hv_pmos"} {
+        set column_end [expr {$y1 + 1.0}]
+        set bar [list [expr {$y1 + 0.32}] [expr {$y1 + 0.48}]]
+    }
+    for {set k 0} {$k <= $nf} {incr k} {
+        drop [column_x $bbox $l $nf $k] $column_end [expr {$k % 2 ? $source : $drain}] 0.1
+    }
+    set gate_x [expr {$x2 + 0.6}]
+    set bar_y [expr {([lindex $bar 0] + [lindex $bar 1]) / 2.0}]
+    rect metal1 [column_x $bbox $l $nf 0.5] [lindex $bar 0] [expr {$gate_x + 0.25}] [lindex $bar 1]
+    rect metal1 [expr {$gate_x - 0.25}] [expr {$bar_y - 0.25}] [expr {$gate_x + 0.25}] [expr {$bar_y + 0.25}]
+    stack via1 [expr {$gate_x - 0.15}] [expr {$bar_y - 0.15}] [expr {$gate_x + 0.15}] [expr {$bar_y + 0.15}]
+    drop $gate_x $bar_y $gate 0.15
+    return [expr {$gate_x + 2.2}]
+}
+
+# rppd above the channel: bottom end straight down, top end over the right
+# side and down.
+proc bias_res {x y_edge w l nets} {
+    lassign $nets top_net bottom_net
+    set bbox [place rppd [list w $w l $l bar 0] $x $y_edge]
+    lassign $bbox x1 y1 x2 y2
+    set xc [expr {($x1 + $x2) / 2.0}]
+    set yc [expr {($y1 + $y2) / 2.0}]
+    drop $xc [expr {$yc - $l / 2.0 - 0.26}] $bottom_net 0.3
+    set side_x [expr {$x2 + 0.8}]
+    rect metal2 [expr {$xc - 0.3}] [expr {$yc + $l / 2.0 + 0.26}] [expr {$xc + 0.3}] [expr {$y2 + 1.2}]
+    rect metal2 [expr {$xc - 0.3}] [expr {$y2 + 0.6}] [expr {$side_x + 0.3}] [expr {$y2 + 1.2}]
+    drop $side_x [expr {$y2 + 1.2}] $top_net 0.3
+    return [expr {$side_x + 2.0}]
+}
+
+# MIM above the channel: top plate over a TopMetal1 tab to a stack, bottom
+# plate to another, each dropped on Metal4 to its track.
+proc bias_cap {x y size top_net} {
+    set bbox [place cap_cmim [list w $size l $size] $x $y]
+    lassign $bbox x1 y1 x2 y2
+    set xc [expr {($x1 + $x2) / 2.0}]
+    set stack_y [expr {$y1 - 3.0}]
+    rect metal6 [expr {$xc + 2.0}] [expr {$stack_y - 0.6}] [expr {$xc + 3.64}] [expr {$y1 + 4.0}]
+    stack {via3 via4 via5} [expr {$xc + 2.4}] [expr {$stack_y - 0.4}] [expr {$xc + 3.24}] [expr {$stack_y + 0.4}]
+    rect metal4 [expr {$xc + 2.4}] [expr {[track_y $top_net] - 0.3}] [expr {$xc + 3.24}] $stack_y
+    stack via3 [expr {$xc + 2.5}] [expr {[track_y $top_net] - 0.15}] [expr {$xc + 3.14}] [expr {[track_y $top_net] + 0.15}]
+    rect metal5 [expr {$xc - 6.0}] [expr {$stack_y - 0.6}] [expr {$xc - 4.0}] [expr {$y1 + 0.5}]
+    stack {via3 via4} [expr {$xc - 5.6}] [expr {$stack_y - 0.4}] [expr {$xc - 4.4}] [expr {$stack_y + 0.4}]
+    rect metal4 [expr {$xc - 5.6}] [expr {[track_y VSS] - 0.3}] [expr {$xc - 4.4}] $stack_y
+    stack via3 [expr {$xc - 5.5}] [expr {[track_y VSS] - 0.15}] [expr {$xc - 4.5}] [expr {[track_y VSS] + 0.15}]
+}
+
+proc draw_bias {x0 y_top} {
+    # channel
+    set y_channel [expr {$y_top + 3.4}]
+    set i 0
+    foreach net $::bias_nets {
+        set ::track($net) [expr {$y_channel + 0.6 + $i * 1.2}]
+        incr i
+    }
+    set y_upper [expr {$y_channel + 0.6 + ($i - 1) * 1.2 + 3.8}]
+
+    # drops to the south rails
+    set x [expr {$x0 + 1.0}]
+    foreach net $::rail_nets {
+        set ty [track_y $net]
+        rect metal4 [expr {$x - 0.5}] [lindex $::rail($net) 0] [expr {$x + 0.5}] [expr {$ty + 0.3}]
+        stack via3 [expr {$x - 0.4}] [expr {$ty - 0.15}] [expr {$x + 0.4}] [expr {$ty + 0.15}]
+        stack via3 [expr {$x - 0.4}] [expr {[lindex $::rail($net) 0] + 0.2}] [expr {$x + 0.4}] [expr {[lindex $::rail($net) 1] - 0.2}]
+        set x [expr {$x + 2.0}]
+    }
+
+    # lower side A
+    set x_a [expr {$x + 2.0}]
+    set x $x_a
+    foreach {name type w l nf nets} $::bias_lower_a {
+        if {$type eq "gap"} {
+            set x [expr {$x + $w}]
+            continue
+        }
+        set x [bias_mos $x $y_top lower $type $w $l $nf $nets]
+    }
+    set x_a2 $x
+    tap_band ptap [expr {$x_a - 1.5}] [expr {$y_top + 1.2}] $x_a2 [expr {$y_top + 2.2}]
+    stack via1 [expr {$x_a - 1.3}] [expr {$y_top + 1.45}] [expr {$x_a - 0.9}] [expr {$y_top + 1.95}]
+    drop [expr {$x_a - 1.1}] [expr {$y_top + 1.7}] VSS 0.2
+
+    # upper side: PMOS in one well with an ntap ring, then the resistors
+    set x_p [expr {$x_a2 + 4.0}]
+    set x [expr {$x_p + 3.0}]
+    set top $y_upper
+    foreach {name type w l nf nets} $::bias_upper {
+        set x [bias_mos $x $y_upper upper $type $w $l $nf $nets]
+        set top [expr {max($top, $y_upper + [lindex [device_size $type [mos_params $type $w $l $nf bottom]] 1])}]
+    }
+    set x_p2 [expr {$x + 1.0}]
+    set ring [list [expr {$x_p}] [expr {$y_upper - 2.6}] $x_p2 [expr {$top + 2.6}]]
+    lassign $ring rx1 ry1 rx2 ry2
+    rect nwell [expr {$rx1 - 0.6}] [expr {$ry1 - 0.6}] [expr {$rx2 + 0.6}] [expr {$ry2 + 0.6}]
+    tap_band ntap $rx1 $ry1 $rx2 [expr {$ry1 + 1.0}]
+    tap_band ntap $rx1 [expr {$ry2 - 1.0}] $rx2 $ry2
+    tap_band ntap $rx1 $ry1 [expr {$rx1 + 1.0}] $ry2
+    tap_band ntap [expr {$rx2 - 1.0}] $ry1 $rx2 $ry2
+    stack via1 [expr {$rx1 + 0.3}] [expr {$ry1 + 0.3}] [expr {$rx1 + 0.7}] [expr {$ry1 + 0.7}]
+    drop [expr {$rx1 + 0.5}] [expr {$ry1 + 0.5}] VDD 0.2
+
+    set x [expr {$rx2 + 4.0}]
+    foreach {name w l nets} $::bias_resistors {
+        set x [bias_res $x $y_upper $w $l $nets]
+    }
+
+    # lower side B, the LP replica
+    set x_b [expr {$x + 4.0}]
+    set x $x_b
+    foreach {name type w l nf nets} $::bias_lower_b {
+        set x [bias_mos $x $y_top lower $type $w $l $nf $nets]
+    }
+    tap_band ptap [expr {$x_b - 1.5}] [expr {$y_top + 1.2}] $x [expr {$y_top + 2.2}]
+    stack via1 [expr {$x_b - 1.3}] [expr {$y_top + 1.45}] [expr {$x_b - 0.9}] [expr {$y_top + 1.95}]
+    drop [expr {$x_b - 1.1}] [expr {$y_top + 1.7}] VSS 0.2
+    set x_end [expr {$x + 2.0}]
+
+    # loop compensation caps above side A
+    bias_cap [expr {$x_a + 10.0}] [expr {$y_upper + 4.0}] 18 XHG
+    bias_cap [expr {$x_a + 40.0}] [expr {$y_upper + 4.0}] 18 XLG
+
+    foreach net $::bias_nets {
+        set ty [track_y $net]
+        rect metal3 $x0 [expr {$ty - 0.25}] $x_end [expr {$ty + 0.25}]
+    }
+    return $x_end
+}
+
+# HP pair, bias, LP pair
+
+set hp [draw_pair 0 $hp_cs_finger_w $hp_cs_fingers $hp_cg_finger_w $hp_cg_fingers $hp_bypass_plates left]
+set bias_x0 [expr {[dict get $hp vdd_x] + 4.0}]
+set bias_x1 [draw_bias $bias_x0 [expr {5.6 + [lindex [device_size sg13_lv_nmos [mos_params sg13_lv_nmos $hp_cs_finger_w 0.13 [expr {$hp_cs_fingers % 4 == 0 ? 4 : 2}] both]] 1]}]]
+set lp_x0 [expr {$bias_x1 + 16.0}]
+set lp [draw_pair $lp_x0 $lp_cs_finger_w $lp_cs_fingers $lp_cg_finger_w $lp_cg_fingers $lp_bypass_plates right]
+
+# CS gate lines down to their rails
+foreach {pair p_net n_net} [list $hp GHP_P GHP_N $lp GLP_P GLP_N] {
+    foreach {key net} [list gp_x $p_net gn_x $n_net] {
+        set x [dict get $pair $key]
+        set top [dict get $pair [expr {$key eq "gp_x" ? "gp_top" : "gn_top"}]]
+        rect metal4 [expr {$x - 0.5}] [lindex $rail($net) 0] [expr {$x + 0.5}] $top
+        stack via3 [expr {$x - 0.4}] [expr {[lindex $rail($net) 0] + 0.2}] [expr {$x + 0.4}] [expr {[lindex $rail($net) 1] - 0.2}]
+    }
+}
+
+# south rails and their ports
+set core_x1 [expr {[dict get $hp x1] - 5.0}]
+set core_x2 [expr {[dict get $lp x2] + 5.0}]
+foreach net $rail_nets {
+    lassign $rail($net) y1 y2
+    rect metal3 $core_x1 $y1 $core_x2 $y2
+}
+foreach net {VDD VSS IREF EN MODE VBDH VBDL GHP_P GHP_N GLP_P GLP_N} {
+    lassign $rail($net) y1 y2
+    port_label $net metal3 $core_x1 $y1 [expr {$core_x1 + 2.0}] $y2
+}
+
+# tap ports on TopMetal2
+foreach {pair key net} [list $hp dp_pad HPP $hp dn_pad HPN $lp dp_pad LPP $lp dn_pad LPN] {
+    port_label $net metal7 {*}[dict get $pair $key]
+}
+
+select top cell
+writeall force
+gds write libpa_core_magic.gds
+quit -noprompt
