@@ -14,7 +14,8 @@ benv env 0 v = 'sqrt(8*100*1e-3*pow(10, (pstart_dbm + pstep_db*min(floor(time/tl
 
 .control
 set num_threads=1
-save v(env) v(out) v(vddpa) v(vdd) i(vpa) i(vdd) v(xpa.lpp) v(xpa.lpn) v(xpa.xamp.glp_p) v(xpa.xamp.glp_n) v(xpa.xamp.xcore.xhp.csp) v(xpa.xamp.xcore.xhp.csn) l.xpa.xtank.xxfmr.lap#branch l.xpa.xtank.xxfmr.lbp#branch
+* The core is simulated as extracted, where the inner net x1/n is x1_n.
+save v(env) v(out) v(vddpa) v(vdd) i(vpa) i(vdd) v(xpa.lpp) v(xpa.lpn) v(xpa.xamp.glp_p) v(xpa.xamp.glp_n) v(xpa.xamp.xcore.xhp_csp) v(xpa.xamp.xcore.xhp_csn) l.xpa.xtank.xxfmr.lap#branch l.xpa.xtank.xxfmr.lbp#branch
 let tstep = 1/(64*2.44e9)
 let tstop = 31*24/2.44e9
 tran $&tstep $&tstop 0 $&tstep
@@ -29,8 +30,8 @@ let lpn = v(xpa.lpn)
 let lpmin = 0.5*(lpp + lpn) - 0.5*abs(lpp - lpn)
 let glpp = v(xpa.xamp.glp_p)
 let glpn = v(xpa.xamp.glp_n)
-let csp = v(xpa.xamp.xcore.xhp.csp)
-let csn = v(xpa.xamp.xcore.xhp.csn)
+let csp = v(xpa.xamp.xcore.xhp_csp)
+let csn = v(xpa.xamp.xcore.xhp_csn)
 * pair currents on the P side: LPP takes only B+, HPP takes A+ less B+
 let ioff = -i(l.xpa.xtank.xxfmr.lbp)
 let ion = -i(l.xpa.xtank.xxfmr.lap) - ioff

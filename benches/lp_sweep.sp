@@ -14,7 +14,8 @@ benv env 0 v = 'sqrt(8*100*1e-3*pow(10, (pstart_dbm + pstep_db*min(floor(time/tl
 
 .control
 set num_threads=1
-save v(env) v(out) v(vddpa) v(vdd) i(vpa) i(vdd) v(xpa.xamp.ghp_p) v(xpa.xamp.ghp_n) v(xpa.xamp.xcore.xlp.csp) v(xpa.xamp.xcore.xlp.csn) l.xpa.xtank.xxfmr.lap#branch l.xpa.xtank.xxfmr.lbp#branch
+* The core is simulated as extracted, where the inner net x1/n is x1_n.
+save v(env) v(out) v(vddpa) v(vdd) i(vpa) i(vdd) v(xpa.xamp.ghp_p) v(xpa.xamp.ghp_n) v(xpa.xamp.xcore.xlp_csp) v(xpa.xamp.xcore.xlp_csn) l.xpa.xtank.xxfmr.lap#branch l.xpa.xtank.xxfmr.lbp#branch
 let tstep = 1/(64*2.44e9)
 let tstop = 31*24/2.44e9
 tran $&tstep $&tstop 0 $&tstep
@@ -26,8 +27,8 @@ let vdd = v(vdd)
 let idd = -i(vdd)
 let ghpp = v(xpa.xamp.ghp_p)
 let ghpn = v(xpa.xamp.ghp_n)
-let csp = v(xpa.xamp.xcore.xlp.csp)
-let csn = v(xpa.xamp.xcore.xlp.csn)
+let csp = v(xpa.xamp.xcore.xlp_csp)
+let csn = v(xpa.xamp.xcore.xlp_csn)
 * pair currents on the P side: LPP takes only B+, HPP takes A+ less B+
 let ion = -i(l.xpa.xtank.xxfmr.lbp)
 let ioff = -i(l.xpa.xtank.xxfmr.lap) - ion

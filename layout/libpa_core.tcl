@@ -2,17 +2,17 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/libpa_core.tcl
 
 # HP pair, per side
-set hp_cs_finger_w 15.0
-set hp_cs_fingers 40
-set hp_cg_finger_w 20.0
-set hp_cg_fingers 40
+set hp_cs_finger_w 25.0
+set hp_cs_fingers 24
+set hp_cg_finger_w 25.0
+set hp_cg_fingers 32
 set hp_bypass_plates 8
 
 # LP pair, per side
-set lp_cs_finger_w 5.0
-set lp_cs_fingers 10
-set lp_cg_finger_w 20.0
-set lp_cg_fingers 10
+set lp_cs_finger_w 12.5
+set lp_cs_fingers 4
+set lp_cg_finger_w 25.0
+set lp_cg_fingers 8
 set lp_bypass_plates 8
 
 # stale cells in the folder would be read back instead of generated
@@ -50,7 +50,7 @@ proc stack {vias x1 y1 x2 y2} {
     set above {via1 metal2 via2 metal3 via3 metal4 via4 metal5 via5 metal6 via6 metal7}
     foreach layer $vias {
         foreach metal [list [dict get $below $layer] [dict get $above $layer]] {
-            set grow [expr {$metal in {metal6 metal7} ? 0.5 : 0.06}]
+            set grow [expr {$metal in {metal6 metal7} ? 0.5 : ($layer eq "via5" ? 0.12 : 0.06)}]
             rect $metal [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
         }
     }
@@ -70,6 +70,7 @@ proc port_label {name layer x1 y1 x2 y2} {
 proc tap_band {kind x1 y1 x2 y2} {
     rect $kind $x1 $y1 $x2 $y2
     rect ${kind}c [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+    rect metal1 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
 }
 
 # Device placement
@@ -138,10 +139,13 @@ set probe_count 0
 # it, ptap ring with a bar between the rows, CG bypass plates on one side and
 # the CG feed resistor on the other. Returns the points the core wires to.
 proc draw_pair {x0 cs_w cs_n cg_w cg_n plates cap_side} {
-    set cs_unit [expr {$cs_n % 4 == 0 ? 4 : 2}]
-    set cg_unit [expr {$cg_n % 4 == 0 ? 4 : 2}]
-    set cs_params [mos_params sg13_lv_nmos $cs_w 0.13 $cs_unit both]
-    set cg_params [mos_params sg13_hv_nmos $cg_w 0.45 $cg_unit both]
+    set cs_unit [unit_fingers $cs_n]
+    set cg_unit [unit_fingers $cg_n]
+
+    # Drains take Metal2 over the upper part of their columns and sources
+    # over the lower part, so the two never run side by side on Metal2.
+    set cs_params [concat [mos_params sg13_lv_nmos $cs_w 0.13 $cs_unit both] {viasrc +30 viadrn -62}]
+    set cg_params [concat [mos_params sg13_hv_nmos $cg_w 0.45 $cg_unit both] {viasrc +50 viadrn -50}]
     set dummy_params [mos_params sg13_lv_nmos $cs_w 0.13 2 both]
     set unit_gap 1.2
 
@@ -186,11 +190,16 @@ proc draw_pair {x0 cs_w cs_n cg_w cg_n plates cap_side} {
     set ring_y2 [expr {$cg_y2 + 4.5}]
     set north [expr {$ring_y2 + 4.0}]
 
-    # bands across the rows, inside the contact columns
-    set cs_bands [bands [expr {$cs_y1 + 0.7}] [expr {$cs_y2 - 0.7}] 3]
-    set cg_bands [bands [expr {$cg_y1 + 0.7}] [expr {$cg_y2 - 0.7}] 4]
-    lassign $cs_bands band_vss band_cs_csp band_cs_csn
-    lassign $cg_bands band_cg_csp band_cg_csn band_dp band_dn
+    # bands across the rows, each inside the Metal2 of its columns
+    set cs_column [list [expr {$cs_y1 + 0.45}] [expr {$cs_y2 - 0.45}]]
+    set cg_column [list [expr {$cg_y1 + 0.45}] [expr {$cg_y2 - 0.45}]]
+    lassign [column_split $cs_column 0.30 0.62] cs_lower cs_upper
+    lassign [column_split $cg_column 0.50 0.50] cg_lower cg_upper
+    set band_vss [bands {*}$cs_lower 1 0.8]
+    lassign [bands {*}$cs_upper 2 0.8] band_cs_csp band_cs_csn
+    lassign [bands {*}$cg_lower 2 0.8] band_cg_csp band_cg_csn
+    lassign [bands {*}$cg_upper 2 1.6] band_dp band_dn
+    set band_vss [lindex $band_vss 0]
 
     # ptap ring and middle bar
     tap_band ptap $x0 0 $ring_x2 $ring_w
@@ -288,16 +297,9 @@ proc draw_pair {x0 cs_w cs_n cg_w cg_n plates cap_side} {
     }
     band_metal $band_cg_csp [lindex $csp_bar 0] $cg_rx2 metal4
     band_metal $band_cg_csn $cg_rx1 [lindex $csn_bar 1] metal4
-    band_metal $band_dp $cg_rx1 $cg_rx2 metal4
-    band_metal $band_dn $cg_rx1 $cg_rx2 metal4
-    band_metal $band_dp $cg_rx1 $cg_rx2 metal5
-    band_metal $band_dn $cg_rx1 $cg_rx2 metal5
     foreach gx $cg_gaps {
-        foreach band [list $band_cg_csp $band_cg_csn $band_dp $band_dn] {
-            gap_via via3 $gx $band
-        }
-        gap_via via4 $gx $band_dp
-        gap_via via4 $gx $band_dn
+        gap_via via3 $gx $band_cg_csp
+        gap_via via3 $gx $band_cg_csn
     }
 
     # cascode nodes: CS drains up to the CG sources at the row ends
@@ -323,12 +325,18 @@ proc draw_pair {x0 cs_w cs_n cg_w cg_n plates cap_side} {
 
     # taps: metal5 bands to top-metal straps, DP left and DN right
     # Each strap is half the row wide, far more than the 40 mA peak needs.
+    # The tap bands stay on Metal3 alone, which holds the 13 mA mean per
+    # side, and stack up to the strap between every pair of units.
     set dp_x [list $cg_rx1 [expr {$row_mid - 1.5}]]
     set dn_x [list [expr {$row_mid + 1.5}] $cg_rx2]
-    rect via5 [expr {[lindex $dp_x 0] + 0.6}] [expr {[lindex $band_dp 0] + 0.3}] \
-        [expr {[lindex $dp_x 1] - 0.6}] [expr {[lindex $band_dp 1] - 0.3}]
-    rect via5 [expr {[lindex $dn_x 0] + 0.6}] [expr {[lindex $band_dn 0] + 0.3}] \
-        [expr {[lindex $dn_x 1] - 0.6}] [expr {[lindex $band_dn 1] - 0.3}]
+    foreach gx $cg_gaps {
+        foreach {band strap} [list $band_dp $dp_x $band_dn $dn_x] {
+            if {$gx > [lindex $strap 0] + 0.8 && $gx < [lindex $strap 1] - 0.8} {
+                stack {via3 via4 via5} [expr {$gx - 0.31}] [expr {[lindex $band 0] + 0.2}] \
+                    [expr {$gx + 0.31}] [expr {[lindex $band 1] - 0.2}]
+            }
+        }
+    }
     rect metal6 [lindex $dp_x 0] [expr {[lindex $band_dp 0] - 0.3}] [lindex $dp_x 1] $north
     rect metal6 [lindex $dn_x 0] [expr {[lindex $band_dn 0] - 0.3}] [lindex $dn_x 1] $north
     set dp_pad [list [lindex $dp_x 0] [expr {$north - 8.0}] [expr {[lindex $dp_x 1] - 2.0}] $north]
@@ -373,9 +381,21 @@ proc draw_pair {x0 cs_w cs_n cg_w cg_n plates cap_side} {
         vdd_x $vdd_x res_x $res_x height $north]
 }
 
-# n equal bands between y1 and y2 with 0.8 um gaps
-proc bands {y1 y2 n} {
-    set gap 0.8
+proc unit_fingers {fingers} {
+    return [expr {$fingers % 4 == 0 && $fingers >= 8 ? 4 : 2}]
+}
+
+# Spans of a contact column that carry the generator's source and drain
+# Metal2, for source coverage from the bottom and drain coverage from the top
+proc column_split {column source drain} {
+    lassign $column y1 y2
+    set length [expr {$y2 - $y1}]
+    return [list [list [expr {$y1 + 0.15}] [expr {$y1 + $source * $length - 0.15}]] \
+        [list [expr {$y2 - $drain * $length + 0.15}] [expr {$y2 - 0.15}]]]
+}
+
+# n equal bands between y1 and y2
+proc bands {y1 y2 n gap} {
     set height [expr {($y2 - $y1 - ($n - 1) * $gap) / $n}]
     set result {}
     for {set i 0} {$i < $n} {incr i} {
@@ -493,9 +513,9 @@ set bias_nets {VSS VDD IREF EN MODE ENB ENA MODEB MODEA PH PL XHG XLG GHD GLD
 # name type w_finger l nf {D G S}
 set bias_lower_a {
     MRHG  sg13_lv_nmos 15   0.13 1 {DHG GHG VSS}
-    MSHG  sg13_lv_nmos 2.5  0.13 4 {GHG GHG VSS}
+    MSHG  sg13_lv_nmos 10   0.13 1 {GHG GHG VSS}
     -     gap          4    0    0 {}
-    MCHG  sg13_hv_nmos 5    0.45 4 {XHG VDD DHG}
+    MCHG  sg13_hv_nmos 10   0.45 2 {XHG VDD DHG}
     MR0   sg13_hv_nmos 10   1.0  2 {IREF IREF VSS}
     MRH   sg13_hv_nmos 10   1.0  2 {PH IREF VSS}
     MRL   sg13_hv_nmos 10   1.0  2 {PL IREF VSS}
@@ -503,12 +523,12 @@ set bias_lower_a {
     MI1N  sg13_hv_nmos 2    0.45 1 {ENA ENB VSS}
     MI2N  sg13_hv_nmos 2    0.45 1 {MODEB MODE VSS}
     MI3N  sg13_hv_nmos 2    0.45 1 {MODEA MODEB VSS}
-    MCHD  sg13_hv_nmos 5    0.45 4 {GHD VDD DHD}
-    MRHD  sg13_hv_nmos 2.5  0.45 2 {DHD GHD VSS}
-    MCLD  sg13_hv_nmos 5    0.45 4 {GLD VDD DLD}
+    MCHD  sg13_hv_nmos 10   0.45 2 {GHD VDD DHD}
+    MRHD  sg13_hv_nmos 5    0.45 1 {DHD GHD VSS}
+    MCLD  sg13_hv_nmos 10   0.45 2 {GLD VDD DLD}
     MRLD  sg13_hv_nmos 2.5  0.45 1 {DLD GLD VSS}
-    MDHG0 sg13_hv_nmos 4    0.45 2 {GHG ENB VSS}
-    MDHG1 sg13_hv_nmos 4    0.45 2 {GHG MODEB VSS}
+    MDHG0 sg13_hv_nmos 8    0.45 1 {GHG ENB VSS}
+    MDHG1 sg13_hv_nmos 8    0.45 1 {GHG MODEB VSS}
     MDHD0 sg13_hv_nmos 2    0.45 1 {GHD ENB VSS}
     MDHD1 sg13_hv_nmos 2    0.45 1 {GHD MODEB VSS}
     MDLG0 sg13_hv_nmos 2    0.45 1 {GLG ENB VSS}
@@ -516,7 +536,7 @@ set bias_lower_a {
     MDLD0 sg13_hv_nmos 2    0.45 1 {GLD ENB VSS}
     MDLD1 sg13_hv_nmos 2    0.45 1 {GLD MODEA VSS}
     MDREF sg13_hv_nmos 4    0.45 1 {IREF ENB VSS}
-    MCLG  sg13_hv_nmos 5    0.45 4 {XLG VDD DLG}
+    MCLG  sg13_hv_nmos 10   0.45 2 {XLG VDD DLG}
 }
 set bias_lower_b {
     MRLG  sg13_lv_nmos 5    0.13 1 {DLG GLG VSS}
@@ -639,6 +659,7 @@ proc draw_bias {x0 y_top} {
     # drops to the south rails
     set x [expr {$x0 + 1.0}]
     foreach net $::rail_nets {
+        set ::drop_x($net) $x
         set ty [track_y $net]
         rect metal4 [expr {$x - 0.5}] [lindex $::rail($net) 0] [expr {$x + 0.5}] [expr {$ty + 0.3}]
         stack via3 [expr {$x - 0.4}] [expr {$ty - 0.15}] [expr {$x + 0.4}] [expr {$ty + 0.15}]
@@ -725,16 +746,24 @@ foreach {pair p_net n_net} [list $hp GHP_P GHP_N $lp GLP_P GLP_N] {
     }
 }
 
-# south rails and their ports
+# south rails, each only as long as its connections, and their ports
 set core_x1 [expr {[dict get $hp x1] - 5.0}]
 set core_x2 [expr {[dict get $lp x2] + 5.0}]
+set reach(VSS) [list $core_x1 $core_x2]
+set reach(VDD) [list $core_x1 $core_x2]
+set reach(GHP_P) [list [dict get $hp gp_x] $drop_x(GHP_P)]
+set reach(GHP_N) [list [dict get $hp gn_x] $drop_x(GHP_N)]
+set reach(GLP_P) [list $drop_x(GLP_P) [dict get $lp gp_x]]
+set reach(GLP_N) [list $drop_x(GLP_N) [dict get $lp gn_x]]
+foreach net {IREF EN MODE VBDH VBDL} {
+    set reach($net) [list [expr {$drop_x($net) - 4.0}] $drop_x($net)]
+}
 foreach net $rail_nets {
     lassign $rail($net) y1 y2
-    rect metal3 $core_x1 $y1 $core_x2 $y2
-}
-foreach net {VDD VSS IREF EN MODE VBDH VBDL GHP_P GHP_N GLP_P GLP_N} {
-    lassign $rail($net) y1 y2
-    port_label $net metal3 $core_x1 $y1 [expr {$core_x1 + 2.0}] $y2
+    set x1 [expr {[tcl::mathfunc::min {*}$reach($net)] - 1.0}]
+    set x2 [expr {[tcl::mathfunc::max {*}$reach($net)] + 1.0}]
+    rect metal3 $x1 $y1 $x2 $y2
+    port_label $net metal3 $x1 $y1 [expr {$x1 + 2.0}] $y2
 }
 
 # tap ports on TopMetal2

@@ -11,16 +11,15 @@ xdriver VDD VSS INP INN VBDH VBDL GHP_P GHP_N GLP_P GLP_N libpa_driver
 xcore VDD VSS IREF EN MODE VBDH VBDL GHP_P GHP_N GLP_P GLP_N HPP HPN LPP LPN libpa_core
 
 * estimated wire loads
-* The driver outputs are the CS gate lines, so each G net carries its
-* 30 fF driver route and its 20 fF gate line.
+* kept: core to transformer on the taps, driver to core on the gate lines; the core's own nets are extracted
 cw_hpp HPP VSS 60f
 cw_hpn HPN VSS 60f
 cw_lpp LPP VSS 40f
 cw_lpn LPN VSS 40f
-cw_ghpp GHP_P VSS 50f
-cw_ghpn GHP_N VSS 50f
-cw_glpp GLP_P VSS 50f
-cw_glpn GLP_N VSS 50f
+cw_ghpp GHP_P VSS 30f
+cw_ghpn GHP_N VSS 30f
+cw_glpp GLP_P VSS 30f
+cw_glpn GLP_N VSS 30f
 cw_inp INP VSS 20f
 cw_inn INN VSS 20f
 .ends

@@ -169,7 +169,7 @@ C {devices/lab_pin.sym} 1220 420 0 1 {name=l92 lab=VDD}
 T {takes the feed current when MODEB is low} 1260 380 0 0 0.2 0.2 {}
 T {Replicas, cascode gates at VDD} 0 660 0 0 0.3 0.3 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 760 0 0 {name=MCHG l=0.45u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 760 0 0 {name=MCHG l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 730 0 1 {name=l93 lab=XHG}
 C {devices/lab_pin.sym} -20 760 0 0 {name=l94 lab=VDD}
 C {devices/lab_pin.sym} 20 790 0 1 {name=l95 lab=DHG}
@@ -188,7 +188,7 @@ C {devices/lab_pin.sym} 250 790 0 0 {name=l101 lab=XHG}
 C {devices/lab_pin.sym} 250 850 0 0 {name=l102 lab=GHG}
 T {9 kOhm level shift keeps the cascode saturated} 290 810 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 960 0 0 {name=MSHG l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 960 0 0 {name=MSHG l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 270 930 0 1 {name=l45 lab=GHG}
 C {devices/lab_pin.sym} 230 960 0 0 {name=l46 lab=GHG}
 C {devices/lab_pin.sym} 270 990 0 1 {name=l47 lab=VSS}
@@ -201,7 +201,7 @@ C {devices/lab_pin.sym} 450 790 0 0 {name=l103 lab=XHG}
 C {devices/lab_pin.sym} 450 850 0 0 {name=l104 lab=VSS}
 T {loop compensation} 490 810 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 760 0 0 {name=MCLG l=0.45u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 760 0 0 {name=MCLG l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 730 0 1 {name=l105 lab=XLG}
 C {devices/lab_pin.sym} 680 760 0 0 {name=l106 lab=VDD}
 C {devices/lab_pin.sym} 720 790 0 1 {name=l107 lab=DLG}
@@ -233,21 +233,21 @@ C {devices/lab_pin.sym} 1150 790 0 0 {name=l115 lab=XLG}
 C {devices/lab_pin.sym} 1150 850 0 0 {name=l116 lab=VSS}
 T {loop compensation} 1190 810 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 760 0 0 {name=MCHD l=0.45u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 760 0 0 {name=MCHD l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 730 0 1 {name=l117 lab=GHD}
 C {devices/lab_pin.sym} 1380 760 0 0 {name=l118 lab=VDD}
 C {devices/lab_pin.sym} 1420 790 0 1 {name=l119 lab=DHD}
 C {devices/lab_pin.sym} 1420 760 0 1 {name=l120 lab=VSS}
 T {puts the replica drain near the driver drain} 1460 720 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 880 0 0 {name=MRHD l=0.45u w=5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 880 0 0 {name=MRHD l=0.45u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 850 0 1 {name=l121 lab=DHD}
 C {devices/lab_pin.sym} 1380 880 0 0 {name=l122 lab=GHD}
 C {devices/lab_pin.sym} 1420 910 0 1 {name=l123 lab=VSS}
 C {devices/lab_pin.sym} 1420 880 0 1 {name=l124 lab=VSS}
 T {1/72 of the HP driver, 150 uA} 1460 840 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 760 0 0 {name=MCLD l=0.45u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 760 0 0 {name=MCLD l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 730 0 1 {name=l125 lab=GLD}
 C {devices/lab_pin.sym} 1980 760 0 0 {name=l126 lab=VDD}
 C {devices/lab_pin.sym} 2020 790 0 1 {name=l127 lab=DLD}
@@ -262,14 +262,14 @@ C {devices/lab_pin.sym} 2020 880 0 1 {name=l132 lab=VSS}
 T {1/24 of the LP driver, 50 uA} 2060 840 0 0 0.2 0.2 {}
 T {Line pull-downs} 0 1010 0 0 0.3 0.3 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1100 0 0 {name=MDHG0 l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1100 0 0 {name=MDHG0 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1070 0 1 {name=l133 lab=GHG}
 C {devices/lab_pin.sym} -20 1100 0 0 {name=l134 lab=ENB}
 C {devices/lab_pin.sym} 20 1130 0 1 {name=l135 lab=VSS}
 C {devices/lab_pin.sym} 20 1100 0 1 {name=l136 lab=VSS}
 T {holds GHG low when ENB is high, 8 um to empty the HP gate lines} 60 1060 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1220 0 0 {name=MDHG1 l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1220 0 0 {name=MDHG1 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1190 0 1 {name=l137 lab=GHG}
 C {devices/lab_pin.sym} -20 1220 0 0 {name=l138 lab=MODEB}
 C {devices/lab_pin.sym} 20 1250 0 1 {name=l139 lab=VSS}
