@@ -6,8 +6,9 @@ BENCHES := xfmr quiescent hp_sweep lp_sweep backoff h2 stability stress sequence
 CELLS := libpa_driver libpa_core
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout typical test check signoff pending clean
+.PHONY: all netlists layout picture typical test check signoff pending clean
 
 all: netlists layout
 
@@ -37,6 +38,10 @@ build/layout/libpa_core.gds: layout/libpa_core.tcl layout/extblock.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s build/layout/libpa_core_magic.gds || { echo "magic wrote no GDS of libpa_core" >&2; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py build/layout/libpa_core_magic.gds $@
+
+# picture of the drawn core for the datasheet, committed
+picture: build/layout/libpa_core.gds
+	$(PYTHON_EXE) layout/render.py $< doc/libpa_core.png
 
 # typical-corner results, one bench after another
 typical: netlists

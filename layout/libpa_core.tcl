@@ -4,8 +4,8 @@
 # HP pair, per side
 set hp_cs_finger_w 25.0
 set hp_cs_fingers 24
-set hp_cg_finger_w 25.0
-set hp_cg_fingers 32
+set hp_cg_finger_w 30.77
+set hp_cg_fingers 26
 set hp_bypass_plates 8
 
 # LP pair, per side
@@ -142,10 +142,13 @@ proc draw_pair {x0 cs_w cs_n cg_w cg_n plates cap_side} {
     set cs_unit [unit_fingers $cs_n]
     set cg_unit [unit_fingers $cg_n]
 
-    # Drains take Metal2 over the upper part of their columns and sources
-    # over the lower part, so the two never run side by side on Metal2.
-    set cs_params [concat [mos_params sg13_lv_nmos $cs_w 0.13 $cs_unit both] {viasrc +30 viadrn -62}]
-    set cg_params [concat [mos_params sg13_hv_nmos $cg_w 0.45 $cg_unit both] {viasrc +50 viadrn -50}]
+    # Sources take the outer columns of a unit and drains the inner ones,
+    # which the generator calls drain and source, so its drain Metal2 goes
+    # low and its source Metal2 high. Drains get Metal2 over the upper part
+    # of their columns and sources over the lower part, so the two never
+    # run side by side on Metal2.
+    set cs_params [cs_unit_params $cs_w $cs_n]
+    set cg_params [concat [mos_params sg13_hv_nmos $cg_w 0.45 $cg_unit both] {viadrn +50 viasrc -50}]
     set dummy_params [mos_params sg13_lv_nmos $cs_w 0.13 2 both]
     set unit_gap 1.2
 
@@ -239,7 +242,7 @@ proc draw_pair {x0 cs_w cs_n cg_w cg_n plates cap_side} {
             }
             for {set k 0} {$k <= $cs_unit} {incr k} {
                 set cx [column_x $bbox 0.13 $cs_unit $k]
-                column_via $cx [expr {$k % 2 ? $band_vss : $drain_band}]
+                column_via $cx [expr {$k % 2 ? $drain_band : $band_vss}]
             }
         }
         lappend gaps [expr {[lindex $bbox 2] + $unit_gap / 2.0}]
@@ -264,7 +267,7 @@ proc draw_pair {x0 cs_w cs_n cg_w cg_n plates cap_side} {
         }
         for {set k 0} {$k <= $cg_unit} {incr k} {
             set cx [column_x $bbox 0.45 $cg_unit $k]
-            column_via $cx [expr {$k % 2 ? $source_band : $drain_band}]
+            column_via $cx [expr {$k % 2 ? $drain_band : $source_band}]
         }
         lappend gaps [expr {[lindex $bbox 2] + $unit_gap / 2.0}]
         set x [expr {[lindex $bbox 2] + $unit_gap}]
@@ -379,6 +382,15 @@ proc draw_pair {x0 cs_w cs_n cg_w cg_n plates cap_side} {
         dp_pad $dp_pad dn_pad $dn_pad x1 [expr {min($x0, $cap_edge - 70)}] \
         x2 [expr {max($ring_x2, $cap_edge + 70)}] ring_x2 $ring_x2 cs_top $cs_y2 \
         vdd_x $vdd_x res_x $res_x height $north]
+}
+
+proc cs_unit_params {w fingers} {
+    return [concat [mos_params sg13_lv_nmos $w 0.13 [unit_fingers $fingers] both] {viadrn +30 viasrc -62}]
+}
+
+# top of a pair's CS row, where the bias lines up its replica
+proc cs_row_top {w fingers} {
+    return [expr {5.6 + [lindex [device_size sg13_lv_nmos [cs_unit_params $w $fingers]] 1]}]
 }
 
 proc unit_fingers {fingers} {
@@ -515,17 +527,17 @@ set bias_lower_a {
     MRHG  sg13_lv_nmos 15   0.13 1 {DHG GHG VSS}
     MSHG  sg13_lv_nmos 10   0.13 1 {GHG GHG VSS}
     -     gap          4    0    0 {}
-    MCHG  sg13_hv_nmos 10   0.45 2 {XHG VDD DHG}
-    MR0   sg13_hv_nmos 10   1.0  2 {IREF IREF VSS}
-    MRH   sg13_hv_nmos 10   1.0  2 {PH IREF VSS}
-    MRL   sg13_hv_nmos 10   1.0  2 {PL IREF VSS}
+    MCHG  sg13_hv_nmos 20   0.45 1 {XHG VDD DHG}
+    MR0   sg13_hv_nmos 20   1.0  1 {IREF IREF VSS}
+    MRH   sg13_hv_nmos 20   1.0  1 {PH IREF VSS}
+    MRL   sg13_hv_nmos 20   1.0  1 {PL IREF VSS}
     MI0N  sg13_hv_nmos 2    0.45 1 {ENB EN VSS}
     MI1N  sg13_hv_nmos 2    0.45 1 {ENA ENB VSS}
     MI2N  sg13_hv_nmos 2    0.45 1 {MODEB MODE VSS}
     MI3N  sg13_hv_nmos 2    0.45 1 {MODEA MODEB VSS}
-    MCHD  sg13_hv_nmos 10   0.45 2 {GHD VDD DHD}
+    MCHD  sg13_hv_nmos 20   0.45 1 {GHD VDD DHD}
     MRHD  sg13_hv_nmos 5    0.45 1 {DHD GHD VSS}
-    MCLD  sg13_hv_nmos 10   0.45 2 {GLD VDD DLD}
+    MCLD  sg13_hv_nmos 20   0.45 1 {GLD VDD DLD}
     MRLD  sg13_hv_nmos 2.5  0.45 1 {DLD GLD VSS}
     MDHG0 sg13_hv_nmos 8    0.45 1 {GHG ENB VSS}
     MDHG1 sg13_hv_nmos 8    0.45 1 {GHG MODEB VSS}
@@ -536,7 +548,7 @@ set bias_lower_a {
     MDLD0 sg13_hv_nmos 2    0.45 1 {GLD ENB VSS}
     MDLD1 sg13_hv_nmos 2    0.45 1 {GLD MODEA VSS}
     MDREF sg13_hv_nmos 4    0.45 1 {IREF ENB VSS}
-    MCLG  sg13_hv_nmos 10   0.45 2 {XLG VDD DLG}
+    MCLG  sg13_hv_nmos 20   0.45 1 {XLG VDD DLG}
 }
 set bias_lower_b {
     MRLG  sg13_lv_nmos 5    0.13 1 {DLG GLG VSS}
@@ -576,6 +588,7 @@ proc track_y {net} {
 
 # Metal2 drop from (x, y) to a track, via2 on the track
 proc drop {x y net half} {
+    lappend ::track_reach($net) $x
     set ty [track_y $net]
     if {$ty > $y} {
         rect metal2 [expr {$x - $half}] $y [expr {$x + $half}] [expr {$ty + 0.25}]
@@ -638,6 +651,8 @@ proc bias_cap {x y size top_net} {
     set stack_y [expr {$y1 - 3.0}]
     rect metal6 [expr {$xc + 2.0}] [expr {$stack_y - 0.6}] [expr {$xc + 3.64}] [expr {$y1 + 4.0}]
     stack {via3 via4 via5} [expr {$xc + 2.4}] [expr {$stack_y - 0.4}] [expr {$xc + 3.24}] [expr {$stack_y + 0.4}]
+    lappend ::track_reach($top_net) [expr {$xc + 2.82}]
+    lappend ::track_reach(VSS) [expr {$xc - 5.0}]
     rect metal4 [expr {$xc + 2.4}] [expr {[track_y $top_net] - 0.3}] [expr {$xc + 3.24}] $stack_y
     stack via3 [expr {$xc + 2.5}] [expr {[track_y $top_net] - 0.15}] [expr {$xc + 3.14}] [expr {[track_y $top_net] + 0.15}]
     rect metal5 [expr {$xc - 6.0}] [expr {$stack_y - 0.6}] [expr {$xc - 4.0}] [expr {$y1 + 0.5}]
@@ -646,7 +661,7 @@ proc bias_cap {x y size top_net} {
     stack via3 [expr {$xc - 5.5}] [expr {[track_y VSS] - 0.15}] [expr {$xc - 4.5}] [expr {[track_y VSS] + 0.15}]
 }
 
-proc draw_bias {x0 y_top} {
+proc draw_bias {x0 y_top y_top_b} {
     # channel
     set y_channel [expr {$y_top + 3.4}]
     set i 0
@@ -661,6 +676,7 @@ proc draw_bias {x0 y_top} {
     foreach net $::rail_nets {
         set ::drop_x($net) $x
         set ty [track_y $net]
+        lappend ::track_reach($net) $x
         rect metal4 [expr {$x - 0.5}] [lindex $::rail($net) 0] [expr {$x + 0.5}] [expr {$ty + 0.3}]
         stack via3 [expr {$x - 0.4}] [expr {$ty - 0.15}] [expr {$x + 0.4}] [expr {$ty + 0.15}]
         stack via3 [expr {$x - 0.4}] [expr {[lindex $::rail($net) 0] + 0.2}] [expr {$x + 0.4}] [expr {[lindex $::rail($net) 1] - 0.2}]
@@ -679,6 +695,7 @@ proc draw_bias {x0 y_top} {
     }
     set x_a2 $x
     tap_band ptap [expr {$x_a - 1.5}] [expr {$y_top + 1.2}] $x_a2 [expr {$y_top + 2.2}]
+    tap_band ptap [expr {$x_a - 1.5}] [expr {$y_top - 23.0}] $x_a2 [expr {$y_top - 22.0}]
     stack via1 [expr {$x_a - 1.3}] [expr {$y_top + 1.45}] [expr {$x_a - 0.9}] [expr {$y_top + 1.95}]
     drop [expr {$x_a - 1.1}] [expr {$y_top + 1.7}] VSS 0.2
 
@@ -710,20 +727,23 @@ proc draw_bias {x0 y_top} {
     set x_b [expr {$x + 4.0}]
     set x $x_b
     foreach {name type w l nf nets} $::bias_lower_b {
-        set x [bias_mos $x $y_top lower $type $w $l $nf $nets]
+        set x [bias_mos $x $y_top_b lower $type $w $l $nf $nets]
     }
-    tap_band ptap [expr {$x_b - 1.5}] [expr {$y_top + 1.2}] $x [expr {$y_top + 2.2}]
-    stack via1 [expr {$x_b - 1.3}] [expr {$y_top + 1.45}] [expr {$x_b - 0.9}] [expr {$y_top + 1.95}]
-    drop [expr {$x_b - 1.1}] [expr {$y_top + 1.7}] VSS 0.2
+    tap_band ptap [expr {$x_b - 1.5}] [expr {$y_top_b + 1.2}] $x [expr {$y_top_b + 2.2}]
+    stack via1 [expr {$x_b - 1.3}] [expr {$y_top_b + 1.45}] [expr {$x_b - 0.9}] [expr {$y_top_b + 1.95}]
+    drop [expr {$x_b - 1.1}] [expr {$y_top_b + 1.7}] VSS 0.2
     set x_end [expr {$x + 2.0}]
 
     # loop compensation caps above side A
     bias_cap [expr {$x_a + 10.0}] [expr {$y_upper + 4.0}] 18 XHG
     bias_cap [expr {$x_a + 40.0}] [expr {$y_upper + 4.0}] 18 XLG
 
+    # each track only as long as its drops
     foreach net $::bias_nets {
         set ty [track_y $net]
-        rect metal3 $x0 [expr {$ty - 0.25}] $x_end [expr {$ty + 0.25}]
+        set x1 [expr {[tcl::mathfunc::min {*}$::track_reach($net)] - 0.6}]
+        set x2 [expr {[tcl::mathfunc::max {*}$::track_reach($net)] + 0.6}]
+        rect metal3 $x1 [expr {$ty - 0.25}] $x2 [expr {$ty + 0.25}]
     }
     return $x_end
 }
@@ -732,7 +752,7 @@ proc draw_bias {x0 y_top} {
 
 set hp [draw_pair 0 $hp_cs_finger_w $hp_cs_fingers $hp_cg_finger_w $hp_cg_fingers $hp_bypass_plates left]
 set bias_x0 [expr {[dict get $hp vdd_x] + 4.0}]
-set bias_x1 [draw_bias $bias_x0 [expr {5.6 + [lindex [device_size sg13_lv_nmos [mos_params sg13_lv_nmos $hp_cs_finger_w 0.13 [expr {$hp_cs_fingers % 4 == 0 ? 4 : 2}] both]] 1]}]]
+set bias_x1 [draw_bias $bias_x0 [cs_row_top $hp_cs_finger_w $hp_cs_fingers] [cs_row_top $lp_cs_finger_w $lp_cs_fingers]]
 set lp_x0 [expr {$bias_x1 + 16.0}]
 set lp [draw_pair $lp_x0 $lp_cs_finger_w $lp_cs_fingers $lp_cg_finger_w $lp_cg_fingers $lp_bypass_plates right]
 

@@ -75,21 +75,21 @@ C {devices/lab_pin.sym} 920 -320 0 1 {name=l32 lab=VSS}
 T {inverter pull-down, sees the whole supply} 960 -360 0 0 0.2 0.2 {}
 T {IREF mirror, 25 uA units} 0 -170 0 0 0.3 0.3 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -60 0 0 {name=MR0 l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -60 0 0 {name=MR0 l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -90 0 1 {name=l33 lab=IREF}
 C {devices/lab_pin.sym} -20 -60 0 0 {name=l34 lab=IREF}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l35 lab=VSS}
 C {devices/lab_pin.sym} 20 -60 0 1 {name=l36 lab=VSS}
 T {IREF diode, two units for 50 uA} 60 -100 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 -60 0 0 {name=MRH l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -60 0 0 {name=MRH l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -90 0 1 {name=l37 lab=PH}
 C {devices/lab_pin.sym} 280 -60 0 0 {name=l38 lab=IREF}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 320 -60 0 1 {name=l40 lab=VSS}
 T {HP group feed} 360 -100 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 -60 0 0 {name=MRL l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -60 0 0 {name=MRL l=1u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -90 0 1 {name=l41 lab=PL}
 C {devices/lab_pin.sym} 580 -60 0 0 {name=l42 lab=IREF}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l43 lab=VSS}
@@ -169,7 +169,7 @@ C {devices/lab_pin.sym} 1220 420 0 1 {name=l92 lab=VDD}
 T {takes the feed current when MODEB is low} 1260 380 0 0 0.2 0.2 {}
 T {Replicas, cascode gates at VDD} 0 660 0 0 0.3 0.3 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 760 0 0 {name=MCHG l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 760 0 0 {name=MCHG l=0.45u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 730 0 1 {name=l93 lab=XHG}
 C {devices/lab_pin.sym} -20 760 0 0 {name=l94 lab=VDD}
 C {devices/lab_pin.sym} 20 790 0 1 {name=l95 lab=DHG}
@@ -201,7 +201,7 @@ C {devices/lab_pin.sym} 450 790 0 0 {name=l103 lab=XHG}
 C {devices/lab_pin.sym} 450 850 0 0 {name=l104 lab=VSS}
 T {loop compensation} 490 810 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 760 0 0 {name=MCLG l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 760 0 0 {name=MCLG l=0.45u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 730 0 1 {name=l105 lab=XLG}
 C {devices/lab_pin.sym} 680 760 0 0 {name=l106 lab=VDD}
 C {devices/lab_pin.sym} 720 790 0 1 {name=l107 lab=DLG}
@@ -233,7 +233,7 @@ C {devices/lab_pin.sym} 1150 790 0 0 {name=l115 lab=XLG}
 C {devices/lab_pin.sym} 1150 850 0 0 {name=l116 lab=VSS}
 T {loop compensation} 1190 810 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 760 0 0 {name=MCHD l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 760 0 0 {name=MCHD l=0.45u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 730 0 1 {name=l117 lab=GHD}
 C {devices/lab_pin.sym} 1380 760 0 0 {name=l118 lab=VDD}
 C {devices/lab_pin.sym} 1420 790 0 1 {name=l119 lab=DHD}
@@ -247,7 +247,7 @@ C {devices/lab_pin.sym} 1420 910 0 1 {name=l123 lab=VSS}
 C {devices/lab_pin.sym} 1420 880 0 1 {name=l124 lab=VSS}
 T {1/72 of the HP driver, 150 uA} 1460 840 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 760 0 0 {name=MCLD l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 760 0 0 {name=MCLD l=0.45u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 730 0 1 {name=l125 lab=GLD}
 C {devices/lab_pin.sym} 1980 760 0 0 {name=l126 lab=VDD}
 C {devices/lab_pin.sym} 2020 790 0 1 {name=l127 lab=DLD}

@@ -12,7 +12,7 @@ C {devices/ipin.sym} -380 -250 0 0 {name=p4 lab=GN}
 C {devices/iopin.sym} -380 -220 0 0 {name=p5 lab=DP}
 C {devices/iopin.sym} -380 -190 0 0 {name=p6 lab=DN}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -150 0 0 {name=M3 l=0.45u w=800u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -150 0 0 {name=M3 l=0.45u w=800u ng=26 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -180 0 1 {name=l1 lab=DP}
 C {devices/lab_pin.sym} -20 -150 0 0 {name=l2 lab=CG}
 C {devices/lab_pin.sym} 20 -120 0 1 {name=l3 lab=CSP}
@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} 20 30 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l8 lab=VSS}
 T {CS, 600 um for 40 mA peak from the 0.45 V gate swing the driver gives; 3 mA quiescent} 60 -40 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -150 0 0 {name=M4 l=0.45u w=800u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -150 0 0 {name=M4 l=0.45u w=800u ng=26 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -180 0 1 {name=l9 lab=DN}
 C {devices/lab_pin.sym} 380 -150 0 0 {name=l10 lab=CG}
 C {devices/lab_pin.sym} 420 -120 0 1 {name=l11 lab=CSN}
