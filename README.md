@@ -22,9 +22,10 @@ CG gates at VDD, bypassed. Tuning cap_cmim across HPP-HPN.
 
 ## Results
 
-This is the first cut: every block is transistors at the schematic level,
-with estimated wire loads, and no block is drawn yet. Every figure below is
-from the schematic, made by the whole `signoff run signoff/libpa.toml` that
+These are the first cut's figures, from before the core was drawn: every
+block is transistors at the schematic level, with estimated wire loads.
+The Layout section below gives what the drawn core changes. Every figure
+below is from the schematic, made by the whole `signoff run signoff/libpa.toml` that
 `.ci/run` starts (its report is `build/signoff/libpa/report.json`). A dash
 means that the bench's measurement stopped with an error at that corner,
 because the output never reached the level at which the row is read.
@@ -84,7 +85,7 @@ each.
 |---|---|---|
 | `libpa` | `spice/libpa.spice` | Top level with pins VDD VDDPA VSS INP INN EN MODE IREF OUT, estimated wire loads |
 | `libpa_driver` | `xschem/libpa_driver.sch` | 100 ohm rsil termination, an HP and an LP common-source section of sg13_hv_nmos with rsil loads |
-| `libpa_core` | `xschem/libpa_core.sch` | HP pair, LP pair and bias; the block that will be drawn |
+| `libpa_core` | `xschem/libpa_core.sch`, `layout/libpa_core.tcl` | HP pair, LP pair and bias, drawn in Magic and simulated extracted |
 | `libpa_hp_pair`, `libpa_lp_pair` | `xschem/` | sg13_lv_nmos CS under sg13_hv_nmos CG per side, CG gates tied, fed from VDD and bypassed |
 | `libpa_bias` | `xschem/libpa_bias.sch` | IREF mirror, a cascoded replica per bias line, rppd isolation, sg13_hv steering and inverters |
 | `libpa_xfmr`, `libpa_tank` | `spice/libpa_xfmr.spice` | Lumped transformer, C2 from OUT to VSS and the capacitor across the HP taps |
@@ -99,18 +100,99 @@ Drain efficiency is the fundamental power in the 50 ohm load over the DC
 power into VDDPA, the centre tap. Total supply power adds VDD, which feeds
 the driver and bias, and the 50 uA reference drawn from it.
 
+## Layout
+
+![libpa_core](doc/libpa_core.png)
+
+The core is drawn by `layout/libpa_core.tcl`, which places the kit's Magic
+device generators and wires them (`make layout`, into `build/layout`). The
+picture above is the GDS of that build, drawn by `make picture`; it shows
+the drawn core, not its extraction. From left to right: the HP bypass
+plates, the HP pair, the bias, the LP pair and its plates, with the rails
+and the pin labels along the bottom and the tap ports on TopMetal2 at the
+top of each pair.
+
+Each pair is a row of CS units in ABBA order with a dummy at each end,
+under a row of CG units, inside a ptap ring with a bar between the rows.
+The gates are contacted at both ends of every finger. Sources sit on the
+outer columns of each unit and drains on the inner ones, which keeps the
+tap capacitance near what the schematic models give. The drains of the CG
+row leave on Metal3 bands, stacked up to one TopMetal1 strap per side that
+carries the tap to its TopMetal2 port. The HP and LP replicas are the end
+devices of the bias, level with the CS row of their pair.
+
+Magic extracts every finger as its own device, so the fingers are wide to
+keep the extracted runs short. The finger counts in the schematics match
+the drawing:
+
+| Device | Fingers x width (um) |
+|---|---|
+| HP CS, per side | 24 x 25 |
+| HP CG, per side | 26 x 30.77 |
+| LP CS, per side | 4 x 12.5 |
+| LP CG, per side | 8 x 25 |
+| MRHG, MRLG, MSLG, MSHG | 1 finger each |
+| MCHG, MCLG, MCHD, MCLD, MR0, MRH, MRL | 1 finger each |
+| MRHD, MDHG0, MDHG1 | 1 finger each |
+
+Magic writes no EXTBlock over the rppd bodies, so `layout/extblock.py` adds
+it to the GDS that sign-off reads.
+
+`signoff run signoff/libpa_core.toml` judges the drawn core alone. Its
+bench `core` runs the core with its taps on the supply, its gate lines
+loaded by the driver's output coupling capacitors and 50 uA into IREF, and
+reads both pairs' quiescent currents at the taps through EN and MODE edges.
+The run took 19 s on the 8-core machine (62 s of CPU).
+
+| Figure | Value |
+|---|---|
+| Area | 115,600 um2 |
+| DRC (kit KLayout deck) | 0 errors |
+| LVS | match |
+| core.steer_db, typical / slow_cold / slow_hot / fast_cold | 72.3 / 75.3 / 69.2 / 75.6 dB (at least 20) |
+| Planted fault `cs_gate_other_side` | caught by LVS |
+
+The extraction changes these figures of the amplifier at typical, each from
+one `signoff sim signoff/libpa.toml BENCH --corner typical` with and without
+`--schematic` (schematic with the finger counts above):
+
+| Figure | Schematic | Extracted core |
+|---|---|---|
+| Capacitance on an HP tap, HP mode (fF) | 477.9 | 494.0 |
+| Capacitance on an LP tap, HP mode (fF) | 123.6 | 147.5 |
+| HP P1dB (dBm) | 9.32 | 12.16 |
+| HP drain efficiency at 10 dBm (%) | 25.10 | 25.05 |
+| Small-signal gain, lowest level of `hp_sweep` (dB) | 7.88 | 7.19 |
+| Second harmonic at the top level of `hp_sweep` (dBc) | -78.0 | -57.6 |
+| CPU time of `hp_sweep` (s) | 55 | 164 |
+
+The tap figures include the 60 fF and 40 fF estimated routes to the
+transformer, which stay in `spice/libpa.spice`. The extracted stage starts
+with less gain and expands more before it compresses, so its P1dB, read
+against the gain at the lowest level, lies higher. The larger second
+harmonic comes from the drawn imbalance between the sides (the DP strap and
+the CSP bar on the left, the DN strap and the CSN bar on the right). Under
+load from other runs the same extracted `hp_sweep` took up to 191 s. With the wider
+fingers the HP quiescent current is 7.8 mA at typical and 8.7 mA at
+fast_cold, on the schematic as on the extraction, against 6.3 mA with the
+first cut's 2.5 um fingers. The HP replica MRHG is one 15 um finger, and
+the CS current follows the ratio of the finger widths: with 15 um CS
+fingers it is 6.6 mA at typical, at the cost of 32 more extracted devices.
+
 ## Using it
 
 The PDK must be installed under `PDK_ROOT` (default `/opt/pdk`), with xschem,
-ngspice and `signoff` on the path. Two commands do everything from a fresh
-clone:
+ngspice, Magic and `signoff` on the path, and `PYTHON_EXE` naming a Python
+with the `klayout` module. Two commands do everything from a fresh clone:
 
 ```
 make typical      # builds the netlists and prints every bench's figures at the typical corner
 bash .ci/run      # installs what is missing, runs the tests and the whole sign-off (make check)
 ```
 
-`make test` runs only the tests of the measurement scripts.
+`make test` runs only the tests of the measurement scripts, `make layout`
+builds the core's layout and `make picture` redraws `doc/libpa_core.png`
+from it.
 
 The project needs `signoff`, the sign-off command installed on the machine.
 It runs every bench at the locked corners and judges each figure against the
@@ -124,7 +206,8 @@ signed off. SIGNOFF OPEN means that everything that failed is listed in
 |---|---|
 | `xschem/` | Leaf schematics and symbols |
 | `spice/` | Top level and transformer |
+| `layout/` | Magic script of the core, EXTBlock and picture scripts for KLayout |
 | `benches/` | One ngspice deck per bench, `libpa_bench.inc` (source, load, supplies), measurement scripts in Tcl |
-| `tests/` | Tests of the measurement scripts; own inputs in `tests/cases/` |
-| `signoff/` | `libpa.toml`, the copied limits, `pending` |
-| `doc/` | Design review table, design failure notes |
+| `tests/` | Tests of the measurement scripts, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `signoff/` | `libpa.toml`, `libpa_core.toml`, the copied limits, `pending` |
+| `doc/` | Design review table, design failure notes, picture of the core |
