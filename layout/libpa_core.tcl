@@ -179,15 +179,16 @@ proc draw_pair {x0 cs_w cs_n cg_w cg_n plates cap_side} {
 
     # y plan
     set strip_w 0.8
-    set cs_bot_b [list 2.2 3.0]
-    set cs_bot_a [list 3.8 4.6]
+    # the two sides' gate strips 2 um apart, to keep their coupling down
+    set cs_bot_b [list 1.6 2.4]
+    set cs_bot_a [list 4.4 5.0]
     set cs_y1 5.6
     set cs_y2 [expr {$cs_y1 + $cs_height}]
     set cs_top_a [list [expr {$cs_y2 + 1.0}] [expr {$cs_y2 + 1.8}]]
-    set cs_top_b [list [expr {$cs_y2 + 2.6}] [expr {$cs_y2 + 3.4}]]
-    set mid_bar [list [expr {$cs_y2 + 4.4}] [expr {$cs_y2 + 5.4}]]
-    set cg_bot [list [expr {$cs_y2 + 6.4}] [expr {$cs_y2 + 7.2}]]
-    set cg_y1 [expr {$cs_y2 + 8.0}]
+    set cs_top_b [list [expr {$cs_y2 + 3.8}] [expr {$cs_y2 + 4.6}]]
+    set mid_bar [list [expr {$cs_y2 + 5.6}] [expr {$cs_y2 + 6.6}]]
+    set cg_bot [list [expr {$cs_y2 + 7.6}] [expr {$cs_y2 + 8.4}]]
+    set cg_y1 [expr {$cs_y2 + 9.2}]
     set cg_y2 [expr {$cg_y1 + $cg_height}]
     set cg_top [list [expr {$cg_y2 + 1.0}] [expr {$cg_y2 + 2.0}]]
     set ring_y2 [expr {$cg_y2 + 4.5}]
@@ -504,7 +505,8 @@ proc cg_feed {x y cg_strip} {
 }
 
 # South rails, top down
-set rail_nets {VSS VDD GHP_P GHP_N GLP_P GLP_N IREF EN MODE VBDH VBDL}
+# gate line rails apart, with a short rail between each two
+set rail_nets {VSS VDD GHP_P IREF GHP_N EN GLP_P MODE GLP_N VBDH VBDL}
 set y -1.0
 foreach net $rail_nets {
     set width [expr {$net in {VSS VDD} ? 3.0 : 1.0}]
@@ -519,8 +521,10 @@ foreach net $rail_nets {
 # with the HP CS row, and reach up; PMOS and resistors sit above it and
 # reach down. The two sides never share an x range, so their Metal2 drops
 # cannot meet.
+# The four gate lines run the length of the channel, so each keeps a quiet
+# track or an empty one (-) between it and the next.
 set bias_nets {VSS VDD IREF EN MODE ENB ENA MODEB MODEA PH PL XHG XLG GHD GLD
-    DHG GHG DLG GLG DHD DLD VBDH VBDL GHP_P GHP_N GLP_P GLP_N}
+    DHG GHG DLG GLG DHD DLD GHP_P - VBDH GHP_N - GLP_P - VBDL GLP_N}
 
 # name type w_finger l nf {D G S}
 set bias_lower_a {
@@ -740,6 +744,9 @@ proc draw_bias {x0 y_top y_top_b} {
 
     # each track only as long as its drops
     foreach net $::bias_nets {
+        if {$net eq "-"} {
+            continue
+        }
         set ty [track_y $net]
         set x1 [expr {[tcl::mathfunc::min {*}$::track_reach($net)] - 0.6}]
         set x2 [expr {[tcl::mathfunc::max {*}$::track_reach($net)] + 0.6}]

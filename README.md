@@ -142,11 +142,11 @@ it to the GDS that sign-off reads.
 bench `core` runs the core with its taps on the supply, its gate lines
 loaded by the driver's output coupling capacitors and 50 uA into IREF, and
 reads both pairs' quiescent currents at the taps through EN and MODE edges.
-The run took 19 s on the 8-core machine (62 s of CPU).
+The run took 16 s on the 8-core machine (51 s of CPU).
 
 | Figure | Value |
 |---|---|
-| Area | 115,600 um2 |
+| Area | 117,800 um2 |
 | DRC (kit KLayout deck) | 0 errors |
 | LVS | match |
 | core.steer_db, typical / slow_cold / slow_hot / fast_cold | 72.3 / 75.3 / 69.2 / 75.6 dB (at least 20) |
