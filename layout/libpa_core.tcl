@@ -2,6 +2,9 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/libpa_core.tcl
 
 # HP pair, per side
+# Finger counts and plates must be even. CS fingers over 30 um or CG fingers
+# over 33 um leave diffusion more than 20 um from a ptap (LU.b). The
+# schematics' ng follow the finger counts.
 set hp_cs_finger_w 25.0
 set hp_cs_fingers 24
 set hp_cg_finger_w 30.77
@@ -178,7 +181,6 @@ proc draw_pair {x0 cs_w cs_n cg_w cg_n plates cap_side} {
     set row_mid [expr {($row_x1 + $row_x2) / 2.0}]
 
     # y plan
-    set strip_w 0.8
     # the two sides' gate strips 2 um apart, to keep their coupling down
     set cs_bot_b [list 1.6 2.4]
     set cs_bot_a [list 4.4 5.0]
@@ -377,12 +379,9 @@ proc draw_pair {x0 cs_w cs_n cg_w cg_n plates cap_side} {
     bypass_plates $plates $cap_edge $cap_side $stack_x $cg_y
     set vdd_x [cg_feed $res_x [expr {[lindex $cg_top 1] + 1.0}] $cg_top]
 
-    # CS gate lines down to their rails
-    set width [expr {$ring_x2 - $x0}]
     return [dict create gp_x $gp_x gn_x $gn_x gp_top [lindex $cs_top_a 1] gn_top [lindex $cs_top_b 1] \
         dp_pad $dp_pad dn_pad $dn_pad x1 [expr {min($x0, $cap_edge - 70)}] \
-        x2 [expr {max($ring_x2, $cap_edge + 70)}] ring_x2 $ring_x2 cs_top $cs_y2 \
-        vdd_x $vdd_x res_x $res_x height $north]
+        x2 [expr {max($ring_x2, $cap_edge + 70)}] vdd_x $vdd_x]
 }
 
 proc cs_unit_params {w fingers} {

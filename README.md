@@ -160,11 +160,11 @@ one `signoff sim signoff/libpa.toml BENCH --corner typical` with and without
 |---|---|---|
 | Capacitance on an HP tap, HP mode (fF) | 477.9 | 494.0 |
 | Capacitance on an LP tap, HP mode (fF) | 123.6 | 147.5 |
-| HP P1dB (dBm) | 9.32 | 12.16 |
-| HP drain efficiency at 10 dBm (%) | 25.10 | 25.05 |
-| Small-signal gain, lowest level of `hp_sweep` (dB) | 7.88 | 7.19 |
-| Second harmonic at the top level of `hp_sweep` (dBc) | -78.0 | -57.6 |
-| CPU time of `hp_sweep` (s) | 55 | 164 |
+| HP P1dB (dBm) | 9.32 | 12.18 |
+| HP drain efficiency at 10 dBm (%) | 25.10 | 25.04 |
+| Small-signal gain, lowest level of `hp_sweep` (dB) | 7.88 | 7.29 |
+| Second harmonic at the top level of `hp_sweep`, +9 dBm available (dBc) | -77.7 | -59.5 |
+| CPU time of `hp_sweep` (s) | 55 | 165 |
 
 The tap figures include the 60 fF and 40 fF estimated routes to the
 transformer, which stay in `spice/libpa.spice`. The extracted stage starts
