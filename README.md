@@ -172,7 +172,10 @@ with less gain and expands more before it compresses, so its P1dB, read
 against the gain at the lowest level, lies higher. The larger second
 harmonic comes from the drawn imbalance between the sides (the DP strap and
 the CSP bar on the left, the DN strap and the CSN bar on the right). Under
-load from other runs the same extracted `hp_sweep` took up to 191 s. With the wider
+load from other runs the same extracted `hp_sweep` took up to 191 s. With
+the extracted core, single runs at typical took 165 s of CPU for
+`hp_sweep`, 139 s for `lp_sweep`, 314 s for `backoff` (DE ratio 2.81) and
+91 s for `quiescent`, each run alone. With the wider
 fingers the HP quiescent current is 7.8 mA at typical and 8.7 mA at
 fast_cold, on the schematic as on the extraction, against 6.3 mA with the
 first cut's 2.5 um fingers. The HP replica MRHG is one 15 um finger, and
