@@ -206,21 +206,21 @@ C {devices/lab_pin.sym} 720 730 0 1 {name=l105 lab=XLG}
 C {devices/lab_pin.sym} 680 760 0 0 {name=l106 lab=VDD}
 C {devices/lab_pin.sym} 720 790 0 1 {name=l107 lab=DLG}
 C {devices/lab_pin.sym} 720 760 0 1 {name=l108 lab=VSS}
-T {1/10 of the LP CG} 760 720 0 0 0.2 0.2 {}
+T {1/12.5 of the LP CG} 760 720 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 880 0 0 {name=MRLG l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 880 0 0 {name=MRLG l=0.13u w=7.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 850 0 1 {name=l109 lab=DLG}
 C {devices/lab_pin.sym} 680 880 0 0 {name=l110 lab=GLG}
 C {devices/lab_pin.sym} 720 910 0 1 {name=l111 lab=VSS}
 C {devices/lab_pin.sym} 720 880 0 1 {name=l112 lab=VSS}
-T {1/10 of the LP CS, 25 uA} 760 840 0 0 0.2 0.2 {}
+T {1/14.7 of the LP CS, 25 uA} 760 840 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rppd.sym} 950 820 0 0 {name=RSLG w=1e-6 l=84.35e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 950 820 0 0 {name=RSLG w=1e-6 l=72.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 950 790 0 0 {name=l113 lab=XLG}
 C {devices/lab_pin.sym} 950 850 0 0 {name=l114 lab=GLG}
-T {22 kOhm level shift} 990 810 0 0 0.2 0.2 {}
+T {19 kOhm level shift} 990 810 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 950 960 0 0 {name=MSLG l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 950 960 0 0 {name=MSLG l=0.13u w=7.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 970 930 0 1 {name=l49 lab=GLG}
 C {devices/lab_pin.sym} 930 960 0 0 {name=l50 lab=GLG}
 C {devices/lab_pin.sym} 970 990 0 1 {name=l51 lab=VSS}
@@ -259,7 +259,7 @@ C {devices/lab_pin.sym} 2020 850 0 1 {name=l129 lab=DLD}
 C {devices/lab_pin.sym} 1980 880 0 0 {name=l130 lab=GLD}
 C {devices/lab_pin.sym} 2020 910 0 1 {name=l131 lab=VSS}
 C {devices/lab_pin.sym} 2020 880 0 1 {name=l132 lab=VSS}
-T {1/24 of the LP driver, 50 uA} 2060 840 0 0 0.2 0.2 {}
+T {1/25 of the LP driver, 50 uA} 2060 840 0 0 0.2 0.2 {}
 T {Line pull-downs} 0 1010 0 0 0.3 0.3 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1100 0 0 {name=MDHG0 l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}

@@ -75,7 +75,7 @@ C {sg13g2_pr/cap_cmim.sym} 1500 200 0 0 {name=COHN w=72.98e-6 l=72.98e-6 model=c
 C {devices/lab_pin.sym} 1500 170 0 0 {name=l25 lab=DRAIN_HP_N}
 C {devices/lab_pin.sym} 1500 230 0 0 {name=l26 lab=GHP_N}
 T {8 pF coupling, so 0.9 of the drain swing reaches the CS gate} 1540 190 0 0 0.2 0.2 {}
-T {LP section, about 1.2 mA per side} 0 380 0 0 0.3 0.3 {}
+T {LP section, about 1.3 mA per side} 0 380 0 0 0.3 0.3 {}
 
 C {sg13g2_pr/cap_cmim.sym} 0 540 0 0 {name=CILP w=31.62e-6 l=31.62e-6 model=cap_cmim spiceprefix=X m=1}
 C {devices/lab_pin.sym} 0 510 0 0 {name=l27 lab=INP}
@@ -87,22 +87,22 @@ C {devices/lab_pin.sym} 250 510 0 0 {name=l29 lab=VBDL}
 C {devices/lab_pin.sym} 250 570 0 0 {name=l30 lab=GATE_LP_P}
 T {3 kOhm gate feed} 290 530 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 720 0 0 {name=MLP l=0.45u w=60u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 720 0 0 {name=MLP l=0.45u w=62.5u ng=25 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 690 0 1 {name=l31 lab=DRAIN_LP_P}
 C {devices/lab_pin.sym} -20 720 0 0 {name=l32 lab=GATE_LP_P}
 C {devices/lab_pin.sym} 20 750 0 1 {name=l33 lab=VSS}
 C {devices/lab_pin.sym} 20 720 0 1 {name=l34 lab=VSS}
 T {2.5 um fingers, the bias replica copies one or two} 60 680 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rsil.sym} 250 720 0 0 {name=RLLP w=2e-6 l=127.92e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 250 720 0 0 {name=RLLP w=2e-6 l=88e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 250 690 0 0 {name=l35 lab=VDD}
 C {devices/lab_pin.sym} 250 750 0 0 {name=l36 lab=DRAIN_LP_P}
-T {450 ohm load} 290 710 0 0 0.2 0.2 {}
+T {310 ohm load, so the drain rises fast enough to lift the LP CS gate at 1.35 V} 290 710 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} 500 720 0 0 {name=COLP w=22.36e-6 l=22.36e-6 model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 500 720 0 0 {name=COLP w=28.3e-6 l=28.3e-6 model=cap_cmim spiceprefix=X m=1}
 C {devices/lab_pin.sym} 500 690 0 0 {name=l37 lab=DRAIN_LP_P}
 C {devices/lab_pin.sym} 500 750 0 0 {name=l38 lab=GLP_P}
-T {0.75 pF coupling, so the LP gate bias line has less charge to take up at turn-on} 540 710 0 0 0.2 0.2 {}
+T {1.2 pF coupling; larger pushes the LP CS gate past its rating at the HP to LP edge} 540 710 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 1000 540 0 0 {name=CILN w=31.62e-6 l=31.62e-6 model=cap_cmim spiceprefix=X m=1}
 C {devices/lab_pin.sym} 1000 510 0 0 {name=l39 lab=INN}
@@ -114,19 +114,19 @@ C {devices/lab_pin.sym} 1250 510 0 0 {name=l41 lab=VBDL}
 C {devices/lab_pin.sym} 1250 570 0 0 {name=l42 lab=GATE_LP_N}
 T {3 kOhm gate feed} 1290 530 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 720 0 0 {name=MLN l=0.45u w=60u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 720 0 0 {name=MLN l=0.45u w=62.5u ng=25 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 690 0 1 {name=l43 lab=DRAIN_LP_N}
 C {devices/lab_pin.sym} 980 720 0 0 {name=l44 lab=GATE_LP_N}
 C {devices/lab_pin.sym} 1020 750 0 1 {name=l45 lab=VSS}
 C {devices/lab_pin.sym} 1020 720 0 1 {name=l46 lab=VSS}
 T {2.5 um fingers, the bias replica copies one or two} 1060 680 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rsil.sym} 1250 720 0 0 {name=RLLN w=2e-6 l=127.92e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1250 720 0 0 {name=RLLN w=2e-6 l=88e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1250 690 0 0 {name=l47 lab=VDD}
 C {devices/lab_pin.sym} 1250 750 0 0 {name=l48 lab=DRAIN_LP_N}
-T {450 ohm load} 1290 710 0 0 0.2 0.2 {}
+T {310 ohm load, so the drain rises fast enough to lift the LP CS gate at 1.35 V} 1290 710 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} 1500 720 0 0 {name=COLN w=22.36e-6 l=22.36e-6 model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 1500 720 0 0 {name=COLN w=28.3e-6 l=28.3e-6 model=cap_cmim spiceprefix=X m=1}
 C {devices/lab_pin.sym} 1500 690 0 0 {name=l49 lab=DRAIN_LP_N}
 C {devices/lab_pin.sym} 1500 750 0 0 {name=l50 lab=GLP_N}
-T {0.75 pF coupling, so the LP gate bias line has less charge to take up at turn-on} 1540 710 0 0 0.2 0.2 {}
+T {1.2 pF coupling; larger pushes the LP CS gate past its rating at the HP to LP edge} 1540 710 0 0 0.2 0.2 {}

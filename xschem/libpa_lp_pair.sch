@@ -12,28 +12,28 @@ C {devices/ipin.sym} -380 -250 0 0 {name=p4 lab=GN}
 C {devices/iopin.sym} -380 -220 0 0 {name=p5 lab=DP}
 C {devices/iopin.sym} -380 -190 0 0 {name=p6 lab=DN}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -150 0 0 {name=M3 l=0.45u w=200u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -150 0 0 {name=M3 l=0.45u w=250u ng=50 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -180 0 1 {name=l1 lab=DP}
 C {devices/lab_pin.sym} -20 -150 0 0 {name=l2 lab=CG}
 C {devices/lab_pin.sym} 20 -120 0 1 {name=l3 lab=CSP}
 C {devices/lab_pin.sym} 20 -150 0 1 {name=l4 lab=VSS}
-T {CG, a quarter of the HP one for a quarter of its current} 60 -190 0 0 0.2 0.2 {}
+T {CG 250 um, as wide as the 80 to 160 fF LP tap budget allows, for headroom at the current peak at 1.35 V} 60 -190 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=50u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=110u ng=44 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l5 lab=CSP}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l6 lab=GP}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l8 lab=VSS}
-T {CS, a quarter of the HP one, class B or below} 60 -40 0 0 0.2 0.2 {}
+T {CS 110 um, near class B; wide so that the CG source falls low at the current peak} 60 -40 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -150 0 0 {name=M4 l=0.45u w=200u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -150 0 0 {name=M4 l=0.45u w=250u ng=50 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -180 0 1 {name=l9 lab=DN}
 C {devices/lab_pin.sym} 380 -150 0 0 {name=l10 lab=CG}
 C {devices/lab_pin.sym} 420 -120 0 1 {name=l11 lab=CSN}
 C {devices/lab_pin.sym} 420 -150 0 1 {name=l12 lab=VSS}
 T {matches M3} 460 -190 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M2 l=0.13u w=50u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M2 l=0.13u w=110u ng=44 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l13 lab=CSN}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l14 lab=GN}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l15 lab=VSS}
