@@ -206,7 +206,7 @@ C {devices/lab_pin.sym} 720 730 0 1 {name=l105 lab=XLG}
 C {devices/lab_pin.sym} 680 760 0 0 {name=l106 lab=VDD}
 C {devices/lab_pin.sym} 720 790 0 1 {name=l107 lab=DLG}
 C {devices/lab_pin.sym} 720 760 0 1 {name=l108 lab=VSS}
-T {1/12.5 of the LP CG} 760 720 0 0 0.2 0.2 {}
+T {1/10 of the LP CG} 760 720 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 880 0 0 {name=MRLG l=0.13u w=7.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 850 0 1 {name=l109 lab=DLG}

@@ -12,12 +12,12 @@ C {devices/ipin.sym} -380 -250 0 0 {name=p4 lab=GN}
 C {devices/iopin.sym} -380 -220 0 0 {name=p5 lab=DP}
 C {devices/iopin.sym} -380 -190 0 0 {name=p6 lab=DN}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -150 0 0 {name=M3 l=0.45u w=250u ng=50 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -150 0 0 {name=M3 l=0.45u w=200u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -180 0 1 {name=l1 lab=DP}
 C {devices/lab_pin.sym} -20 -150 0 0 {name=l2 lab=CG}
 C {devices/lab_pin.sym} 20 -120 0 1 {name=l3 lab=CSP}
 C {devices/lab_pin.sym} 20 -150 0 1 {name=l4 lab=VSS}
-T {CG 250 um, as wide as the 80 to 160 fF LP tap budget allows, for headroom at the current peak at 1.35 V} 60 -190 0 0 0.2 0.2 {}
+T {CG 200 um. Wider gives more LP current at 1.35 V but costs HP drain efficiency, because in HP mode the off CG moves the charge of this cascode node every cycle.} 60 -190 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=110u ng=44 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l5 lab=CSP}
@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} 20 30 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l8 lab=VSS}
 T {CS 110 um, near class B; wide so that the CG source falls low at the current peak} 60 -40 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -150 0 0 {name=M4 l=0.45u w=250u ng=50 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -150 0 0 {name=M4 l=0.45u w=200u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -180 0 1 {name=l9 lab=DN}
 C {devices/lab_pin.sym} 380 -150 0 0 {name=l10 lab=CG}
 C {devices/lab_pin.sym} 420 -120 0 1 {name=l11 lab=CSN}
