@@ -102,7 +102,7 @@ T {310 ohm load, so the drain rises fast enough to lift the LP CS gate at 1.35 V
 C {sg13g2_pr/cap_cmim.sym} 500 720 0 0 {name=COLP w=28.3e-6 l=28.3e-6 model=cap_cmim spiceprefix=X m=1}
 C {devices/lab_pin.sym} 500 690 0 0 {name=l37 lab=DRAIN_LP_P}
 C {devices/lab_pin.sym} 500 750 0 0 {name=l38 lab=GLP_P}
-T {1.2 pF coupling; larger pushes the LP CS gate past its rating at the HP to LP edge} 540 710 0 0 0.2 0.2 {}
+T {1.2 pF coupling. 1.5 pF once pushed the LP CS gate past its rating at the HP to LP edge.} 540 710 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 1000 540 0 0 {name=CILN w=31.62e-6 l=31.62e-6 model=cap_cmim spiceprefix=X m=1}
 C {devices/lab_pin.sym} 1000 510 0 0 {name=l39 lab=INN}
@@ -129,4 +129,4 @@ T {310 ohm load, so the drain rises fast enough to lift the LP CS gate at 1.35 V
 C {sg13g2_pr/cap_cmim.sym} 1500 720 0 0 {name=COLN w=28.3e-6 l=28.3e-6 model=cap_cmim spiceprefix=X m=1}
 C {devices/lab_pin.sym} 1500 690 0 0 {name=l49 lab=DRAIN_LP_N}
 C {devices/lab_pin.sym} 1500 750 0 0 {name=l50 lab=GLP_N}
-T {1.2 pF coupling; larger pushes the LP CS gate past its rating at the HP to LP edge} 1540 710 0 0 0.2 0.2 {}
+T {1.2 pF coupling. 1.5 pF once pushed the LP CS gate past its rating at the HP to LP edge.} 1540 710 0 0 0.2 0.2 {}
