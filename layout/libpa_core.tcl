@@ -12,8 +12,8 @@ set hp_cg_fingers 26
 set hp_bypass_plates 8
 
 # LP pair, per side
-set lp_cs_finger_w 12.5
-set lp_cs_fingers 4
+set lp_cs_finger_w 13.75
+set lp_cs_fingers 8
 set lp_cg_finger_w 25.0
 set lp_cg_fingers 8
 set lp_bypass_plates 8
@@ -527,7 +527,7 @@ set bias_nets {VSS VDD IREF EN MODE ENB ENA MODEB MODEA PH PL XHG XLG GHD GLD
 
 # name type w_finger l nf {D G S}
 set bias_lower_a {
-    MRHG  sg13_lv_nmos 18   0.13 1 {DHG GHG VSS}
+    MRHG  sg13_lv_nmos 25   0.13 1 {DHG GHG VSS}
     MSHG  sg13_lv_nmos 10   0.13 1 {GHG GHG VSS}
     -     gap          4    0    0 {}
     MCHG  sg13_hv_nmos 20   0.45 1 {XHG VDD DHG}
@@ -554,8 +554,8 @@ set bias_lower_a {
     MCLG  sg13_hv_nmos 20   0.45 1 {XLG VDD DLG}
 }
 set bias_lower_b {
-    MRLG  sg13_lv_nmos 5    0.13 1 {DLG GLG VSS}
-    MSLG  sg13_lv_nmos 5    0.13 1 {GLG GLG VSS}
+    MRLG  sg13_lv_nmos 7.5  0.13 1 {DLG GLG VSS}
+    MSLG  sg13_lv_nmos 7.5  0.13 1 {GLG GLG VSS}
 }
 set bias_upper {
     MI0P  sg13_hv_pmos 4    0.4  1 {ENB EN VDD}
@@ -576,7 +576,7 @@ set bias_upper {
 # name w l {R1 R2}, R1 at the top
 set bias_resistors {
     RSHG 1 34.35 {XHG GHG}
-    RSLG 1 84.35 {XLG GLG}
+    RSLG 1 72.8 {XLG GLG}
     RHP  1 15.12 {GHG GHP_P}
     RHN  1 15.12 {GHG GHP_N}
     RLP  1 15.12 {GLG GLP_P}
