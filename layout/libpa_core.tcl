@@ -527,7 +527,7 @@ set bias_nets {VSS VDD IREF EN MODE ENB ENA MODEB MODEA PH PL XHG XLG GHD GLD
 
 # name type w_finger l nf {D G S}
 set bias_lower_a {
-    MRHG  sg13_lv_nmos 25   0.13 1 {DHG GHG VSS}
+    MRHG  sg13_lv_nmos 12.5 0.13 2 {DHG GHG VSS}
     MSHG  sg13_lv_nmos 10   0.13 1 {GHG GHG VSS}
     -     gap          4    0    0 {}
     MCHG  sg13_hv_nmos 20   0.45 1 {XHG VDD DHG}

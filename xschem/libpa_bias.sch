@@ -176,12 +176,12 @@ C {devices/lab_pin.sym} 20 790 0 1 {name=l95 lab=DHG}
 C {devices/lab_pin.sym} 20 760 0 1 {name=l96 lab=VSS}
 T {1/40 of the HP CG} 60 720 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=MRHG l=0.13u w=25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=MRHG l=0.13u w=25u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 850 0 1 {name=l97 lab=DHG}
 C {devices/lab_pin.sym} -20 880 0 0 {name=l98 lab=GHG}
 C {devices/lab_pin.sym} 20 910 0 1 {name=l99 lab=VSS}
 C {devices/lab_pin.sym} 20 880 0 1 {name=l100 lab=VSS}
-T {one finger of the HP CS, so the pair idles near 5.3 mA} 60 840 0 0 0.2 0.2 {}
+T {25 um, 1/24 of the HP CS, so the pair idles near 5.3 mA} 60 840 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rppd.sym} 250 820 0 0 {name=RSHG w=1e-6 l=34.35e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 250 790 0 0 {name=l101 lab=XHG}
