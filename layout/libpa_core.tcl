@@ -554,7 +554,7 @@ set bias_lower_a {
     MCLG  sg13_hv_nmos 20   0.45 1 {XLG VDD DLG}
 }
 set bias_lower_b {
-    MRLG  sg13_lv_nmos 7.5  0.13 1 {DLG GLG VSS}
+    MRLG  sg13_lv_nmos 12   0.13 1 {DLG GLG VSS}
     MSLG  sg13_lv_nmos 7.5  0.13 1 {GLG GLG VSS}
 }
 set bias_upper {

@@ -68,6 +68,6 @@ Xc2 OUT VSS cap_cmim w=34.7u l=34.7u m=1
 * bench prints them at typical). To retune, take 50 fF off
 * for every extra 0.1 pF on each HP tap, and about 92 fF for every extra 0.05 pF
 * on each LP tap.
-Xchp HPP HPN cap_cmim w=19.15u l=19.15u m=1
+Xchp HPP HPN cap_cmim w=17.6u l=17.6u m=1
 
 .ends libpa_tank

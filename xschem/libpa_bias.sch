@@ -208,12 +208,12 @@ C {devices/lab_pin.sym} 720 790 0 1 {name=l107 lab=DLG}
 C {devices/lab_pin.sym} 720 760 0 1 {name=l108 lab=VSS}
 T {1/10 of the LP CG} 760 720 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 880 0 0 {name=MRLG l=0.13u w=7.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 880 0 0 {name=MRLG l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 850 0 1 {name=l109 lab=DLG}
 C {devices/lab_pin.sym} 680 880 0 0 {name=l110 lab=GLG}
 C {devices/lab_pin.sym} 720 910 0 1 {name=l111 lab=VSS}
 C {devices/lab_pin.sym} 720 880 0 1 {name=l112 lab=VSS}
-T {1/14.7 of the LP CS, 25 uA} 760 840 0 0 0.2 0.2 {}
+T {12 um, 31 uA of the 50 uA feed; the LP pair idles near 0.75 mA} 760 840 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rppd.sym} 950 820 0 0 {name=RSLG w=1e-6 l=72.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 950 790 0 0 {name=l113 lab=XLG}
@@ -225,7 +225,7 @@ C {devices/lab_pin.sym} 970 930 0 1 {name=l49 lab=GLG}
 C {devices/lab_pin.sym} 930 960 0 0 {name=l50 lab=GLG}
 C {devices/lab_pin.sym} 970 990 0 1 {name=l51 lab=VSS}
 C {devices/lab_pin.sym} 970 960 0 1 {name=l52 lab=VSS}
-T {level-shift sink, a copy of MRLG for 25 uA} 1010 920 0 0 0.2 0.2 {}
+T {level-shift sink, 19 uA of the 50 uA feed} 1010 920 0 0 0.2 0.2 {}
 T {A diode rather than a mirror, so it takes almost nothing while the line is still low and the whole 50 uA charges the line. A fixed 25 uA sink leaves the line only 5 to 20 uA at 1.35 V, where XLG runs out of PMOS headroom.} 1010 990 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 1150 820 0 0 {name=CXLG w=18e-6 l=18e-6 model=cap_cmim spiceprefix=X m=1}
