@@ -44,7 +44,7 @@ picture: build/layout/libpa_core.gds
 	$(PYTHON_EXE) layout/render.py $< doc/libpa_core.png
 
 # typical-corner results, one bench after another
-typical: netlists
+typical: netlists layout
 	@for bench in $(BENCHES); do \
 	    signoff sim $(CONFIG) $$bench --corner typical || exit 1; \
 	done

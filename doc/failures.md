@@ -157,3 +157,79 @@ The sequence measurement first saw a time step that was not uniform, because
 `wrdata` printed the time column to six digits and neighbouring samples
 collapsed onto one value. Every deck now sets `option numdgt=12` before
 writing its table.
+
+## Schematic CG slower than its drawn fingers
+
+Once the core was drawn, `hp_sweep` at typical gave P1dB = 12.3 dBm on the
+extracted core against 9.7 dBm on the schematic, with the same driver and
+bench. Removing every extracted capacitor moved it to 12.7 dBm, so the
+wiring was not the cause. A small transient of one cascode (scratch deck,
+tt) traced it to the sg13_hv CG. The schematic gives it as one instance,
+w = 800 um with ng = 26, and the extraction as 26 instances of one
+30.77 um finger. Both carry the same DC current (48.5 mA at VGS = 1.3 V),
+but the kit's model gives the single instance a gate resistance of 39 ohm,
+where the 26 fingers in parallel give 5.6 ohm. Against the CG's 1.07 pF
+that is 0.64 rad at 2.44 GHz, so the schematic CG gate is not bypassed at
+the carrier. This explains most of the CG current lag of the first cut.
+The LV CS shows no such difference.
+
+Every locked row runs on the extracted core, so the schematic figures of
+the HP stage are pessimistic and are used only for scratch comparisons.
+
+## Off LP cascode over its rating on the extracted core
+
+The extracted HP stage saturates near 14.2 dBm at fast_cold instead of
+12.8 dBm. With +9 dBm available the outer taps then swing from -0.84 to
+4.56 V, and `stress` at fast_cold gave 3.675 V across drain and source of
+the off LP CG, against 3.0 V. The off LP stack cannot hold that swing
+whatever its bias, because its cascode node follows the CG gate less a
+threshold (about 1.0 V), and the sg13_lv CS under it is rated at 1.6 V, so
+the stack holds at most about 4.6 V in all.
+
+| Attempt | Change | Off LP drain range at the top drive, fast_cold | Run |
+|---|---|---|---|
+| 1 | HP CG gates held at 1.35 V by an ideal source | -0.56 to 4.00 V (CG about 3.0 V) | `hp_sweep` fast_cold, scratch copy of the extracted core |
+| 2 | HP CG gates held at 1.25 V by an ideal source | -0.28 to 3.61 V (CG about 2.6 V), P1dB 11.6 dBm | `hp_sweep` fast_cold, scratch copy of the extracted core |
+| 3 | Two diode-connected devices in series on the HP CG gate line, from VDD through 10 or 20 kOhm (HV and HV, HV and LV, three LV) | the stack gives 1.26 to 1.63 V at fast_cold but also 1.24 to 1.35 V at slow_hot, because cold raises its thresholds as much as the fast process lowers them | DC operating point of the stacks alone, every corner |
+
+So the HP CG gate must sit near 1.25 V at 1.65 V while staying at VDD at
+1.35 V, which needs a supply-independent reference rather than a
+threshold. That reference is not built, and `hv_stress` stays pending
+with the figure of the run of the design.
+
+## Tank tuned for the extracted taps
+
+The extraction adds 16 fF on each HP tap and 24 fF on each LP tap, and the
+devices' new finger counts add more, so `quiescent` at typical read
+95.6 - j15.8 ohm on the HP taps and 370 - j44 ohm on the LP taps. The
+capacitor across the HP taps went from 19.15 um to 17.6 um, which gives
+98.1 - j3.6 ohm and 379 + j0 ohm with 77.9% and 78.1% transformer
+efficiency (`quiescent` at typical, extracted).
+
+## LP bias above its limit on the extracted core
+
+With the LP pair widened to 110 um and drawn in 13.75 um fingers, the
+extracted LP pair idled at 0.975 mA at typical, close to the 1 mA own row
+`iq_lp`, because the replica had been sized against 2.5 um fingers. The LP
+gate replica went from 7.5 to 12 um, which gives 0.84 mA at fast_cold
+(`quiescent`, extracted).
+
+## LP short of 0 dBm at slow_hot
+
+`lp_sweep` at slow_hot topped out at -1.8 dBm with +9 dBm available. The
+LP CS gate swung 0.10 to 0.98 V, the cascode node fell to 0.15 V at the
+current peak and the pair peaked at 5.0 mA a side, about 40% less current
+a volt of drive than at typical. The LP driver drain was limited by the RC
+rise of its 450 ohm load and its gain fell from 1.45 to 0.73 at the top.
+
+| Attempt | Change | Output at +6 / +8 dBm available, slow_hot |
+|---|---|---|
+| 1 | CG 400 um | -2.56 / -1.74 dBm |
+| 2 | CS 100 um with its bias unchanged | -0.60 / -0.07 dBm, but the LP pair idles at 0.93 mA and the off HP gate swings 61 mV |
+| 3 | CS 100 or 150 um at the same idle current | -1.83 / -1.11 and -2.28 / -1.39 dBm |
+| 4 | CS 110 um, CG 250 um, 19 kOhm level shift, 310 ohm driver loads, 1.2 pF coupling | +0.23 / +1.00 dBm, but HP efficiency at 10 dBm fell to 23.99% at typical, because the off LP CG moves its node charge every cycle in HP mode |
+| 5 | attempt 4 with the CG back at 200 um | -0.37 / +0.36 dBm |
+
+Attempt 5 is in the design. Every figure here is from `lp_sweep` on the
+schematic. On the extracted core `lp_sweep` at slow_hot gives 18.6% at
+0 dBm, with the off HP gate swing at 49.4 mV against its 50 mV own row.
