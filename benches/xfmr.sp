@@ -2,9 +2,9 @@
 
 .include spice/libpa_xfmr.spice
 
-* device and wire capacitance per tap to VSS
-.param ctap_hp=0.42p
-.param ctap_lp=0.12p
+* device and wire capacitance per tap to VSS, as quiescent prints them on the extracted core
+.param ctap_hp=0.49p
+.param ctap_lp=0.148p
 
 * ideal optimum with no devices, solved from the same model
 .param c2_ideal=1.9330p
