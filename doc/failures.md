@@ -93,8 +93,14 @@ share.
 | 2 | capacitor across the HP taps 19.6 and 20.2 um instead of 19.15 um, for the bcs capacitors | 24.0% and 23.9% | `hp_sweep` fast_cold, scratch copy |
 | 3 | CG gates held at 1.4 V, to cut the node swing; CS 450 um | 24.8% (P1dB down to 10.84 dBm); 24.4% | `hp_sweep` fast_cold, scratch copy |
 
-The bias of attempt 1 at 0.83 is in the design (24.2%). None of these
-reaches 25%, and the row stays pending with that figure.
+| 4 | drawn core, HP CS 400 um instead of 600 um | 25.5% on the extracted core, but slow_cold then tops out at 9.81 dBm, so neither 10 dBm row can be read there | `hp_sweep` fast_cold and slow_cold, scratch branch of the extracted core |
+
+The bias of attempt 1 at 0.83 is in the design. On the extracted core the
+design gives 24.5% at fast_cold (`signoff sim signoff/libpa.toml hp_sweep
+--corner fast_cold`). Attempt 4 meets the row at fast_cold, but it loses
+10 dBm at slow_cold, where the 600 um CS gives 26.3% and lets the second
+harmonic be read over the mismatch set. We keep 600 um, and the row stays
+pending.
 
 ## Staircase too short for the compression point
 
