@@ -72,10 +72,16 @@ at VDD + 0.3 V and VDD + 0.6 V. At slow_hot the top rose to 8.79 and
 lowest level rose to 5.0 dB and the 1 dB point came earlier. Any real CG
 gate drive gives less than this, and a stronger CS gate drive needs a
 driver that the 80 mW supply row at typical cannot pay for. So we find
-HP P1dB at 1.35 V out of reach with this driver and pair. The row stays
-pending with 5.23 dBm (slow_hot) and 6.59 dBm (slow_cold), and with it
-`h2_10dbm` (10 dBm is never reached at slow_cold) and the HP state of
-`function_modes` at the slow corners.
+HP P1dB at 1.35 V out of reach with this driver and pair, on the
+schematic.
+
+The drawn core changed the figures (see "Schematic CG slower than its drawn
+fingers" below). On the extracted core, with the sweep taken to +12 dBm
+available, `hp_sweep` gives P1dB = 9.52 dBm at slow_cold, and slow_hot tops
+out at 8.57 dBm, against 12.51 dBm at typical and 14.13 dBm at fast_cold
+(`signoff sim signoff/libpa.toml hp_sweep --corner CORNER`, one run each).
+The row stays pending with those figures, and with it the HP rows read at
+10 dBm at slow_hot and the HP state of `function_modes` there.
 
 ## HP drain efficiency at fast_cold
 
