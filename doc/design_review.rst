@@ -168,6 +168,16 @@ then read it against the first cut's figures (P1 to P5).
        bias (replica at 1/33 of the CS) is kept.
      - ``hp_sweep`` at every corner (``hp_p1db``), ``make probe`` for the
        two drain currents at any corner.
+   * - C2
+     - ``lp_sweep`` at slow_hot tops out at -1.8 dBm with +9 dBm available.
+     - serious
+     - The LP pair got less current a volt of drive at ss and 85 C and its
+       driver's swing was capped by its RC rise. The LP CS is now 110 um,
+       the LP driver section has 310 ohm loads and 1.2 pF coupling, and
+       the LP replica was retuned. The attempts are in the design failure
+       notes.
+     - ``lp_sweep`` at every corner (``lp_de_0dbm``), 18.6% at slow_hot on
+       the extracted core.
    * - C3
      - HP drain efficiency at 10 dBm is 24.0% at fast_cold.
      - serious
@@ -196,12 +206,24 @@ then read it against the first cut's figures (P1 to P5).
      - minor
      - The comment gives the device's size and the reason for it.
      - None needed.
+   * - C7
+     - The LP state of ``sequence`` has under 1 dB of margin at slow_cold.
+     - minor
+     - On the extracted core the LP state has 2.7 to 4.6 dB at typical,
+       slow_cold and fast_cold, but 0.32 dB at slow_hot. A wider LP CG
+       closes it and costs HP drain efficiency, so the goal is listed as
+       unmet.
+     - ``sequence`` at every corner, listed in ``signoff/pending``.
    * - C8
      - A stronger HP stage raises the off LP CG toward its 3.0 V rating.
      - minor
-     - The HP stage is no stronger than before. ``stress`` at fast_cold
-       gives 2.54 V for the worst sg13_hv device, inside the 2.85 V of the
-       plan.
+     - On the schematic ``stress`` at fast_cold gave 2.54 V. The drawn
+       core's HP stage is much stronger (see X1), and with the sweeps taken
+       to +12 dBm available the off LP CG reaches 3.74 V. The off LP stack
+       cannot hold the outer taps' swing whatever its bias, so the HP CG gate
+       needs a supply-independent limit near 1.25 V at 1.65 V (an ideal
+       source there keeps the outer taps at 3.61 V). It is not built, and
+       ``hv_stress`` is pending.
      - ``stress`` at fast_cold (``hv_stress``).
    * - C9
      - The quiescent bench's two held copies get no operating-point check.
@@ -233,3 +255,22 @@ then read it against the first cut's figures (P1 to P5).
      - serious
      - That fault comes with the model and names a transistor row.
      - Pending with the model.
+   * - P5
+     - The layout fault examples were invisible to LVS (swapped fingers of
+       one device, one via missing from an array).
+     - serious
+     - The planted layout fault contacts a CS unit's gates to the other
+       side's gate line, which changes connectivity.
+     - The fault entry of ``signoff/libpa_core.toml``, caught by ``lvs``.
+   * - X1
+     - Found with the drawn core: the schematic's HP CG, one instance with
+       ng = 26, has 39 ohm of gate resistance in the kit's model, where its
+       26 drawn fingers have 5.6 ohm, so the schematic underestimates the
+       HP stage by about 2.6 dB of P1dB at typical.
+     - serious
+     - Every locked row runs on the extracted core. The tank was retuned
+       for the extracted taps, and the sweeps and the stress bench were
+       taken to +12 dBm available, 3 dB past the extracted stage's
+       compression input at fast_cold.
+     - ``hp_sweep`` and ``stress`` at every corner they run, on the
+       extracted core.

@@ -40,7 +40,8 @@ proc probe::netlist {text} {
     lassign $span start end
     set body [string range $text $start $end]
     foreach {device drain moved source} $drains {
-        set pattern "(?ni)^($device)\\s+$drain\\s"
+        # signoff renames the schematic's XM3 to XMM3
+        set pattern "(?ni)^(XM?[string range $device 1 end])\\s+$drain\\s"
         if {[regexp -all $pattern $body] != 1} {
             error "libpa_hp_pair has no single device $device with its drain on $drain"
         }
@@ -50,7 +51,10 @@ proc probe::netlist {text} {
 }
 
 # Adds the probe columns to the deck, which keeps its .include of cells.spice.
+# The deck probes the extracted core's net names (xhp_csp), and the probe
+# runs the schematic, where the same net is xhp.csp.
 proc probe::deck {text} {
+    set text [string map {xcore.xhp_ xcore.xhp. xcore.xlp_ xcore.xlp.} $text]
     set extra_saves {v.xpa.xamp.xcore.xhp.vprobe_cg#branch v.xpa.xamp.xcore.xhp.vprobe_cs#branch}
     set extra_lets {
 let icg = i(v.xpa.xamp.xcore.xhp.vprobe_cg)

@@ -30,6 +30,11 @@ XM1 CSP GP VSS VSS sg13_lv_nmos w=50u l=0.13u ng=20 m=1
 .ends
 }
 
+test probe-1.4 {the device names that signoff gives the schematic} -body {
+    set text [probe::netlist [string map {{XM3 DP CG CSP VSS sg13_hv_nmos w=800u} {XMM3 DP CG CSP VSS sg13_hv_nmos w=800u}} $pairs]]
+    regexp {vprobe_cg DP DP_PROBE 0\nXMM3 DP_PROBE CG CSP VSS sg13_hv_nmos w=800u} $text
+} -result 1
+
 test probe-1.2 {a CS drain on another net fails} -body {
     probe::netlist [string map {{XM1 CSP GP VSS VSS sg13_lv_nmos w=600u} {XM1 CSX GP VSS VSS sg13_lv_nmos w=600u}} $pairs]
 } -returnCodes error -result {libpa_hp_pair has no single device XM1 with its drain on CSP}
@@ -56,6 +61,11 @@ test probe-2.1 {probe columns go into the table} -body {
         [regexp {(?n)^wrdata probe\.txt icg ics excess env out$} $text] \
         [regexp {(?n)^let excess = 0\.5\*\(surplus \+ abs\(surplus\)\)$} $text]
 } -result {1 1 1 1}
+
+test probe-2.4 {extracted net names become the schematic's} -body {
+    set text [probe::deck [string map {{save v(env) v(out)} {save v(env) v(xpa.xamp.xcore.xhp_csp)}} $deck]]
+    list [regexp {xcore\.xhp\.csp} $text] [regexp {xhp_csp} $text]
+} -result {1 0}
 
 test probe-2.2 {a deck that writes no sweep table fails} -body {
     probe::deck [string map {sweep.txt other.txt} $deck]
