@@ -239,9 +239,12 @@ rise of its 450 ohm load and its gain fell from 1.45 to 0.73 at the top.
 | 1 | CG 400 um | -2.56 / -1.74 dBm |
 | 2 | CS 100 um with its bias unchanged | -0.60 / -0.07 dBm, but the LP pair idles at 0.93 mA and the off HP gate swings 61 mV |
 | 3 | CS 100 or 150 um at the same idle current | -1.83 / -1.11 and -2.28 / -1.39 dBm |
-| 4 | CS 110 um, CG 250 um, 19 kOhm level shift, 310 ohm driver loads, 1.2 pF coupling | +0.23 / +1.00 dBm, but HP efficiency at 10 dBm fell to 23.99% at typical, because the off LP CG moves its node charge every cycle in HP mode |
+| 4 | CS 110 um, CG 250 um, 19 kOhm level shift, 310 ohm driver loads, 1.2 pF coupling | +0.23 / +1.00 dBm and 1.14 dB of margin for the LP state of `sequence` at slow_hot, but HP efficiency at 10 dBm fell to 23.99% at typical, because the off LP CG moves its node charge every cycle in HP mode |
 | 5 | attempt 4 with the CG back at 200 um | -0.37 / +0.36 dBm |
 
 Attempt 5 is in the design. Every figure here is from `lp_sweep` on the
 schematic. On the extracted core `lp_sweep` at slow_hot gives 18.6% at
-0 dBm, with the off HP gate swing at 49.4 mV against its 50 mV own row.
+0 dBm, with the off HP gate swing at 49.4 mV against its 50 mV own row,
+and the LP state of `sequence` at slow_hot has 0.32 dB of margin against
+our goal of 1 dB. That goal stays listed as unmet, since the wider LP CG
+that meets it breaks HP drain efficiency at typical.
