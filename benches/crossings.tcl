@@ -116,7 +116,7 @@ vwait done
 
 # Table
 
-set lines [list "# Short benches at the crossings, schematic netlists, design [design_state]" \
+set lines [list "# Short benches at the crossings, the drawn core extracted, design [design_state]" \
     "# [clock format $started -format {%Y-%m-%d %H:%M} -gmt 1] UTC, [expr {[clock seconds] - $started}] s" ""]
 set rows {}
 set failed {}

@@ -17,14 +17,14 @@ C {devices/lab_pin.sym} 20 -180 0 1 {name=l1 lab=DP}
 C {devices/lab_pin.sym} -20 -150 0 0 {name=l2 lab=CG}
 C {devices/lab_pin.sym} 20 -120 0 1 {name=l3 lab=CSP}
 C {devices/lab_pin.sym} 20 -150 0 1 {name=l4 lab=VSS}
-T {CG, 800 um; wider only adds node charge, since its lag is set by its own gate capacitance; 5 um fingers} 60 -190 0 0 0.2 0.2 {}
+T {CG, 800 um in 26 fingers as drawn. The model gives this one instance 7 times the gate resistance of its drawn fingers, so the schematic underrates the stage.} 60 -190 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=600u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l5 lab=CSP}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l6 lab=GP}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l8 lab=VSS}
-T {CS, 600 um for 40 mA peak from the 0.45 V gate swing the driver gives; 2.7 mA quiescent} 60 -40 0 0 0.2 0.2 {}
+T {CS, 600 um in 24 fingers, for 40 mA peak from the 0.45 V gate swing the driver gives; 3 mA quiescent} 60 -40 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 -150 0 0 {name=M4 l=0.45u w=800u ng=26 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -180 0 1 {name=l9 lab=DN}

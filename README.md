@@ -25,9 +25,9 @@ CG gates at VDD, bypassed. Tuning cap_cmim across HPP-HPN.
 Every row below runs on the drawn core, extracted with its wiring
 capacitance, with the driver, tank and top level as schematics. Each figure
 comes from one `signoff sim signoff/libpa.toml BENCH --corner CORNER` of
-the design as committed (one bench at one corner; `h2` over its 10
-mismatch samples). The whole `signoff run` that `.ci/run` starts gives the
-same figures, in `build/signoff/libpa/report.json`. A dash means that the
+the design as committed (one bench at one corner), and the whole
+`signoff run` that `.ci/run` starts gave the same figures (its report is
+`build/signoff/libpa/report.json`); the H2 row is from that whole run. A dash means that the
 sweep never reached the level at which the row is read, and the sweep's
 top output is given instead.
 
@@ -39,7 +39,7 @@ top output is given instead.
 | LP drain efficiency at 0 dBm (%) | ≥ 15 | 17.7 | 18.7 | 18.6 | 16.3 | met |
 | LP drain efficiency at −6 dBm (%, stretch) | ≥ 10 | 8.02 | | | | unmet |
 | LP / HP drain efficiency at 0 dBm | ≥ 2 | 2.50 (17.66% / 7.07%) | | | | met |
-| H2 at 10 dBm (dBc), 10 mismatch samples | ≤ −30 | | H2_FIGURE | | | H2_STATUS |
+| H2 at 10 dBm (dBc), worst of 10 mismatch samples | ≤ −30 | | −53.1 | | | met |
 | Rollett K, least from 0.5 to 8 GHz | > 1 | 247 | 266 | 275 | 273 | met |
 | Largest \|Delta\| | < 1 | 0.35 | 0.37 | 0.34 | 0.38 | met |
 | Largest sg13_lv voltage (V) | ≤ 1.6 | | | | 1.42 | met |
@@ -72,6 +72,14 @@ extracted HP stage is strong enough at fast_cold to swing the outer taps
 past what the off LP cascode is rated for. `doc/failures.md` gives the
 attempts and the analysis, and `signoff/pending` lists every row that is
 not met. The crossings of the ranges are in `doc/crossings.md`.
+
+## Run time
+
+On the 8-core machine, `bash .ci/run` on a fresh clone with an empty HOME
+took 2382 s, with `make crossings` running two simulations beside it. The
+extracted core costs about three times the schematic's CPU in every bench.
+The longest single runs are `sequence`, about 19 minutes of CPU at each
+corner, so the configuration starts them first. CI_SECOND_RUN
 
 ## Blocks
 
