@@ -79,7 +79,8 @@ On the 8-core machine, `bash .ci/run` on a fresh clone with an empty HOME
 took 2382 s, with `make crossings` running two simulations beside it. The
 extracted core costs about three times the schematic's CPU in every bench.
 The longest single runs are `sequence`, about 19 minutes of CPU at each
-corner, so the configuration starts them first. CI_SECOND_RUN
+corner. signoff starts them late in its own order, so they set the end of
+the run. CI_SECOND_RUN
 
 ## Blocks
 
