@@ -76,11 +76,13 @@ not met. The crossings of the ranges are in `doc/crossings.md`.
 ## Run time
 
 On the 8-core machine, `bash .ci/run` on a fresh clone with an empty HOME
-took 2382 s, with `make crossings` running two simulations beside it. The
+took 2006 s, and 2382 s with `make crossings` running two simulations
+beside it. That is over the 30 minutes that CI aims at. The
 extracted core costs about three times the schematic's CPU in every bench.
 The longest single runs are `sequence`, about 19 minutes of CPU at each
 corner. signoff starts them late in its own order, so they set the end of
-the run. CI_SECOND_RUN
+the run. On a 2-core machine the same run would take about 80 minutes
+(about 160 minutes of CPU in all).
 
 ## Blocks
 
