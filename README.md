@@ -81,8 +81,8 @@ beside it. That is over the 30 minutes that CI aims at. The
 extracted core costs about three times the schematic's CPU in every bench.
 The longest single runs are `sequence`, about 19 minutes of CPU at each
 corner. signoff starts them late in its own order, so they set the end of
-the run. On a 2-core machine the same run would take about 80 minutes
-(about 160 minutes of CPU in all).
+the run. From the CPU times of the single runs (about 160 minutes in all)
+we estimate about 80 minutes for the same run on a 2-core machine.
 
 ## Blocks
 
