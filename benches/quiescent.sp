@@ -64,7 +64,7 @@ set num_threads=1
 * operating point of every copy
 * The AC measures come before the transient because an operating point
 * searched from the transient's last state once put an HP tap at 93 V.
-* windows around 5.3 to 7.0 mA (HP) and 0.44 to 0.60 mA (LP) at the four corners
+* windows around 5.5 to 6.9 mA (HP) and 0.57 to 0.84 mA (LP) at the four corners
 let ipa_min_hp = 4e-3
 let ipa_max_hp = 9e-3
 let ipa_min_lp = 0.2e-3

@@ -29,7 +29,7 @@ option numdgt=12
 * The LP point is searched from the HP solution, which once gave a false
 * operating point in the quiescent bench, so each mode's point is checked
 * before its S-parameters are taken.
-* windows around 5.3 to 7.0 mA (HP) and 0.44 to 0.60 mA (LP) at the four corners
+* windows around 5.5 to 6.9 mA (HP) and 0.57 to 0.84 mA (LP) at the four corners
 let ipa_min_hp = 4e-3
 let ipa_max_hp = 9e-3
 let ipa_min_lp = 0.2e-3

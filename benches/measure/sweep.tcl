@@ -77,8 +77,9 @@ proc measure_level {table drain core first count env options} {
         dict set level min:$name $low
         dict set level max:$name $high
         dict set level pp:$name [expr {$high - $low}]
-        dict set level mean:$name [wave::mean $values $first $count]
-        dict set level absmean:$name [expr {abs([wave::mean $values $first $count])}]
+        set mean [wave::mean $values $first $count]
+        dict set level mean:$name $mean
+        dict set level absmean:$name [expr {abs($mean)}]
         dict set level amp:$name [lindex [wave::harmonics $values $first $count $step $f0 1] 0]
     }
     return $level
