@@ -3,10 +3,11 @@ Libpa sequence of states at the nominal drive
 .include spice/libpa.spice
 .include benches/libpa_bench.inc
 
-* disabled, HP from 100 ns, LP from 700 ns, disabled from 1300 ns
-* Edges are 1 ns ramps through the 1 kOhm pin resistors.
-ven en_drive 0 pwl(0 0 100n 0 101n {vdd} 1300n {vdd} 1301n 0)
-vmode mode_drive 0 pwl(0 {vdd} 700n {vdd} 701n 0)
+* disabled, HP from 20 ns, LP from 540 ns, disabled from 1060 ns
+* Edges are 1 ns ramps through the 1 kOhm pin resistors. Each state after an
+* edge lasts 520 ns, so a settling time up to the 500 ns limit can be seen.
+ven en_drive 0 pwl(0 0 20n 0 21n {vdd} 1060n {vdd} 1061n 0)
+vmode mode_drive 0 pwl(0 {vdd} 540n {vdd} 541n 0)
 
 * nominal drive
 .param f0=2.44e9 pnominal_dbm=8
@@ -16,7 +17,7 @@ benv env 0 v = 'sqrt(8*100*1e-3*pow(10, pnominal_dbm/10))'
 set num_threads=1
 save v(out) v(en) v(mode)
 let tstep = 1/(48*2.44e9)
-tran $&tstep 1900n 0 $&tstep
+tran $&tstep 1580n 0 $&tstep
 let out = v(out)
 let en = v(en)
 let mode = v(mode)

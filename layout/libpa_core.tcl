@@ -141,7 +141,7 @@ set probe_count 0
 # One pair: CS row of interleaved ABBA units with end dummies, CG row above
 # it, ptap ring with a bar between the rows, CG bypass plates on one side and
 # the CG feed resistor on the other. Returns the points the core wires to.
-proc draw_pair {x0 cs_w cs_n cg_w cg_n plates cap_side} {
+proc draw_pair {x0 cs_w cs_n cg_w cg_n plates cap_side feed_net} {
     set cs_unit [unit_fingers $cs_n]
     set cg_unit [unit_fingers $cg_n]
 
@@ -377,11 +377,11 @@ proc draw_pair {x0 cs_w cs_n cg_w cg_n plates cap_side} {
     }
     rect metal3 $strip_x1 [lindex $cg_top 0] $strip_x2 [lindex $cg_top 1]
     bypass_plates $plates $cap_edge $cap_side $stack_x $cg_y
-    set vdd_x [cg_feed $res_x [expr {[lindex $cg_top 1] + 1.0}] $cg_top]
+    set feed_x [cg_feed $res_x [expr {[lindex $cg_top 1] + 1.0}] $cg_top $feed_net]
 
     return [dict create gp_x $gp_x gn_x $gn_x gp_top [lindex $cs_top_a 1] gn_top [lindex $cs_top_b 1] \
         dp_pad $dp_pad dn_pad $dn_pad x1 [expr {min($x0, $cap_edge - 70)}] \
-        x2 [expr {max($ring_x2, $cap_edge + 70)}] vdd_x $vdd_x]
+        x2 [expr {max($ring_x2, $cap_edge + 70)}] feed_x $feed_x]
 }
 
 proc cs_unit_params {w fingers} {
@@ -484,8 +484,8 @@ proc bypass_plates {plates edge side stack_x stack_y} {
 }
 
 # CG feed resistor above the CG strip: bottom end to the strip, top end to a
-# Metal4 riser down to the VDD rail. Returns the riser x.
-proc cg_feed {x y cg_strip} {
+# Metal4 riser down to the feed's rail. Returns the riser x.
+proc cg_feed {x y cg_strip net} {
     set bbox [place rppd {w 2 l 2 bar 0} $x $y]
     lassign $bbox x1 y1 x2 y2
     set xc [expr {($x1 + $x2) / 2.0}]
@@ -498,14 +498,15 @@ proc cg_feed {x y cg_strip} {
     rect metal2 [expr {$xc - 0.3}] $r1 [expr {$xc + 0.3}] [expr {$y2 + 1.2}]
     rect metal2 [expr {$xc - 0.3}] [expr {$y2 + 0.6}] [expr {$riser + 0.4}] [expr {$y2 + 1.2}]
     stack {via2 via3} [expr {$riser - 0.25}] [expr {$y2 + 0.65}] [expr {$riser + 0.25}] [expr {$y2 + 1.15}]
-    rect metal4 [expr {$riser - 0.5}] [lindex $::rail(VDD) 0] [expr {$riser + 0.5}] [expr {$y2 + 1.2}]
-    stack via3 [expr {$riser - 0.4}] [expr {[lindex $::rail(VDD) 0] + 0.3}] [expr {$riser + 0.4}] [expr {[lindex $::rail(VDD) 1] - 0.3}]
+    rect metal4 [expr {$riser - 0.5}] [lindex $::rail($net) 0] [expr {$riser + 0.5}] [expr {$y2 + 1.2}]
+    stack via3 [expr {$riser - 0.4}] [expr {[lindex $::rail($net) 0] + 0.3}] [expr {$riser + 0.4}] [expr {[lindex $::rail($net) 1] - 0.3}]
     return $riser
 }
 
 # South rails, top down
-# gate line rails apart, with a short rail between each two
-set rail_nets {VSS VDD GHP_P IREF GHP_N EN GLP_P MODE GLP_N VBDH VBDL}
+# gate line rails apart, with a short rail between each two; CGH is inside
+# the core and gets no port
+set rail_nets {VSS VDD GHP_P IREF GHP_N EN GLP_P MODE GLP_N VBDH VBDL CGH}
 set y -1.0
 foreach net $rail_nets {
     set width [expr {$net in {VSS VDD} ? 3.0 : 1.0}]
@@ -523,14 +524,14 @@ foreach net $rail_nets {
 # The four gate lines run the length of the channel, so each keeps a quiet
 # track or an empty one (-) between it and the next.
 set bias_nets {VSS VDD IREF EN MODE ENB ENA MODEB MODEA PH PL XHG XLG GHD GLD
-    DHG GHG DLG GLG DHD DLD GHP_P - VBDH GHP_N - GLP_P - VBDL GLP_N}
+    DHG GHG DLG GLG DHD DLD CGH CGT CGM CGN GHP_P - VBDH GHP_N - GLP_P - VBDL GLP_N}
 
 # name type w_finger l nf {D G S}
 set bias_lower_a {
     MRHG  sg13_lv_nmos 12.5 0.13 2 {DHG GHG VSS}
     MSHG  sg13_lv_nmos 10   0.13 1 {GHG GHG VSS}
     -     gap          4    0    0 {}
-    MCHG  sg13_hv_nmos 20   0.45 1 {XHG VDD DHG}
+    MCHG  sg13_hv_nmos 20   0.45 1 {XHG CGH DHG}
     MR0   sg13_hv_nmos 20   1.0  1 {IREF IREF VSS}
     MRH   sg13_hv_nmos 20   1.0  1 {PH IREF VSS}
     MRL   sg13_hv_nmos 20   1.0  1 {PL IREF VSS}
@@ -552,6 +553,9 @@ set bias_lower_a {
     MDLD1 sg13_hv_nmos 2    0.45 1 {GLD MODEA VSS}
     MDREF sg13_hv_nmos 4    0.45 1 {IREF ENB VSS}
     MCLG  sg13_hv_nmos 20   0.45 1 {XLG VDD DLG}
+    MGS   sg13_hv_nmos 10   1.0  1 {CGN IREF VSS}
+    MGD   sg13_hv_nmos 2    1.0  1 {CGN CGN VSS}
+    MGO   sg13_hv_nmos 2    1.0  16 {CGH CGN VSS}
 }
 set bias_lower_b {
     MRLG  sg13_lv_nmos 12   0.13 1 {DLG GLG VSS}
@@ -572,6 +576,7 @@ set bias_upper {
     MPLD  sg13_hv_pmos 30   0.6  2 {GLD PL VDD}
     MUL0  sg13_hv_pmos 4    0.4  1 {PL ENA VDD}
     MUL1  sg13_hv_pmos 4    0.4  1 {PL MODEB VDD}
+    MGE   sg13_hv_pmos 10   0.4  2 {CGT ENB VDD}
 }
 # name w l {R1 R2}, R1 at the top
 set bias_resistors {
@@ -583,6 +588,9 @@ set bias_resistors {
     RLN  1 15.12 {GLG GLP_N}
     RBH  1 3.58  {GHD VBDH}
     RBL  1 3.58  {GLD VBDL}
+    RGSA 1 57.5  {CGT CGM}
+    RGSB 1 57.5  {CGM CGN}
+    RGX  1 16    {VDD CGH}
 }
 
 proc track_y {net} {
@@ -756,11 +764,11 @@ proc draw_bias {x0 y_top y_top_b} {
 
 # HP pair, bias, LP pair
 
-set hp [draw_pair 0 $hp_cs_finger_w $hp_cs_fingers $hp_cg_finger_w $hp_cg_fingers $hp_bypass_plates left]
-set bias_x0 [expr {[dict get $hp vdd_x] + 4.0}]
+set hp [draw_pair 0 $hp_cs_finger_w $hp_cs_fingers $hp_cg_finger_w $hp_cg_fingers $hp_bypass_plates left CGH]
+set bias_x0 [expr {[dict get $hp feed_x] + 4.0}]
 set bias_x1 [draw_bias $bias_x0 [cs_row_top $hp_cs_finger_w $hp_cs_fingers] [cs_row_top $lp_cs_finger_w $lp_cs_fingers]]
 set lp_x0 [expr {$bias_x1 + 16.0}]
-set lp [draw_pair $lp_x0 $lp_cs_finger_w $lp_cs_fingers $lp_cg_finger_w $lp_cg_fingers $lp_bypass_plates right]
+set lp [draw_pair $lp_x0 $lp_cs_finger_w $lp_cs_fingers $lp_cg_finger_w $lp_cg_fingers $lp_bypass_plates right VDD]
 
 # CS gate lines down to their rails
 foreach {pair p_net n_net} [list $hp GHP_P GHP_N $lp GLP_P GLP_N] {
@@ -784,12 +792,15 @@ set reach(GLP_N) [list $drop_x(GLP_N) [dict get $lp gn_x]]
 foreach net {IREF EN MODE VBDH VBDL} {
     set reach($net) [list [expr {$drop_x($net) - 4.0}] $drop_x($net)]
 }
+set reach(CGH) [list [dict get $hp feed_x] $drop_x(CGH)]
 foreach net $rail_nets {
     lassign $rail($net) y1 y2
     set x1 [expr {[tcl::mathfunc::min {*}$reach($net)] - 1.0}]
     set x2 [expr {[tcl::mathfunc::max {*}$reach($net)] + 1.0}]
     rect metal3 $x1 $y1 $x2 $y2
-    port_label $net metal3 $x1 $y1 [expr {$x1 + 2.0}] $y2
+    if {$net ne "CGH"} {
+        port_label $net metal3 $x1 $y1 [expr {$x1 + 2.0}] $y2
+    }
 }
 
 # tap ports on TopMetal2

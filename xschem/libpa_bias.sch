@@ -16,6 +16,7 @@ C {devices/opin.sym} -380 -230 0 0 {name=p8 lab=GHP_P}
 C {devices/opin.sym} -380 -200 0 0 {name=p9 lab=GHP_N}
 C {devices/opin.sym} -380 -170 0 0 {name=p10 lab=GLP_P}
 C {devices/opin.sym} -380 -140 0 0 {name=p11 lab=GLP_N}
+C {devices/opin.sym} -380 -110 0 0 {name=p12 lab=CGH}
 T {EN and MODE buffers} 0 -520 0 0 0.3 0.3 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -420 0 0 {name=MI0P l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -167,14 +168,14 @@ C {devices/lab_pin.sym} 1180 420 0 0 {name=l90 lab=MODEB}
 C {devices/lab_pin.sym} 1220 390 0 1 {name=l91 lab=VDD}
 C {devices/lab_pin.sym} 1220 420 0 1 {name=l92 lab=VDD}
 T {takes the feed current when MODEB is low} 1260 380 0 0 0.2 0.2 {}
-T {Replicas, cascode gates at VDD} 0 660 0 0 0.3 0.3 {}
+T {Replicas, cascode gates as on their pairs} 0 660 0 0 0.3 0.3 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 760 0 0 {name=MCHG l=0.45u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 730 0 1 {name=l93 lab=XHG}
-C {devices/lab_pin.sym} -20 760 0 0 {name=l94 lab=VDD}
+C {devices/lab_pin.sym} -20 760 0 0 {name=l94 lab=CGH}
 C {devices/lab_pin.sym} 20 790 0 1 {name=l95 lab=DHG}
 C {devices/lab_pin.sym} 20 760 0 1 {name=l96 lab=VSS}
-T {1/40 of the HP CG} 60 720 0 0 0.2 0.2 {}
+T {1/40 of the HP CG, its gate on the limited line like the pair's} 60 720 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 880 0 0 {name=MRHG l=0.13u w=25u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 850 0 1 {name=l97 lab=DHG}
@@ -356,3 +357,48 @@ C {sg13g2_pr/rppd.sym} 1500 1460 0 0 {name=RBL w=1e-6 l=3.58e-6 model=rppd body=
 C {devices/lab_pin.sym} 1500 1430 0 0 {name=l175 lab=GLD}
 C {devices/lab_pin.sym} 1500 1490 0 0 {name=l176 lab=VBDL}
 T {1 kOhm} 1540 1450 0 0 0.2 0.2 {}
+
+T {HP cascode gate limit} 0 1560 0 0 0.3 0.3 {}
+T {CGH follows VDD up to about 1.4 V and then stays there, so that the HP swing at 1.65 V leaves the off LP CG within its rating. Above the knee the current through RGSA and RGSB exceeds the 25 uA that MGS sinks, and MGO sinks 16 times the excess through RGX. Below it MGD carries nothing and CGH sits at VDD, so the 1.35 V corners keep their whole CG drive.} 0 1590 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1700 0 0 {name=MGE l=0.4u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1730 0 1 {name=l177 lab=CGT}
+C {devices/lab_pin.sym} -20 1700 0 0 {name=l178 lab=ENB}
+C {devices/lab_pin.sym} 20 1670 0 1 {name=l179 lab=VDD}
+C {devices/lab_pin.sym} 20 1700 0 1 {name=l180 lab=VDD}
+T {opens the sense path when disabled, 2% of the sense resistance} 60 1660 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/rppd.sym} 300 1700 0 0 {name=RGSA w=1e-6 l=57.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 300 1670 0 0 {name=l181 lab=CGT}
+C {devices/lab_pin.sym} 300 1730 0 0 {name=l182 lab=CGM}
+T {RGSA and RGSB, 30 kOhm in two halves to keep the bias row low, set the knee with MGS} 340 1690 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/rppd.sym} 300 1800 0 0 {name=RGSB w=1e-6 l=57.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 300 1770 0 0 {name=l197 lab=CGM}
+C {devices/lab_pin.sym} 300 1830 0 0 {name=l198 lab=CGN}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1820 0 0 {name=MGS l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 1790 0 1 {name=l183 lab=CGN}
+C {devices/lab_pin.sym} 580 1820 0 0 {name=l184 lab=IREF}
+C {devices/lab_pin.sym} 620 1850 0 1 {name=l185 lab=VSS}
+C {devices/lab_pin.sym} 620 1820 0 1 {name=l186 lab=VSS}
+T {one 25 uA unit} 660 1780 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1820 0 0 {name=MGD l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 1790 0 1 {name=l187 lab=CGN}
+C {devices/lab_pin.sym} 880 1820 0 0 {name=l188 lab=CGN}
+C {devices/lab_pin.sym} 920 1850 0 1 {name=l189 lab=VSS}
+C {devices/lab_pin.sym} 920 1820 0 1 {name=l190 lab=VSS}
+T {takes the excess} 960 1780 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1820 0 0 {name=MGO l=1u w=32u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1790 0 1 {name=l191 lab=CGH}
+C {devices/lab_pin.sym} 1180 1820 0 0 {name=l192 lab=CGN}
+C {devices/lab_pin.sym} 1220 1850 0 1 {name=l193 lab=VSS}
+C {devices/lab_pin.sym} 1220 1820 0 1 {name=l194 lab=VSS}
+T {16 fingers of MGD, so that RGX and the gain of 16 match RGSA and RGSB and CGH stays flat above the knee} 1260 1780 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/rppd.sym} 1500 1700 0 0 {name=RGX w=1e-6 l=16e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1500 1670 0 0 {name=l195 lab=VDD}
+C {devices/lab_pin.sym} 1500 1730 0 0 {name=l196 lab=CGH}
+T {4.2 kOhm} 1540 1690 0 0 0.2 0.2 {}

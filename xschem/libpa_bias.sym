@@ -44,5 +44,8 @@ T {GLP_P} 75 34 0 1 0.15 0.15 {}
 L 4 80 80 100 80 {}
 B 5 97.5 77.5 102.5 82.5 {name=GLP_N dir=out}
 T {GLP_N} 75 74 0 1 0.15 0.15 {}
+L 4 80 120 100 120 {}
+B 5 97.5 117.5 102.5 122.5 {name=CGH dir=out}
+T {CGH} 75 114 0 1 0.15 0.15 {}
 T {@symname} -75 145 0 0 0.2 0.2 {}
 T {@name} -75 -165 0 0 0.2 0.2 {}

@@ -22,7 +22,7 @@ C {devices/iopin.sym} -380 -50 0 0 {name=p14 lab=LPP}
 C {devices/iopin.sym} -380 -20 0 0 {name=p15 lab=LPN}
 
 C {libpa_hp_pair.sym} 100 -300 0 0 {name=xhp}
-C {devices/lab_pin.sym} 100 -380 0 0 {name=l1 lab=VDD}
+C {devices/lab_pin.sym} 100 -380 0 0 {name=l1 lab=CGH}
 C {devices/lab_pin.sym} 100 -220 0 0 {name=l2 lab=VSS}
 C {devices/lab_pin.sym} 40 -320 0 0 {name=l3 lab=GHP_P}
 C {devices/lab_pin.sym} 40 -280 0 0 {name=l4 lab=GHP_N}
@@ -49,3 +49,4 @@ C {devices/lab_pin.sym} 600 -240 0 1 {name=l27 lab=GHP_P}
 C {devices/lab_pin.sym} 600 -200 0 1 {name=l28 lab=GHP_N}
 C {devices/lab_pin.sym} 600 -160 0 1 {name=l29 lab=GLP_P}
 C {devices/lab_pin.sym} 600 -120 0 1 {name=l30 lab=GLP_N}
+C {devices/lab_pin.sym} 600 -80 0 1 {name=l31 lab=CGH}

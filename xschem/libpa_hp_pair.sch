@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {HP cascode pair} -400 -420 0 0 0.5 0.5 {}
-C {devices/iopin.sym} -380 -340 0 0 {name=p1 lab=VDD}
+C {devices/ipin.sym} -380 -340 0 0 {name=p1 lab=VCG}
 C {devices/iopin.sym} -380 -310 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -380 -280 0 0 {name=p3 lab=GP}
 C {devices/ipin.sym} -380 -250 0 0 {name=p4 lab=GN}
@@ -41,7 +41,7 @@ C {devices/lab_pin.sym} 420 0 0 1 {name=l16 lab=VSS}
 T {matches M1} 460 -40 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rppd.sym} 800 -250 0 0 {name=R1 w=2e-6 l=2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 800 -280 0 0 {name=l17 lab=VDD}
+C {devices/lab_pin.sym} 800 -280 0 0 {name=l17 lab=VCG}
 C {devices/lab_pin.sym} 800 -220 0 0 {name=l18 lab=CG}
 T {about 290 ohm, damps the CG gate line} 840 -260 0 0 0.2 0.2 {}
 

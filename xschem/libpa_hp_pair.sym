@@ -11,7 +11,7 @@ L 4 -60 -80 60 -80 {}
 L 4 60 -80 60 80 {}
 L 4 60 80 -60 80 {}
 L 4 -60 80 -60 -80 {}
-B 5 -2.5 -82.5 2.5 -77.5 {name=VDD dir=inout}
+B 5 -2.5 -82.5 2.5 -77.5 {name=VCG dir=in}
 B 5 -2.5 77.5 2.5 82.5 {name=VSS dir=inout}
 B 5 -62.5 -22.5 -57.5 -17.5 {name=GP dir=in}
 B 5 -62.5 17.5 -57.5 22.5 {name=GN dir=in}
