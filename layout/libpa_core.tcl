@@ -504,9 +504,10 @@ proc cg_feed {x y cg_strip net} {
 }
 
 # South rails, top down
-# gate line rails apart, with a short rail between each two; CGH is inside
-# the core and gets no port
-set rail_nets {VSS VDD GHP_P IREF GHP_N EN GLP_P MODE GLP_N VBDH VBDL CGH}
+# gate line rails apart, with a short rail between each two. CGH carries the
+# HP CG gates' ripple, so its rail sits between the supplies, away from the
+# HP gate lines. It stays inside the core and gets no port.
+set rail_nets {VSS CGH VDD GHP_P IREF GHP_N EN GLP_P MODE GLP_N VBDH VBDL}
 set y -1.0
 foreach net $rail_nets {
     set width [expr {$net in {VSS VDD} ? 3.0 : 1.0}]
@@ -523,8 +524,8 @@ foreach net $rail_nets {
 # cannot meet.
 # The four gate lines run the length of the channel, so each keeps a quiet
 # track or an empty one (-) between it and the next.
-set bias_nets {VSS VDD IREF EN MODE ENB ENA MODEB MODEA PH PL XHG XLG GHD GLD
-    DHG GHG DLG GLG DHD DLD CGH CGT CGM CGN GHP_P - VBDH GHP_N - GLP_P - VBDL GLP_N}
+set bias_nets {VSS VDD CGH IREF EN MODE ENB ENA MODEB MODEA PH PL XHG XLG GHD GLD
+    DHG GHG DLG GLG DHD DLD CGT CGM CGN GHP_P - VBDH GHP_N - GLP_P - VBDL GLP_N}
 
 # name type w_finger l nf {D G S}
 set bias_lower_a {
