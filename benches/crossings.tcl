@@ -4,12 +4,14 @@ set folder build/crossings
 set jobs_at_once 2
 
 # name, configuration, corner, extra arguments, benches
+# stress runs where 1.65 V meets the weaker off LP cascode (ss) and where
+# wcs resistors put the HP cascode gate limit highest (ff)
 set crossings {
     ff_hot_low   signoff/libpa.toml     fast_cold   {--at vdd=1.35 --at temp=85} {xfmr quiescent hp_sweep lp_sweep}
     ss_cold_high signoff/libpa.toml     slow_cold   {--at vdd=1.65}              {stress xfmr quiescent hp_sweep lp_sweep}
     ss_bcs_cold  benches/crossings.toml ss_bcs_cold {}                           {xfmr quiescent hp_sweep lp_sweep}
     ss_bcs_hot   benches/crossings.toml ss_bcs_hot  {}                           {xfmr quiescent hp_sweep lp_sweep}
-    ff_wcs_cold  benches/crossings.toml ff_wcs_cold {}                           {xfmr quiescent hp_sweep lp_sweep}
+    ff_wcs_cold  benches/crossings.toml ff_wcs_cold {}                           {stress xfmr quiescent hp_sweep lp_sweep}
 }
 
 # Job queue

@@ -221,9 +221,9 @@ then read it against the first cut's figures (P1 to P5).
        core's HP stage is much stronger (see X1), and with the sweeps taken
        to +12 dBm available the off LP CG reaches 3.74 V. The off LP stack
        cannot hold the outer taps' swing whatever its bias, so the HP CG gate
-       needs a supply-independent limit near 1.25 V at 1.65 V (an ideal
-       source there keeps the outer taps at 3.61 V). It is not built, and
-       ``hv_stress`` is pending.
+       needs a limit near 1.25 V at 1.65 V (an ideal source there keeps
+       the outer taps at 3.61 V). That limit is now built as CGH, and its
+       review follows below.
      - ``stress`` at fast_cold (``hv_stress``).
    * - C9
      - The quiescent bench's two held copies get no operating-point check.
@@ -274,3 +274,87 @@ then read it against the first cut's figures (P1 to P5).
        compression input at fast_cold.
      - ``hp_sweep`` and ``stress`` at every corner they run, on the
        extracted core.
+
+Review of the HP cascode gate limit
+-----------------------------------
+
+The plan kept the CG gates at VDD in every state. On the drawn core that
+lets the HP stage swing the outer taps far enough at 1.65 V to put 3.74 V on
+the off LP CG (C8), so the HP CG gates now take their voltage from CGH, a
+line made in the bias. RGX (4.2 kOhm) feeds CGH from VDD. The current of a
+30 kOhm rppd from VDD, less one 25 uA reference unit, is mirrored 16 times
+into CGH. Below the knee the mirror carries nothing and CGH sits at VDD.
+Above it CGH stays near 1.3 to 1.4 V. The block is feed-forward, so it has
+no loop to keep stable. The HP replica cascode (MCHG) sits on CGH too, so
+the replica sees the pair's CG gate. The LP CG gates stay at VDD.
+
+A reviewer who had no part in the change worked it through with DC,
+operating-point and transient runs of the block alone (CGH loaded by 290
+ohm and 13.5 pF) and of the netlisted bias, with mismatch added as gate
+offsets of the kit's sigma. The stress and P1dB effects below are
+estimates from the sensitivities that the scratch runs of the change gave
+(2.27 V of stress and 6 to 11 dB of P1dB per volt of CG gate), not runs.
+L5 was found in the first whole run of the drawn change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - L1
+     - The limit is made from the reference current, an rppd and a
+       threshold, and above the knee the mirror's gain (16 RGX over the
+       sense resistance, 2.24) multiplies the spread of the knee. At 1.65 V
+       CGH runs from 1.24 V (ff, bcs, 85 C) to 1.53 V (ss, wcs, -20 C).
+       Estimated stress at the crossing ss, 1.65 V, -20 C is 3.16 V, and
+       with ff and wcs resistors at 1.65 V and -20 C it is 3.22 V.
+     - serious
+     - The locked fast_cold corner (ff with bcs resistors) is met. A limit
+       that moves with neither the rppd corner nor the threshold needs an
+       on-chip voltage reference (a bandgap from the kit's npn13G2, for
+       example), which is not built. The crossing at ss, 1.65 V and -20 C
+       is run, and ff with wcs resistors at 1.65 V is listed in
+       ``doc/crossings.md``.
+     - ``stress`` at fast_cold in CI, ``stress`` at the ss crossing in
+       ``make crossings``.
+   * - L2
+     - The knee falls below 1.35 V at the fast process with bcs resistors
+       when hot. At ff, bcs, 85 C and 1.35 V CGH is 1.2475 V, 102 mV under
+       VDD, and HP P1dB at that crossing (10.41 dBm before the change) is
+       estimated at 9.3 to 9.8 dBm. At ss, bcs, -20 C CGH is 10 mV under
+       VDD.
+     - serious
+     - As L1, the reference is not built. The crossing runs give the
+       figures.
+     - ``hp_sweep`` at the crossings in ``make crossings``.
+   * - L3
+     - Mismatch of MGS against MR0 and of MGD against MGO moves CGH by
+       71 mV (3 sigma, root-sum-square) at fast_cold, which would take the
+       off LP CG to about 3.03 V at +3 sigma.
+     - minor
+     - Not fixed. The stress row runs without mismatch, and the estimate
+       is listed in ``signoff/pending``. Wider mirror devices in a common
+       centroid would cut it.
+     - None in CI; listed.
+   * - L4
+     - The disabled state parks CGH at VDD, and the stress bench never
+       enabled HP at its top drive, so the HP stage could swing at full CG
+       drive for the first 100 ns after EN rises.
+     - minor
+     - The stress bench now enables HP and disables it again at +12 dBm
+       available.
+     - ``stress`` at fast_cold.
+   * - L5
+     - The first drawing ran the CGH rail below the HP gate rails, so its
+       riser crossed GHP_P (1.1 fF) and carried the CG gate ripple onto
+       it. The off HP gate swing in LP mode at slow_hot rose from 49.4 to
+       52.7 mV against the own row's 50 mV.
+     - minor
+     - The CGH rail runs between VSS and VDD, away from the gate lines
+       (0.15 fF to GHP_P).
+     - ``lp_sweep`` at slow_hot (own row ``offgate_lp_mode``).
+

@@ -525,7 +525,7 @@ foreach net $rail_nets {
 # The four gate lines run the length of the channel, so each keeps a quiet
 # track or an empty one (-) between it and the next.
 set bias_nets {VSS VDD CGH IREF EN MODE ENB ENA MODEB MODEA PH PL XHG XLG GHD GLD
-    DHG GHG DLG GLG DHD DLD CGT CGM CGN GHP_P - VBDH GHP_N - GLP_P - VBDL GLP_N}
+    DHG GHG DLG GLG DHD DLD CGN CGM CGT GHP_P - VBDH GHP_N - GLP_P - VBDL GLP_N}
 
 # name type w_finger l nf {D G S}
 set bias_lower_a {
@@ -673,6 +673,16 @@ proc bias_cap {x y size top_net} {
     stack via3 [expr {$xc - 5.5}] [expr {[track_y VSS] - 0.15}] [expr {$xc - 4.5}] [expr {[track_y VSS] + 0.15}]
 }
 
+# Metal4 from a net's track down to its south rail
+proc rail_drop {net x} {
+    set ::drop_x($net) $x
+    set ty [track_y $net]
+    lappend ::track_reach($net) $x
+    rect metal4 [expr {$x - 0.5}] [lindex $::rail($net) 0] [expr {$x + 0.5}] [expr {$ty + 0.3}]
+    stack via3 [expr {$x - 0.4}] [expr {$ty - 0.15}] [expr {$x + 0.4}] [expr {$ty + 0.15}]
+    stack via3 [expr {$x - 0.4}] [expr {[lindex $::rail($net) 0] + 0.2}] [expr {$x + 0.4}] [expr {[lindex $::rail($net) 1] - 0.2}]
+}
+
 proc draw_bias {x0 y_top y_top_b} {
     # channel
     set y_channel [expr {$y_top + 3.4}]
@@ -683,15 +693,14 @@ proc draw_bias {x0 y_top y_top_b} {
     }
     set y_upper [expr {$y_channel + 0.6 + ($i - 1) * 1.2 + 3.8}]
 
-    # drops to the south rails
+    # drops to the south rails; the LP gate lines drop at the LP end, so
+    # that their rails stay short whatever the bias holds
     set x [expr {$x0 + 1.0}]
     foreach net $::rail_nets {
-        set ::drop_x($net) $x
-        set ty [track_y $net]
-        lappend ::track_reach($net) $x
-        rect metal4 [expr {$x - 0.5}] [lindex $::rail($net) 0] [expr {$x + 0.5}] [expr {$ty + 0.3}]
-        stack via3 [expr {$x - 0.4}] [expr {$ty - 0.15}] [expr {$x + 0.4}] [expr {$ty + 0.15}]
-        stack via3 [expr {$x - 0.4}] [expr {[lindex $::rail($net) 0] + 0.2}] [expr {$x + 0.4}] [expr {[lindex $::rail($net) 1] - 0.2}]
+        if {$net in {GLP_P GLP_N}} {
+            continue
+        }
+        rail_drop $net $x
         set x [expr {$x + 2.0}]
     }
 
@@ -744,7 +753,9 @@ proc draw_bias {x0 y_top y_top_b} {
     tap_band ptap [expr {$x_b - 1.5}] [expr {$y_top_b + 1.2}] $x [expr {$y_top_b + 2.2}]
     stack via1 [expr {$x_b - 1.3}] [expr {$y_top_b + 1.45}] [expr {$x_b - 0.9}] [expr {$y_top_b + 1.95}]
     drop [expr {$x_b - 1.1}] [expr {$y_top_b + 1.7}] VSS 0.2
-    set x_end [expr {$x + 2.0}]
+    rail_drop GLP_P [expr {$x + 2.0}]
+    rail_drop GLP_N [expr {$x + 4.0}]
+    set x_end [expr {$x + 6.0}]
 
     # loop compensation caps above side A
     bias_cap [expr {$x_a + 10.0}] [expr {$y_upper + 4.0}] 18 XHG

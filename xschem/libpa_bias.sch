@@ -359,7 +359,7 @@ C {devices/lab_pin.sym} 1500 1490 0 0 {name=l176 lab=VBDL}
 T {1 kOhm} 1540 1450 0 0 0.2 0.2 {}
 
 T {HP cascode gate limit} 0 1560 0 0 0.3 0.3 {}
-T {CGH follows VDD up to about 1.4 V and then stays there, so that the HP swing at 1.65 V leaves the off LP CG within its rating. Above the knee the current through RGSA and RGSB exceeds the 25 uA that MGS sinks, and MGO sinks 16 times the excess through RGX. Below it MGD carries nothing and CGH sits at VDD, so the 1.35 V corners keep their whole CG drive.} 0 1590 0 0 0.2 0.2 {}
+T {CGH follows VDD up to a knee near 1.4 V and then stays near 1.3 to 1.4 V, so that the HP swing at 1.65 V leaves the off LP CG within its rating. Above the knee the current through RGSA and RGSB exceeds the 25 uA that MGS sinks, and MGO sinks 16 times the excess through RGX. Below it MGD carries nothing and CGH sits at VDD, so the 1.35 V corners keep their whole CG drive.} 0 1590 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1700 0 0 {name=MGE l=0.4u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1730 0 1 {name=l177 lab=CGT}
@@ -396,7 +396,7 @@ C {devices/lab_pin.sym} 1220 1790 0 1 {name=l191 lab=CGH}
 C {devices/lab_pin.sym} 1180 1820 0 0 {name=l192 lab=CGN}
 C {devices/lab_pin.sym} 1220 1850 0 1 {name=l193 lab=VSS}
 C {devices/lab_pin.sym} 1220 1820 0 1 {name=l194 lab=VSS}
-T {16 fingers of MGD, so that RGX and the gain of 16 match RGSA and RGSB and CGH stays flat above the knee} 1260 1780 0 0 0.2 0.2 {}
+T {16 fingers of MGD. 16 RGX is 2.2 times the sense resistance, so CGH falls slowly as VDD rises past the knee (1.26 V at 1.65 V, ff).} 1260 1780 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rppd.sym} 1500 1700 0 0 {name=RGX w=1e-6 l=16e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1500 1670 0 0 {name=l195 lab=VDD}

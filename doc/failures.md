@@ -193,21 +193,31 @@ the HP stage are pessimistic and are used only for scratch comparisons.
 The extracted HP stage saturates near 14.2 dBm at fast_cold instead of
 12.8 dBm. With +9 dBm available the outer taps then swing from -0.84 to
 4.56 V, and `stress` at fast_cold gave 3.675 V across drain and source of
-the off LP CG, against 3.0 V. The off LP stack cannot hold that swing
-whatever its bias, because its cascode node follows the CG gate less a
-threshold (about 1.0 V), and the sg13_lv CS under it is rated at 1.6 V, so
-the stack holds at most about 4.6 V in all.
+the off LP CG, against 3.0 V (3.74 V once the staircase reached +12 dBm).
+The off LP stack cannot hold that swing whatever its bias, because its
+cascode node follows the CG gate less a threshold (about 1.0 V), and the
+sg13_lv CS under it is rated at 1.6 V, so the stack holds at most about
+4.6 V in all. The HP swing itself has to be held down at 1.65 V, and the
+HP CG gate sets it, since the peak current of the stage comes from the CG's
+VGS with the CS in triode.
 
-| Attempt | Change | Off LP drain range at the top drive, fast_cold | Run |
+| Attempt | Change | Result at fast_cold, top drive | Run |
 |---|---|---|---|
-| 1 | HP CG gates held at 1.35 V by an ideal source | -0.56 to 4.00 V (CG about 3.0 V) | `hp_sweep` fast_cold, scratch copy of the extracted core |
-| 2 | HP CG gates held at 1.25 V by an ideal source | -0.28 to 3.61 V (CG about 2.6 V), P1dB 11.6 dBm | `hp_sweep` fast_cold, scratch copy of the extracted core |
+| 1 | HP CG gates held at 1.35 V by an ideal source | off LP drain -0.56 to 4.00 V (CG about 3.0 V) | `hp_sweep` fast_cold, scratch copy of the extracted core |
+| 2 | HP CG gates held at 1.25 V by an ideal source | off LP drain -0.28 to 3.61 V (CG about 2.6 V), P1dB 11.6 dBm | `hp_sweep` fast_cold, scratch copy of the extracted core |
 | 3 | Two diode-connected devices in series on the HP CG gate line, from VDD through 10 or 20 kOhm (HV and HV, HV and LV, three LV) | the stack gives 1.26 to 1.63 V at fast_cold but also 1.24 to 1.35 V at slow_hot, because cold raises its thresholds as much as the fast process lowers them | DC operating point of the stacks alone, every corner |
+| 4 | A PMOS copy of three reference units (150 uA) into a 9.4 kOhm rppd, the CG gate line at I*R | 1.27 V at 1.65 V, but the PMOS needs about 0.1 V of headroom, so the line sits at 1.25 V at 1.35 V (ss, wcs, -20 C) and at 1.33 V at 1.5 V (tt), 100 and 170 mV under VDD | DC sweep of the generator alone over VDD at four corners |
+| 5 | Feed-forward limit: the current of a 31 kOhm rppd from VDD, less one 25 uA reference unit, mirrored 16 times into a 3.9 kOhm rppd from VDD to the CG gate line | line at 1.30 V, off LP CG 3.07 V | `stress` fast_cold, scratch copy of the extracted core |
+| 6 | As 5 with a 30 kOhm sense resistor and 4.2 kOhm to VDD | off LP CG 2.864 V, P1dB 11.81 dBm; typical P1dB 11.32 dBm and drain efficiency at 10 dBm 25.54% | `stress` and `hp_sweep`, scratch copy of the extracted core |
 
-So the HP CG gate must sit near 1.25 V at 1.65 V while staying at VDD at
-1.35 V, which needs a supply-independent reference rather than a
-threshold. That reference is not built, and `hv_stress` stays pending
-with the figure of the run of the design.
+Attempt 6 is built (CGH in the bias, see the design review, finding L1).
+Below its knee the mirror carries nothing and the line sits exactly at
+VDD, so the 1.35 V corners keep their whole CG drive (1.345 V at slow_hot).
+The drawn core gives 2.873 V in `stress` at fast_cold (the whole
+`signoff run` of the drawn core). The limit is made from the reference
+current, an rppd and a threshold, so it moves with the resistor corner and
+the process; its weak cases are listed in the design review and in
+`doc/crossings.md`.
 
 ## Tank tuned for the extracted taps
 
