@@ -349,12 +349,16 @@ L5 was found in the first whole run of the drawn change.
        available.
      - ``stress`` at fast_cold.
    * - L5
-     - The first drawing ran the CGH rail below the HP gate rails, so its
-       riser crossed GHP_P (1.1 fF) and carried the CG gate ripple onto
-       it. The off HP gate swing in LP mode at slow_hot rose from 49.4 to
-       52.7 mV against the own row's 50 mV.
+     - The first drawing of CGH widened the bias by 60 um, and the LP gate
+       rails, which ran from the left end of the bias to the LP pair, grew
+       with it by 8 fF each. LP gain at slow_hot fell by 0.2 dB, and the off
+       HP gate swing at 0 dBm in LP mode rose from 49.4 to 52.7 mV against
+       the own row's 50 mV. The same drawing put the limit's sense node CGN
+       next to GHP_P in the channel (8.7 fF).
      - minor
-     - The CGH rail runs between VSS and VDD, away from the gate lines
-       (0.15 fF to GHP_P).
-     - ``lp_sweep`` at slow_hot (own row ``offgate_lp_mode``).
-
+     - The LP gate lines drop to their rails at the LP end of the bias, so
+       their rails stay short whatever the bias holds (33 and 37 fF on the
+       whole lines, against 67 and 80 fF before the change). CGT, which
+       sits at VDD through MGE, now separates CGN from GHP_P, and the CGH
+       rail runs between VSS and VDD.
+     - ``lp_sweep`` at every corner (own row ``offgate_lp_mode``).

@@ -554,6 +554,7 @@ set bias_lower_a {
     MDLD1 sg13_hv_nmos 2    0.45 1 {GLD MODEA VSS}
     MDREF sg13_hv_nmos 4    0.45 1 {IREF ENB VSS}
     MCLG  sg13_hv_nmos 20   0.45 1 {XLG VDD DLG}
+    MGP   sg13_hv_nmos 4    0.45 1 {CGH ENB VSS}
     MGS   sg13_hv_nmos 10   1.0  1 {CGN IREF VSS}
     MGD   sg13_hv_nmos 2    1.0  1 {CGN CGN VSS}
     MGO   sg13_hv_nmos 2    1.0  16 {CGH CGN VSS}
@@ -577,7 +578,7 @@ set bias_upper {
     MPLD  sg13_hv_pmos 30   0.6  2 {GLD PL VDD}
     MUL0  sg13_hv_pmos 4    0.4  1 {PL ENA VDD}
     MUL1  sg13_hv_pmos 4    0.4  1 {PL MODEB VDD}
-    MGE   sg13_hv_pmos 10   0.4  2 {CGT ENB VDD}
+    MGE   sg13_hv_pmos 10   0.4  8 {CGT ENB VDD}
 }
 # name w l {R1 R2}, R1 at the top
 set bias_resistors {
@@ -591,7 +592,7 @@ set bias_resistors {
     RBL  1 3.58  {GLD VBDL}
     RGSA 1 57.5  {CGT CGM}
     RGSB 1 57.5  {CGM CGN}
-    RGX  1 16    {VDD CGH}
+    RGX  1 16    {CGT CGH}
 }
 
 proc track_y {net} {

@@ -359,14 +359,14 @@ C {devices/lab_pin.sym} 1500 1490 0 0 {name=l176 lab=VBDL}
 T {1 kOhm} 1540 1450 0 0 0.2 0.2 {}
 
 T {HP cascode gate limit} 0 1560 0 0 0.3 0.3 {}
-T {CGH follows VDD up to a knee near 1.4 V and then stays near 1.3 to 1.4 V, so that the HP swing at 1.65 V leaves the off LP CG within its rating. Above the knee the current through RGSA and RGSB exceeds the 25 uA that MGS sinks, and MGO sinks 16 times the excess through RGX. Below it MGD carries nothing and CGH sits at VDD, so the 1.35 V corners keep their whole CG drive.} 0 1590 0 0 0.2 0.2 {}
+T {CGH follows VDD up to a knee near 1.4 V and then stays near 1.3 to 1.4 V, so that the HP swing at 1.65 V leaves the off LP CG within its rating. Above the knee the current through RGSA and RGSB exceeds the 25 uA that MGS sinks, and MGO sinks 16 times the excess through RGX. Below it MGD carries nothing and CGH sits at VDD, so the 1.35 V corners keep their whole CG drive. When disabled, MGE opens and MGP holds CGH at 0 V. An enable then brings the CG gates up from below, and a disable stops the HP stage at once, so neither edge lets the HP stage swing with its CG gates at VDD.} 0 1590 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1700 0 0 {name=MGE l=0.4u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1700 0 0 {name=MGE l=0.4u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1730 0 1 {name=l177 lab=CGT}
 C {devices/lab_pin.sym} -20 1700 0 0 {name=l178 lab=ENB}
 C {devices/lab_pin.sym} 20 1670 0 1 {name=l179 lab=VDD}
 C {devices/lab_pin.sym} 20 1700 0 1 {name=l180 lab=VDD}
-T {opens the sense path when disabled, 2% of the sense resistance} 60 1660 0 0 0.2 0.2 {}
+T {feeds the sense path and RGX while enabled, about 150 ohm} 60 1660 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rppd.sym} 300 1700 0 0 {name=RGSA w=1e-6 l=57.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 300 1670 0 0 {name=l181 lab=CGT}
@@ -399,6 +399,13 @@ C {devices/lab_pin.sym} 1220 1820 0 1 {name=l194 lab=VSS}
 T {16 fingers of MGD. 16 RGX is 2.2 times the sense resistance, so CGH falls slowly as VDD rises past the knee (1.26 V at 1.65 V, ff).} 1260 1780 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rppd.sym} 1500 1700 0 0 {name=RGX w=1e-6 l=16e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1500 1670 0 0 {name=l195 lab=VDD}
+C {devices/lab_pin.sym} 1500 1670 0 0 {name=l195 lab=CGT}
 C {devices/lab_pin.sym} 1500 1730 0 0 {name=l196 lab=CGH}
 T {4.2 kOhm} 1540 1690 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1820 0 0 {name=MGP l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1790 0 1 {name=l199 lab=CGH}
+C {devices/lab_pin.sym} 1780 1820 0 0 {name=l200 lab=ENB}
+C {devices/lab_pin.sym} 1820 1850 0 1 {name=l201 lab=VSS}
+C {devices/lab_pin.sym} 1820 1820 0 1 {name=l202 lab=VSS}
+T {empties the 13.5 pF of CG gates and bypass in about 20 ns} 1860 1780 0 0 0.2 0.2 {}

@@ -17,7 +17,8 @@ INN ─┴─ Cin ─┴─ LP section ── Clp ── LP CS gates            
                                                        secondary ─┬─ OUT (50 ohm)
 IREF, EN, MODE ── bias ── rppd ── CS gate lines                   C2
                            driver section gate lines             VSS
-CG gates at VDD, bypassed. Tuning cap_cmim across HPP-HPN.
+HP CG gates on CGH (VDD up to a knee near 1.4 V), LP CG gates at VDD, both
+bypassed. Tuning cap_cmim across HPP-HPN.
 ```
 
 ## Results
@@ -91,8 +92,8 @@ we estimate about 80 minutes for the same run on a 2-core machine.
 | `libpa` | `spice/libpa.spice` | Top level with pins VDD VDDPA VSS INP INN EN MODE IREF OUT, estimated wire loads |
 | `libpa_driver` | `xschem/libpa_driver.sch` | 100 ohm rsil termination, an HP and an LP common-source section of sg13_hv_nmos with rsil loads |
 | `libpa_core` | `xschem/libpa_core.sch`, `layout/libpa_core.tcl` | HP pair, LP pair and bias, drawn in Magic and simulated extracted |
-| `libpa_hp_pair`, `libpa_lp_pair` | `xschem/` | sg13_lv_nmos CS under sg13_hv_nmos CG per side, CG gates tied, fed from VDD and bypassed |
-| `libpa_bias` | `xschem/libpa_bias.sch` | IREF mirror, a cascoded replica per bias line, rppd isolation, sg13_hv steering and inverters |
+| `libpa_hp_pair`, `libpa_lp_pair` | `xschem/` | sg13_lv_nmos CS under sg13_hv_nmos CG per side, CG gates tied and bypassed, fed from CGH (HP) or VDD (LP) |
+| `libpa_bias` | `xschem/libpa_bias.sch` | IREF mirror, a cascoded replica per bias line, rppd isolation, sg13_hv steering and inverters, the HP cascode gate limit (CGH) |
 | `libpa_xfmr`, `libpa_tank` | `spice/libpa_xfmr.spice` | Lumped transformer, C2 from OUT to VSS and the capacitor across the HP taps |
 
 | EN | MODE | State |
@@ -122,7 +123,9 @@ The gates are contacted at both ends of every finger. Sources sit on the
 outer columns of each unit and drains on the inner ones. The drains of the
 CG row leave on Metal3 bands, stacked up to one TopMetal1 strap per side
 that carries the tap to its TopMetal2 port. The HP and LP replicas are the
-end devices of the bias, level with the CS row of their pair. Magic
+end devices of the bias, level with the CS row of their pair. The LP gate
+lines drop to their rails at the LP end of the bias, so that their rails
+stay short. Magic
 extracts every finger as its own device, so the fingers are wide to keep
 the extracted runs short, and the schematics' finger counts follow the
 drawing:
@@ -134,13 +137,15 @@ drawing:
 | LP CS, per side | 8 x 13.75 |
 | LP CG, per side | 8 x 25 |
 | HP gate replica MRHG | 2 x 12.5 |
+| CG gate limit mirror MGO | 16 x 2 |
+| CG gate limit switch MGE | 2 x 10 |
 | Every other bias device | 1 finger |
 
 Magic writes no EXTBlock over the rppd bodies, so `layout/extblock.py` adds
 it to the GDS that sign-off reads.
 
 `signoff run signoff/libpa_core.toml` judges the drawn core alone: DRC with
-the kit's KLayout deck (0 errors), LVS (match), an area of 110,600 um2, the
+the kit's KLayout deck (0 errors), LVS (match), an area of 125,890 um2, the
 row `core_steering` and the planted layout fault `cs_gate_other_side`,
 which LVS catches. Its bench `core` runs the core with its taps on the
 supply, its gate lines loaded by the driver's output coupling capacitors
@@ -152,9 +157,10 @@ multi-finger instance (the schematic's HP CG, w = 800 um with ng = 26) a
 gate resistance of 39 ohm, where the 26 fingers that Magic extracts give
 5.6 ohm in parallel. The schematic's CG gate is therefore not bypassed at
 the carrier, and the schematic HP stage compresses early. With the same
-bench and driver, `hp_sweep` at typical gives P1dB = 9.73 dBm on the
-schematic and 12.31 dBm on the extracted core (scratch runs of the same
-deck, described in `doc/failures.md`). The extraction adds 16 fF to each HP
+bench and driver, `hp_sweep` at typical gave P1dB = 9.73 dBm on the
+schematic and 12.31 dBm on the extracted core, before the HP cascode gate
+limit was added (scratch runs of the same deck, described in
+`doc/failures.md`). The extraction adds 16 fF to each HP
 tap and 24 fF to each LP tap, and the tank is tuned for the extracted taps.
 An extracted `hp_sweep` takes about 190 s of CPU against about 60 s on the
 schematic.

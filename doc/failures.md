@@ -219,6 +219,18 @@ current, an rppd and a threshold, so it moves with the resistor corner and
 the process; its weak cases are listed in the design review and in
 `doc/crossings.md`.
 
+## Off HP gate swing over its own limit after the bias grew
+
+The first drawing of the HP cascode gate limit added 60 um to the width of
+the bias. The LP gate rails ran from the left end of the bias to the LP
+pair, so each gained about 8 fF. `lp_sweep` at slow_hot then needed more
+drive for 0 dBm (0.2 dB less LP gain) and read 52.7 mV of off HP gate
+swing against the own row's 50 mV (49.4 mV before), in the first whole
+`signoff run` of the change. Tying CGH to VDD in a copy of that extraction
+gave 52.8 mV, which ruled out the limit itself. The LP gate lines now drop
+to their rails at the LP end of the bias, which leaves 33 and 37 fF on the
+two lines where there were 67 and 80 fF before the change.
+
 ## Tank tuned for the extracted taps
 
 The extraction adds 16 fF on each HP tap and 24 fF on each LP tap, and the
