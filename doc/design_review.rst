@@ -281,11 +281,12 @@ Review of the HP cascode gate limit
 The plan kept the CG gates at VDD in every state. On the drawn core that
 lets the HP stage swing the outer taps far enough at 1.65 V to put 3.74 V on
 the off LP CG (C8), so the HP CG gates now take their voltage from CGH, a
-line made in the bias. RGX (4.2 kOhm) feeds CGH from VDD. The current of a
-30 kOhm rppd from VDD, less one 25 uA reference unit, is mirrored 16 times
-into CGH. Below the knee the mirror carries nothing and CGH sits at VDD.
-Above it CGH stays near 1.3 to 1.4 V. The block is feed-forward, so it has
-no loop to keep stable. The HP replica cascode (MCHG) sits on CGH too, so
+line made in the bias. RGX (4.2 kOhm) feeds CGH from VDD through the
+enable switch MGE. The current of a 30 kOhm rppd from the same switch,
+less one 25 uA reference unit, is mirrored 16 times into CGH. Below the
+knee the mirror carries nothing and CGH sits at VDD. Above it CGH stays
+near 1.3 to 1.4 V. When disabled, MGE opens and MGP holds CGH at 0 V. The
+block is feed-forward, so it has no loop to keep stable. The HP replica cascode (MCHG) sits on CGH too, so
 the replica sees the pair's CG gate. The LP CG gates stay at VDD.
 
 A reviewer who had no part in the change worked it through with DC,
@@ -341,13 +342,16 @@ L5 was found in the first whole run of the drawn change.
        centroid would cut it.
      - None in CI; listed.
    * - L4
-     - The disabled state parks CGH at VDD, and the stress bench never
-       enabled HP at its top drive, so the HP stage could swing at full CG
-       drive for the first 100 ns after EN rises.
-     - minor
-     - The stress bench now enables HP and disables it again at +12 dBm
-       available.
-     - ``stress`` at fast_cold.
+     - The first form parked CGH at VDD when disabled, and the stress bench
+       never enabled or disabled HP at its top drive. With both edges added
+       at +12 dBm available, the first whole run gave 3.004 V on the off LP
+       CG 16 ns after EN fell from HP, because CGH rose toward VDD while
+       the HP stage was still driven.
+     - serious
+     - When disabled, MGE opens and MGP holds CGH at 0 V, with no current
+       drawn. An enable brings the CG gates up from below, and a disable
+       stops the HP stage at once.
+     - ``stress`` at fast_cold, with both EN edges at the top drive.
    * - L5
      - The first drawing of CGH widened the bias by 60 um, and the LP gate
        rails, which ran from the left end of the bias to the LP pair, grew

@@ -219,6 +219,17 @@ current, an rppd and a threshold, so it moves with the resistor corner and
 the process; its weak cases are listed in the design review and in
 `doc/crossings.md`.
 
+## Off LP CG at its rating on the disable edge
+
+The first form of the HP cascode gate limit let CGH return to VDD when
+disabled. Once `stress` also enabled HP and disabled it again at +12 dBm
+available, the whole `signoff run` of that form gave 3.004 V on the off LP
+CG at fast_cold, 16 ns after EN fell (2.87 V before the edges were added).
+The bias released CGH toward VDD through RGX while the HP stage was still
+driven. Now MGE, the enable switch, feeds RGX as well as the sense
+resistor, and MGP holds CGH at 0 V when disabled, so the CG gates come up
+from below after an enable and go down at once on a disable.
+
 ## Off HP gate swing over its own limit after the bias grew
 
 The first drawing of the HP cascode gate limit added 60 um to the width of
