@@ -311,26 +311,27 @@ L5 was found in the first whole run of the drawn change.
        threshold, and above the knee the mirror's gain (16 RGX over the
        sense resistance, 2.24) multiplies the spread of the knee. At 1.65 V
        CGH runs from 1.24 V (ff, bcs, 85 C) to 1.53 V (ss, wcs, -20 C).
-       Estimated stress at the crossing ss, 1.65 V, -20 C is 3.16 V, and
-       with ff and wcs resistors at 1.65 V and -20 C it is 3.22 V.
+       The estimated stress was 3.16 V at the crossing ss, 1.65 V, -20 C
+       and 3.22 V with ff and wcs resistors at 1.65 V and -20 C. The
+       crossing runs gave 2.99 V and 3.156 V.
      - serious
-     - The locked fast_cold corner (ff with bcs resistors) is met. A limit
-       that moves with neither the rppd corner nor the threshold needs an
-       on-chip voltage reference (a bandgap from the kit's npn13G2, for
-       example), which is not built. The crossing at ss, 1.65 V and -20 C
-       is run, and ff with wcs resistors at 1.65 V is listed in
-       ``doc/crossings.md``.
-     - ``stress`` at fast_cold in CI, ``stress`` at the ss crossing in
-       ``make crossings``.
+     - The locked fast_cold corner (ff with bcs resistors) is met at
+       2.83 V. A limit that moves with neither the rppd corner nor the
+       threshold needs an on-chip voltage reference (a bandgap from the
+       kit's npn13G2, for example), which is not built. The miss at ff with
+       wcs resistors is listed in ``doc/crossings.md``.
+     - ``stress`` at fast_cold in CI, ``stress`` at ss_cold_high and
+       ff_wcs_cold in ``make crossings``.
    * - L2
      - The knee falls below 1.35 V at the fast process with bcs resistors
        when hot. At ff, bcs, 85 C and 1.35 V CGH is 1.2475 V, 102 mV under
-       VDD, and HP P1dB at that crossing (10.41 dBm before the change) is
+       VDD, and HP P1dB at that crossing (10.41 dBm before the change) was
        estimated at 9.3 to 9.8 dBm. At ss, bcs, -20 C CGH is 10 mV under
-       VDD.
+       VDD. The crossing runs gave a top output of 9.64 dBm at ff_hot_low
+       and P1dB = 9.50 dBm at ss_bcs_cold (10.00 dBm before).
      - serious
-     - As L1, the reference is not built. The crossing runs give the
-       figures.
+     - As L1, the reference is not built, and both misses are listed in
+       ``doc/crossings.md``.
      - ``hp_sweep`` at the crossings in ``make crossings``.
    * - L3
      - Mismatch of MGS against MR0 and of MGD against MGO moves CGH by

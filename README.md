@@ -24,29 +24,28 @@ bypassed. Tuning cap_cmim across HPP-HPN.
 ## Results
 
 Every row below runs on the drawn core, extracted with its wiring
-capacitance, with the driver, tank and top level as schematics. Each figure
-comes from one `signoff sim signoff/libpa.toml BENCH --corner CORNER` of
-the design as committed (one bench at one corner), and the whole
-`signoff run` that `.ci/run` starts gave the same figures (its report is
-`build/signoff/libpa/report.json`); the H2 row is from that whole run. A dash means that the
+capacitance, with the driver, tank and top level as schematics. The
+figures come from one whole `signoff run signoff/libpa.toml` of the design
+as committed (its report is `build/signoff/libpa/report.json`), made with
+`make crossings` running two simulations beside it. A dash means that the
 sweep never reached the level at which the row is read, and the sweep's
 top output is given instead.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|---|
-| HP P1dB (dBm) | ≥ 10 | 12.51 | 9.52 | – (top 8.57) | 14.13 | pending |
-| HP drain efficiency at 10 dBm (%) | ≥ 25 | 25.8 | 26.3 | – | 24.5 | pending |
-| Total supply at 10 dBm, HP (mW) | ≤ 80 | 76.7 | | | | met |
-| LP drain efficiency at 0 dBm (%) | ≥ 15 | 17.7 | 18.7 | 18.6 | 16.3 | met |
+| HP P1dB (dBm) | ≥ 10 | 11.17 | 9.30 | – (top 8.37) | 11.67 | pending |
+| HP drain efficiency at 10 dBm (%) | ≥ 25 | 25.5 | 26.2 | – | 24.2 | pending |
+| Total supply at 10 dBm, HP (mW) | ≤ 80 | 77.3 | | | | met |
+| LP drain efficiency at 0 dBm (%) | ≥ 15 | 17.6 | 18.6 | 18.4 | 16.2 | met |
 | LP drain efficiency at −6 dBm (%, stretch) | ≥ 10 | 8.02 | | | | unmet |
-| LP / HP drain efficiency at 0 dBm | ≥ 2 | 2.50 (17.66% / 7.07%) | | | | met |
-| H2 at 10 dBm (dBc), worst of 10 mismatch samples | ≤ −30 | | −53.1 | | | met |
-| Rollett K, least from 0.5 to 8 GHz | > 1 | 247 | 266 | 275 | 273 | met |
+| LP / HP drain efficiency at 0 dBm | ≥ 2 | 2.47 (17.60% / 7.12%) | | | | met |
+| H2 at 10 dBm (dBc), worst of 10 mismatch samples | ≤ −30 | | −52.0 | | | met |
+| Rollett K, least from 0.5 to 8 GHz | > 1 | 245 | 257 | 264 | 299 | met |
 | Largest \|Delta\| | < 1 | 0.35 | 0.37 | 0.34 | 0.38 | met |
-| Largest sg13_lv voltage (V) | ≤ 1.6 | | | | 1.42 | met |
-| Largest sg13_hv voltage (V) | ≤ 3.0 | | | | 3.74 | pending |
-| Margin of the states at +8 dBm drive (dB) | ≥ 0 | 2.61 | −0.02 | −1.80 | 4.26 | pending |
-| Settling after EN and MODE edges (ns) | ≤ 500 | 261 | 304 | 324 | 212 | met |
+| Largest sg13_lv voltage (V) | ≤ 1.6 | | | | 1.18 | met |
+| Largest sg13_hv voltage (V) | ≤ 3.0 | | | | 2.83 | met |
+| Margin of the states at +8 dBm drive (dB) | ≥ 0 | 1.54 | −0.14 | −2.02 | 2.20 | pending |
+| Settling after EN and MODE edges (ns) | ≤ 500 | 279 | 332 | 342 | 234 | met |
 | Model P1dB error (dB) | ≤ 0.5 | | | | | not built |
 
 Our own rows, from the same runs:
@@ -56,23 +55,27 @@ Our own rows, from the same runs:
 | HP tap resistance, tank alone (ohm) | 95 to 100 | 98.6 | | | |
 | LP tap resistance, tank alone (ohm) | 370 to 400 | 378.9 | | | |
 | Transformer efficiency, HP / LP (%) | ≥ 75 / ≥ 76 | 78.1 / 78.1 | 77.9 / 77.5 | 77.9 / 77.5 | 78.1 / 78.4 |
-| HP pair quiescent current (mA) | 4 to 8 | 6.06 | 5.53 | 5.62 | 6.91 |
-| LP pair quiescent current (mA) | ≤ 1 | 0.69 | 0.57 | 0.57 | 0.84 |
-| VDD current when disabled, reference included (uA) | ≤ 100 | 50.0 | 50.2 | 50.6 | 50.0 |
-| Capacitance on an HP tap (fF) | 440 to 540 | 492 | 496 | 496 | 491 |
-| Off LP gate swing at 10 dBm, HP mode (mV) | ≤ 50 | 41.3 | 31.8 | – | 43.0 |
-| Off HP gate swing at 0 dBm, LP mode (mV) | ≤ 50 | 23.4 | 23.5 | 49.4 | 16.3 |
-| VDD current in LP mode (mA) | ≥ 1.5 | 2.90 | 2.82 | 2.77 | 3.02 |
+| HP pair quiescent current (mA) | 4 to 8 | 5.90 | 5.53 | 5.61 | 6.03 |
+| LP pair quiescent current (mA) | ≤ 1 | 0.69 | 0.57 | 0.58 | 0.84 |
+| VDD current when disabled, reference included (uA) | ≤ 100 | 49.9 | 50.1 | 50.4 | 50.0 |
+| Capacitance on an HP tap (fF) | 440 to 540 | 489 | 496 | 496 | 479 |
+| Off LP gate swing at 10 dBm, HP mode (mV) | ≤ 50 | 40.7 | 28.0 | – | 42.7 |
+| Off HP gate swing at 0 dBm, LP mode (mV) | ≤ 50 | 21.4 | 21.3 | 40.7 | 15.3 |
+| VDD current in LP mode (mA) | ≥ 1.5 | 2.95 | 2.84 | 2.79 | 3.16 |
 
 The corners are typical (tt, 1.5 V, 27 C), slow_cold (ss, 1.35 V, −20 C),
 slow_hot (ss, 1.35 V, 85 C) and fast_cold (ff, 1.65 V, −20 C), with the
-resistor and capacitor corners to match. Three rows are open in the
-design. HP output power at 1.35 V falls short at the slow corners, HP
-drain efficiency at 10 dBm misses by 0.5 points at fast_cold, and the
-extracted HP stage is strong enough at fast_cold to swing the outer taps
-past what the off LP cascode is rated for. `doc/failures.md` gives the
-attempts and the analysis, and `signoff/pending` lists every row that is
-not met. The crossings of the ranges are in `doc/crossings.md`.
+resistor and capacitor corners to match. Two rows are open in the design.
+HP output power at 1.35 V falls short at the slow corners, and HP drain
+efficiency at 10 dBm misses by 0.8 points at fast_cold. The drawn HP stage
+is strong enough at 1.65 V to swing the outer taps past what the off LP
+cascode is rated for, so the HP CG gates sit on CGH, a line that follows
+VDD up to a knee near 1.4 V and then stays near 1.3 to 1.4 V. That holds
+the off LP CG at 2.83 V at fast_cold, and it costs the HP stage about
+1.3 dB of P1dB at typical against CG gates at VDD (12.51 dBm before). Its
+knee moves with the resistor corner and the process, which the design
+review and `doc/crossings.md` cover. `doc/failures.md` gives the attempts
+and the analysis, and `signoff/pending` lists every row that is not met.
 
 ## Run time
 

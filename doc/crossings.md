@@ -27,14 +27,17 @@ the corner line that signoff wrote at the top of its deck.
 
 At each crossing we run `xfmr`, `quiescent`, `hp_sweep` and `lp_sweep`.
 The sweeps are the shortest benches that exercise the driver and both
-pairs.
+pairs. `stress` also runs at ss_cold_high, where the off LP cascode node
+sits lowest, and at ff_wcs_cold, where wcs resistors put the knee of the
+HP cascode gate limit (CGH) highest at 1.65 V.
 
 ## Design state
 
-The run was made on commit 0d1bf8d, whose circuits and layout are those of
-the design as it stands (the later commits change benches, documents and
-the order of the sign-off runs). The sweeps reach +12 dBm available. The
-run took 1907 s with two simulations at a time, beside a CI run.
+The run was made on commit 1eeb65a, the design with the HP cascode gate
+limit as it stands (later commits change documents only). The sweeps and
+the stress bench reach +12 dBm available, and the stress bench enables HP
+and disables it again at that drive. The run took 2830 s with two
+simulations at a time, beside a whole `signoff run` for most of it.
 
 ## Results
 
@@ -47,34 +50,34 @@ crossing is for information.
 
 | Figure | Row | ff_hot_low | ss_cold_high | ss_bcs_cold | ss_bcs_hot | ff_wcs_cold |
 |---|---|---|---|---|---|---|
-| P1dB (dBm) | ≥ 10 | 10.41 | 14.04 | 10.00 | – (top 9.15) | 14.56 |
-| Drain efficiency at 10 dBm (%) | ≥ 25 | 28.22 | **23.15** | 29.15 | – | **22.44** |
-| Total supply at 10 dBm (mW) | ≤ 80, typical | 66.8 | 87.9 | 71.2 | – | 90.1 |
-| Lowest off-LP drain at 10 dBm (V) | ≥ −0.3 | −0.192 | 0.220 | −0.129 | – | 0.187 |
-| Off LP gate swing at 10 dBm (mV) | ≤ 50 | 49.2 | 31.0 | 37.1 | – | 40.3 |
-| Off LP pair conduction at 10 dBm (%) | ≤ 5 | 0.006 | 0.013 | 0.071 | – | 0.022 |
-| HP CS drain at P1dB (V) | ≥ 0.2, slow_cold, stretch | 0.102 | 0.094 | 0.064 | – | 0.134 |
+| P1dB (dBm) | ≥ 10 | **– (top 9.64)** | 12.70 | **9.50** | – (top 8.31) | 13.33 |
+| Drain efficiency at 10 dBm (%) | ≥ 25 | – | **23.01** | 28.74 | – | **22.51** |
+| Total supply at 10 dBm (mW) | ≤ 80, typical | – | 88.3 | 72.1 | – | 90.3 |
+| Lowest off-LP drain at 10 dBm (V) | ≥ −0.3 | – | 0.244 | −0.116 | – | 0.205 |
+| Off LP gate swing at 10 dBm (mV) | ≤ 50 | – | 30.2 | 34.8 | – | 41.2 |
+| Off LP pair conduction at 10 dBm (%) | ≤ 5 | – | 0.031 | 0.078 | – | 0.005 |
+| HP CS drain at P1dB (V) | ≥ 0.2, slow_cold, stretch | – | 0.077 | 0.062 | – | 0.093 |
 
 ### Power sweeps, LP mode
 
 | Figure | Row | ff_hot_low | ss_cold_high | ss_bcs_cold | ss_bcs_hot | ff_wcs_cold |
 |---|---|---|---|---|---|---|
-| Drain efficiency at 0 dBm (%) | ≥ 15 | 19.76 | 15.45 | 19.69 | 19.53 | 15.46 |
-| Drain efficiency at −6 dBm (%) | ≥ 10, typical, stretch | 8.88 | 7.08 | 9.17 | 8.94 | 7.04 |
-| Off HP gate swing at 0 dBm (mV) | ≤ 50 | 32.2 | 19.2 | 21.6 | 38.6 | 17.3 |
-| Off HP pair conduction at 0 dBm (%) | ≤ 5 | 0.27 | 0.16 | 0.13 | 0.10 | 0.16 |
+| Drain efficiency at 0 dBm (%) | ≥ 15 | 19.64 | 15.42 | 19.62 | 19.40 | 15.45 |
+| Drain efficiency at −6 dBm (%) | ≥ 10, typical, stretch | 8.84 | 7.07 | 9.18 | 8.88 | 7.03 |
+| Off HP gate swing at 0 dBm (mV) | ≤ 50 | 28.7 | 17.6 | 20.0 | 34.1 | 16.0 |
+| Off HP pair conduction at 0 dBm (%) | ≤ 5 | 0.24 | 0.14 | 0.11 | 0.09 | 0.14 |
 
 ### Quiescent state
 
 | Figure | Row | ff_hot_low | ss_cold_high | ss_bcs_cold | ss_bcs_hot | ff_wcs_cold |
 |---|---|---|---|---|---|---|
-| HP pair quiescent current (mA) | 4 to 8 | 6.14 | 6.14 | 5.55 | 5.65 | 6.77 |
-| LP pair quiescent current (mA) | ≤ 1 | 0.741 | 0.662 | 0.608 | 0.633 | 0.796 |
-| VDD current in LP mode (mA) | ≥ 1.5 | 2.88 | 2.92 | 2.88 | 2.85 | 2.98 |
-| VDD current when disabled (uA) | ≤ 100 | 50.0 | 50.1 | 50.0 | 50.0 | 50.1 |
-| Capacitance on an HP tap (fF) | 440 to 540 | 492 | 493 | 496 | 496 | 491 |
+| HP pair quiescent current (mA) | 4 to 8 | 5.91 | 6.00 | 5.53 | 5.58 | 6.20 |
+| LP pair quiescent current (mA) | ≤ 1 | 0.740 | 0.662 | 0.608 | 0.633 | 0.796 |
+| VDD current in LP mode (mA) | ≥ 1.5 | 2.93 | 2.97 | 2.91 | 2.89 | 3.06 |
+| VDD current when disabled (uA) | ≤ 100 | 49.9 | 50.0 | 49.9 | 49.9 | 50.0 |
+| Capacitance on an HP tap (fF) | 440 to 540 | 489 | 490 | 495 | 495 | 484 |
 | Capacitance on an LP tap (fF) | 110 to 190 | 148 | 148 | 149 | 149 | 147 |
-| HP tank efficiency, devices on the tank (%) | | 77.8 | 77.7 | 78.0 | 77.9 | 77.7 |
+| HP tank efficiency, devices on the tank (%) | | 77.9 | 77.8 | 78.0 | 77.9 | 77.8 |
 
 Every copy in the quiescent bench passed its operating-point check at every
 crossing.
@@ -92,35 +95,39 @@ crossings agree, and so do the two wcs crossings.
 | Transformer efficiency, LP (%) | ≥ 76 | 78.37 | 77.50 |
 | Known answer (%) | 76.6 to 77.1 | 76.88 | 76.88 |
 
-At ss_cold_high, `stress` gives 1.455 V for the worst sg13_lv device
-(row ≤ 1.6 V) and 3.430 V for the worst sg13_hv device (row ≤ 3.0 V).
+| Figure | Row | ss_cold_high | ff_wcs_cold |
+|---|---|---|---|
+| Worst sg13_lv device (V) | ≤ 1.6 | 1.349 | 1.443 |
+| Worst sg13_hv device (V) | ≤ 3.0 | 2.991 | **3.156** |
 
 ## Misses
 
 These cases miss a row that holds at every corner, or repeat a miss of the
 locked corners. None is mended here.
 
-- Off LP cascode over its rating at 1.65 V. `stress` at ss_cold_high gives
-  3.43 V, as fast_cold gives 3.74 V. The drawn HP stage swings the outer
-  taps further than the off LP stack can hold. This is the pending row
-  `hv_stress`, and the failure notes give the analysis.
-- HP output at 1.35 V and 85 C. At ss_bcs_hot the HP sweep tops out at
-  9.15 dBm, so `hp_p1db` and every row read at 10 dBm output are not
-  measured, as at slow_hot. ss_bcs_cold gives P1dB = 10.00 dBm, and
-  ff_hot_low 10.41 dBm.
-- HP drain efficiency at 10 dBm at 1.65 V. ss_cold_high gives 23.15% and
-  ff_wcs_cold 22.44%, against 25%, as fast_cold gives 24.5%. With wcs
+- Off LP cascode over its rating with wcs resistors at 1.65 V. `stress` at
+  ff_wcs_cold gives 3.156 V, where fast_cold (bcs resistors) gives 2.83 V
+  and ss_cold_high 2.99 V. The knee of CGH is set by the reference current
+  through an rppd, so wcs resistors raise it and let the fast HP stage
+  swing further. A limit that the resistor corner does not move needs an
+  on-chip voltage reference, which is not built (design review, L1).
+- HP output at 1.35 V at the fast process and at bcs resistors. ff_hot_low
+  tops out at 9.64 dBm and ss_bcs_cold gives P1dB = 9.50 dBm, where they
+  gave 10.41 and 10.00 dBm with the CG gates at VDD. With bcs resistors
+  the knee of CGH falls near or below 1.35 V, so the CG gates lose some of
+  their drive (design review, L2). At ss_bcs_hot the sweep tops out at
+  8.31 dBm, as slow_hot does, so `hp_p1db` and every row read at 10 dBm
+  output are not measured there.
+- HP drain efficiency at 10 dBm at 1.65 V. ss_cold_high gives 23.01% and
+  ff_wcs_cold 22.51%, against 25%, as fast_cold gives 24.2%. With wcs
   capacitors the tank is tuned low and the HP taps show about 91 ohm.
-  Total supply at 10 dBm is 87.9 and 90.1 mW there, over the 80 mW that
+  Total supply at 10 dBm is 88.3 and 90.3 mW there, over the 80 mW that
   the specification sets at typical only.
 
-The LP misses of the first cut's crossings (LP short of 0 dBm at
-ss_bcs_hot, and 52.5 mV of off HP gate swing at ff_hot_low) are gone with
-the repaired LP stage. The stretch rows (`lp_de_m6dbm`, `cs_vds_peak`) are
-unmet here as at the locked corners. The tap-resistance windows of the
-transformer bench are held at typical only, because the capacitor corners
-move the tank's resonance by about 4%, so their values above are not
-misses.
+The stretch rows (`lp_de_m6dbm`, `cs_vds_peak`) are unmet here as at the
+locked corners. The tap-resistance windows of the transformer bench are
+held at typical only, because the capacitor corners move the tank's
+resonance by about 4%, so their values above are not misses.
 
 `make crossings` exits 1 when a run gives no figures, after writing the
-table. Today that is the HP sweep at ss_bcs_hot.
+table. Today that is the HP sweep at ff_hot_low and at ss_bcs_hot.

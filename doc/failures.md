@@ -211,13 +211,14 @@ VGS with the CS in triode.
 | 6 | As 5 with a 30 kOhm sense resistor and 4.2 kOhm to VDD | off LP CG 2.864 V, P1dB 11.81 dBm; typical P1dB 11.32 dBm and drain efficiency at 10 dBm 25.54% | `stress` and `hp_sweep`, scratch copy of the extracted core |
 
 Attempt 6 is built (CGH in the bias, see the design review, finding L1).
-Below its knee the mirror carries nothing and the line sits exactly at
-VDD, so the 1.35 V corners keep their whole CG drive (1.345 V at slow_hot).
-The drawn core gives 2.873 V in `stress` at fast_cold (the whole
-`signoff run` of the drawn core). The limit is made from the reference
-current, an rppd and a threshold, so it moves with the resistor corner and
-the process; its weak cases are listed in the design review and in
-`doc/crossings.md`.
+Below its knee the mirror carries nothing and the line sits at VDD, less
+the drop of its enable switch, so the 1.35 V corners keep nearly their
+whole CG drive. The whole `signoff run` of the design gives 2.83 V in
+`stress` at fast_cold. It also gives HP P1dB of 11.17 dBm at typical and
+9.30 dBm at slow_cold, against 12.51 and 9.52 dBm with the CG gates at
+VDD. The limit is made from the reference current, an rppd and a
+threshold, so it moves with the resistor corner and the process. Its weak
+cases are listed in the design review and in `doc/crossings.md`.
 
 ## Off LP CG at its rating on the disable edge
 
