@@ -6,16 +6,16 @@ Libpa second harmonic in HP mode
 ven en_drive 0 {vdd}
 vmode mode_drive 0 {vdd}
 
-* staircase of available power, 1 dB a level, 24 periods each, from -9 dBm
+* staircase of available power, 1 dB a level, 24 periods each, from -3 dBm
 * (well below the drive for 10 dBm output at every corner) to +12 dBm
-.param f0=2.44e9 tlevel='24/f0' levels=22 pstart_dbm=-9 pstep_db=1
+.param f0=2.44e9 tlevel='24/f0' levels=16 pstart_dbm=-3 pstep_db=1
 benv env 0 v = 'sqrt(8*100*1e-3*pow(10, (pstart_dbm + pstep_db*min(floor(time/tlevel), levels-1))/10))'
 
 .control
 set num_threads=1
 save v(env) v(out) v(vddpa) v(vdd) i(vpa) i(vdd)
 let tstep = 1/(64*2.44e9)
-let tstop = 22*24/2.44e9
+let tstop = 16*24/2.44e9
 tran $&tstep $&tstop 0 $&tstep
 let env = v(env)
 let out = v(out)

@@ -3,9 +3,11 @@ Libpa sequence of states at the nominal drive
 .include spice/libpa.spice
 .include benches/libpa_bench.inc
 
-* disabled, HP from 20 ns, LP from 540 ns, disabled from 1060 ns
-* Edges are 1 ns ramps through the 1 kOhm pin resistors. Each state after an
-* edge lasts 520 ns, so a settling time up to the 500 ns limit can be seen.
+* disabled, HP from 20 ns, LP from 540 ns, disabled from 1060 ns to 1210 ns
+* Edges are 1 ns ramps through the 1 kOhm pin resistors. HP and LP last
+* 520 ns each, so a settling time up to the 500 ns limit can be seen. The
+* disabled state counts as held only below -30 dBm, so 150 ns is enough: a
+* slower fall shows as a missed level.
 ven en_drive 0 pwl(0 0 20n 0 21n {vdd} 1060n {vdd} 1061n 0)
 vmode mode_drive 0 pwl(0 {vdd} 540n {vdd} 541n 0)
 
@@ -20,7 +22,7 @@ set num_threads=1
 option reltol=3e-4
 save v(out) v(en) v(mode)
 let tstep = 1/(48*2.44e9)
-tran $&tstep 1580n 0 $&tstep
+tran $&tstep 1210n 0 $&tstep
 let out = v(out)
 let en = v(en)
 let mode = v(mode)

@@ -209,8 +209,8 @@ then read it against the first cut's figures (P1 to P5).
    * - C7
      - The LP state of ``sequence`` has under 1 dB of margin at slow_cold.
      - minor
-     - On the extracted core the LP state has 2.7 to 5.6 dB at typical,
-       slow_cold and fast_cold, but 0.32 dB at slow_hot. A wider LP CG
+     - On the extracted core the LP state has 3.1 to 6.2 dB at typical,
+       slow_cold and fast_cold, but 0.86 dB at slow_hot. A wider LP CG
        closes it and costs HP drain efficiency, so the goal is listed as
        unmet.
      - ``sequence`` at every corner, listed in ``signoff/pending``.

@@ -80,8 +80,12 @@ fingers" below). On the extracted core, with the sweep taken to +12 dBm
 available, `hp_sweep` gives P1dB = 9.52 dBm at slow_cold, and slow_hot tops
 out at 8.57 dBm, against 12.51 dBm at typical and 14.13 dBm at fast_cold
 (`signoff sim signoff/libpa.toml hp_sweep --corner CORNER`, one run each).
-The row stays pending with those figures, and with it the HP rows read at
-10 dBm at slow_hot and the HP state of `function_modes` there.
+With the HP cascode gate limit (see "Off LP cascode over its rating on the
+extracted core") the whole `signoff run` gives 9.30 dBm at slow_cold and a
+top of 8.37 dBm at slow_hot, against 11.17 dBm at typical and 11.67 dBm
+at fast_cold. The row stays pending with those figures, and with it the HP
+rows read at 10 dBm at slow_hot and the HP state of `function_modes`
+there.
 
 ## HP drain efficiency at fast_cold
 
@@ -102,8 +106,9 @@ share.
 | 4 | drawn core, HP CS 400 um instead of 600 um | 25.5% on the extracted core, but slow_cold then tops out at 9.81 dBm, so neither 10 dBm row can be read there | `hp_sweep` fast_cold and slow_cold, scratch branch of the extracted core |
 
 The bias of attempt 1 at 0.83 is in the design. On the extracted core the
-design gives 24.5% at fast_cold (`signoff sim signoff/libpa.toml hp_sweep
---corner fast_cold`). Attempt 4 meets the row at fast_cold, but it loses
+design gave 24.5% at fast_cold (`signoff sim signoff/libpa.toml hp_sweep
+--corner fast_cold`), and with the HP cascode gate limit it gives 24.2%
+(the whole `signoff run`). Attempt 4 meets the row at fast_cold, but it loses
 10 dBm at slow_cold, where the 600 um CS gives 26.3% and lets the second
 harmonic be read over the mismatch set. We keep 600 um, and the row stays
 pending.
@@ -280,5 +285,6 @@ Attempt 5 is in the design. Every figure here is from `lp_sweep` on the
 schematic. On the extracted core `lp_sweep` at slow_hot gives 18.6% at
 0 dBm, with the off HP gate swing at 49.4 mV against its 50 mV own row,
 and the LP state of `sequence` at slow_hot has 0.32 dB of margin against
-our goal of 1 dB. That goal stays listed as unmet, since the wider LP CG
+our goal of 1 dB. Since the LP gate lines drop to their rails at the LP
+end of the bias, the whole `signoff run` gives 40.7 mV and 0.86 dB there. That goal stays listed as unmet, since the wider LP CG
 that meets it breaks HP drain efficiency at typical.
