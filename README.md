@@ -25,9 +25,9 @@ bypassed. Tuning cap_cmim across HPP-HPN.
 
 Every row below runs on the drawn core, extracted with its wiring
 capacitance, with the driver, tank and top level as schematics. The
-figures come from one whole `signoff run signoff/libpa.toml` of the design
-as committed (its report is `build/signoff/libpa/report.json`), made with
-`make crossings` running two simulations beside it. A dash means that the
+figures come from the whole `signoff run signoff/libpa.toml` that
+`bash .ci/run` made on a fresh clone of commit bee4b6e (its report is
+`build/signoff/libpa/report.json`). A dash means that the
 sweep never reached the level at which the row is read, and the sweep's
 top output is given instead.
 
@@ -39,7 +39,7 @@ top output is given instead.
 | LP drain efficiency at 0 dBm (%) | ≥ 15 | 17.6 | 18.6 | 18.4 | 16.2 | met |
 | LP drain efficiency at −6 dBm (%, stretch) | ≥ 10 | 8.02 | | | | unmet |
 | LP / HP drain efficiency at 0 dBm | ≥ 2 | 2.47 (17.60% / 7.12%) | | | | met |
-| H2 at 10 dBm (dBc), worst of 10 mismatch samples | ≤ −30 | | −52.0 | | | met |
+| H2 at 10 dBm (dBc), worst of 10 mismatch samples | ≤ −30 | | −51.96 | | | met |
 | Rollett K, least from 0.5 to 8 GHz | > 1 | 245 | 257 | 264 | 299 | met |
 | Largest \|Delta\| | < 1 | 0.35 | 0.37 | 0.34 | 0.38 | met |
 | Largest sg13_lv voltage (V) | ≤ 1.6 | | | | 1.18 | met |
@@ -79,14 +79,16 @@ and the analysis, and `signoff/pending` lists every row that is not met.
 
 ## Run time
 
-On the 8-core machine, `bash .ci/run` on a fresh clone with an empty HOME
-took 2006 s, and 2382 s with `make crossings` running two simulations
-beside it. That is over the 30 minutes that CI aims at. The
-extracted core costs about three times the schematic's CPU in every bench.
-The longest single runs are `sequence`, about 19 minutes of CPU at each
-corner. signoff starts them late in its own order, so they set the end of
-the run. From the CPU times of the single runs (about 160 minutes in all)
-we estimate about 80 minutes for the same run on a 2-core machine.
+On the 8-core machine, `bash .ci/run` on a fresh clone of commit bee4b6e
+with an empty HOME took 1654 s from the layout build to the last verdict
+(27.6 minutes with the package step). The extracted core costs about three
+times the schematic's CPU in every bench. The longest single runs are
+`stress` (about 15 minutes) and `sequence` (about 12 minutes at each
+corner), which signoff starts after the sweeps, H2 and stability, so they
+set the end of the run. The sequence runs at reltol = 3e-4, which moved its
+levels at typical by 0.02 dB against the 1e-4 of every other bench. The
+ngspice runs of that CI run took about 160 minutes in all, so we estimate
+about 80 minutes for the same run on a 2-core machine.
 
 ## Blocks
 

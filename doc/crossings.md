@@ -33,8 +33,9 @@ HP cascode gate limit (CGH) highest at 1.65 V.
 
 ## Design state
 
-The run was made on commit 1eeb65a, the design with the HP cascode gate
-limit as it stands (later commits change documents only). The sweeps and
+The run was made on commit 1eeb65a, whose circuits and layout are those of
+the design as it stands (later commits change documents and shorten some
+benches). The sweeps and
 the stress bench reach +12 dBm available, and the stress bench enables HP
 and disables it again at that drive. The run took 2830 s with two
 simulations at a time, beside a whole `signoff run` for most of it.
