@@ -18,7 +18,7 @@ benv env 0 v = 'sqrt(8*100*1e-3*pow(10, pnominal_dbm/10))'
 .control
 set num_threads=1
 * 3e-4 here instead of 1e-4 moved the levels at typical by 0.02 dB and
-* the settling by 1 ns, and takes a quarter less time, the longest run
+* the settling by 1 ns, and saves a quarter of one of the longest runs
 option reltol=3e-4
 save v(out) v(en) v(mode)
 let tstep = 1/(48*2.44e9)
