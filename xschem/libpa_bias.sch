@@ -359,7 +359,7 @@ C {devices/lab_pin.sym} 1500 1490 0 0 {name=l176 lab=VBDL}
 T {1 kOhm} 1540 1450 0 0 0.2 0.2 {}
 
 T {HP cascode gate limit} 0 1560 0 0 0.3 0.3 {}
-T {CGH follows VDD up to a knee near 1.4 V and then stays near 1.3 to 1.4 V, so that the HP swing at 1.65 V leaves the off LP CG within its rating. Above the knee the current through RGSA and RGSB exceeds the 25 uA that MGS sinks, and MGO sinks 16 times the excess through RGX. Below it MGD carries nothing and CGH sits at VDD, so the 1.35 V corners keep their whole CG drive. When disabled, MGE opens and MGP holds CGH at 0 V. An enable then brings the CG gates up from below, and a disable stops the HP stage at once, so neither edge lets the HP stage swing with its CG gates at VDD.} 0 1590 0 0 0.2 0.2 {}
+T {CGH follows VDD up to a knee near 1.4 V and then stays near 1.3 to 1.4 V, so that the HP swing at 1.65 V leaves the off LP CG within its rating. Above the knee the current through RGSA and RGSB exceeds the 25 uA that MGS sinks, and MGO sinks 16 times the excess through RGX. Below it MGD carries nothing and CGH sits at VDD less the few mV that MGE drops, so the 1.35 V corners keep nearly their whole CG drive. When disabled, MGE opens and MGP holds CGH at 0 V. An enable then brings the CG gates up from below, and a disable stops the HP stage at once, so neither edge lets the HP stage swing with its CG gates at VDD.} 0 1590 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1700 0 0 {name=MGE l=0.4u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1730 0 1 {name=l177 lab=CGT}
