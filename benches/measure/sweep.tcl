@@ -50,7 +50,8 @@ proc measure_level {table drain core first count env options} {
     set rl [dict get $options rl]
     set rs [dict get $options rs]
 
-    lassign [wave::harmonics [wave::column $table out] $first $count $step $f0 {1 2}] a1 a2
+    set out [wave::column $table out]
+    lassign [wave::harmonics $out $first $count $step $f0 {1 2}] a1 a2
     set pavail [expr {$env * $env / (8.0 * $rs)}]
     set pout [expr {$a1 * $a1 / (2.0 * $rl)}]
 
@@ -68,7 +69,9 @@ proc measure_level {table drain core first count env options} {
         de [expr {100.0 * $pout / $drain_w}] \
         drain [expr {1e3 * $drain_w}] \
         supply [expr {1e3 * $supply_w}] \
-        h2 [expr {20.0 * log10(max($a2, 1e-15 * $a1) / $a1)}]]
+        h2 [expr {20.0 * log10(max($a2, 1e-15 * $a1) / $a1)}] \
+        phase [wave::phase $out $first $count $step $f0] \
+        ipa [expr {1e3 * [wave::mean [wave::column $table ipa] $first $count]}]]
 
     dict for {name values} [wave::other_columns $table time] {
         set window [lrange $values $first [expr {$first + $count - 1}]]
@@ -122,19 +125,25 @@ proc place_at_power {levels power} {
 }
 
 # Gain expands before it compresses, so the first level below G0 - 1 dB is
-# taken, not the first level below the peak gain.
-proc place_at_p1db {levels} {
-    set target [expr {[dict get [lindex $levels 0] gain] - 1.0}]
-    for {set i 1} {$i < [llength $levels]} {incr i} {
-        set gain [dict get [lindex $levels $i] gain]
+# taken, not the first level below the peak gain. A stage biased near class
+# B has no small-signal gain to speak of, so p1peak reads its compression
+# against the peak gain instead, from the first level after the peak.
+proc place_at_p1db {levels {reference lowest}} {
+    set gains [lmap level $levels {dict get $level gain}]
+    set start 0
+    if {$reference eq "peak"} {
+        set start [lsearch -exact -real $gains [tcl::mathfunc::max {*}$gains]]
+    }
+    set target [expr {[lindex $gains $start] - 1.0}]
+    for {set i [expr {$start + 1}]} {$i < [llength $levels]} {incr i} {
+        set gain [lindex $gains $i]
         if {$gain < $target} {
-            set previous [dict get [lindex $levels $i-1] gain]
+            set previous [lindex $gains $i-1]
             return [list [expr {$i - 1}] [expr {($target - $previous) / ($gain - $previous)}]]
         }
     }
-    set gains [lmap level $levels {dict get $level gain}]
-    error [format "the sweep never compresses by 1 dB (least gain %.2f dB, %.2f dB at the lowest level)" \
-        [tcl::mathfunc::min {*}$gains] [expr {$target + 1.0}]]
+    error [format "the sweep never compresses by 1 dB below its %s gain (least gain %.2f dB after it, %.2f dB at the %s level)" \
+        $reference [tcl::mathfunc::min {*}[lrange $gains $start end]] [expr {$target + 1.0}] $reference]
 }
 
 # absmean:a,b,... is the largest |mean| of the listed columns. An off pair
@@ -174,17 +183,20 @@ proc place_of {levels where} {
     if {$where eq "p1db"} {
         return [place_at_p1db $levels]
     }
+    if {$where eq "p1peak"} {
+        return [place_at_p1db $levels peak]
+    }
     return [place_at_power $levels $where]
 }
 
 proc evaluate {sweeps spec} {
-    if {[regexp {^p1db(?:#([12]))?$} $spec -> index]} {
+    if {[regexp {^(p1db|p1peak)(?:#([12]))?$} $spec -> where index]} {
         set levels [sweep_of $sweeps $index]
-        return [value_at $levels [place_at_p1db $levels] pout]
+        return [value_at $levels [place_of $levels $where] pout]
     }
-    if {![regexp {^(?:([^*@/]+)\*)?([^*@/]+)(?:/([^*@/]+))?@(p1db|[-+0-9.eE]+)$} $spec -> factor top bottom where]
+    if {![regexp {^(?:([^*@/]+)\*)?([^*@/]+)(?:/([^*@/]+))?@(p1db|p1peak|[-+0-9.eE]+)$} $spec -> factor top bottom where]
             || ($factor ne "" && ![string is double -strict $factor])
-            || ($where ne "p1db" && ![string is double -strict $where])} {
+            || ($where ni {p1db p1peak} && ![string is double -strict $where])} {
         error "cannot read request '$spec'"
     }
     set result [expr {$factor eq "" ? 1.0 : $factor}]
@@ -205,15 +217,15 @@ proc evaluate {sweeps spec} {
 
 proc write_table {sweeps name} {
     set channel [open [wave::path $name] w]
-    puts $channel "sweep level env_v pavail_dbm pout_dbm gain_db de_pct drain_mw supply_mw h2_dbc"
+    puts $channel "sweep level env_v pavail_dbm pout_dbm gain_db de_pct drain_mw supply_mw h2_dbc phase_deg ipa_ma"
     set number 0
     foreach levels $sweeps {
         incr number
         set index 0
         foreach level $levels {
             incr index
-            puts $channel [format "%d %d %.6g %.4f %.4f %.4f %.4f %.5g %.5g %.3f" $number $index \
-                {*}[lmap key {env pin pout gain de drain supply h2} {dict get $level $key}]]
+            puts $channel [format "%d %d %.6g %.4f %.4f %.4f %.4f %.5g %.5g %.3f %.3f %.5g" $number $index \
+                {*}[lmap key {env pin pout gain de drain supply h2 phase ipa} {dict get $level $key}]]
         }
     }
     close $channel

@@ -182,29 +182,42 @@ proc wave::window_length {step f0 periods} {
 
 # Fourier analysis
 
+# Sums of values times cos and sin of the given harmonic of f0 over count
+# samples from first, scaled to the amplitudes of those two components.
+proc wave::fourier {values first count step f0 order} {
+    set phase_step [expr {2.0 * acos(-1.0) * $f0 * $step * $order}]
+    set sum_cos 0.0
+    set sum_sin 0.0
+    set i 0
+    foreach x [lrange $values $first [expr {$first + $count - 1}]] {
+        set phase [expr {$phase_step * ($first + $i)}]
+        set sum_cos [expr {$sum_cos + $x * cos($phase)}]
+        set sum_sin [expr {$sum_sin + $x * sin($phase)}]
+        incr i
+    }
+    set scale [expr {$order == 0 ? 1.0 / $count : 2.0 / $count}]
+    return [list [expr {$scale * $sum_cos}] [expr {$scale * $sum_sin}]]
+}
+
 # Amplitudes of the given harmonic orders of f0 over count samples from
 # first (order 0 gives the mean). The window should span whole periods.
 proc wave::harmonics {values first count step f0 orders} {
-    set pi2 [expr {2.0 * acos(-1.0) * $f0 * $step}]
     set result {}
     foreach order $orders {
-        set sum_cos 0.0
-        set sum_sin 0.0
-        set phase_step [expr {$pi2 * $order}]
-        set i 0
-        foreach x [lrange $values $first [expr {$first + $count - 1}]] {
-            set phase [expr {$phase_step * ($first + $i)}]
-            set sum_cos [expr {$sum_cos + $x * cos($phase)}]
-            set sum_sin [expr {$sum_sin + $x * sin($phase)}]
-            incr i
-        }
-        if {$order == 0} {
-            lappend result [expr {$sum_cos / $count}]
-        } else {
-            lappend result [expr {2.0 * hypot($sum_cos, $sum_sin) / $count}]
-        }
+        lassign [fourier $values $first $count $step $f0 $order] cosine sine
+        lappend result [expr {$order == 0 ? $cosine : hypot($cosine, $sine)}]
     }
     return $result
+}
+
+# Phase in degrees of the fundamental against sin(2 pi f0 t), t = 0 at the
+# table's first row, which is the phase of the bench's drive.
+proc wave::phase {values first count step f0} {
+    lassign [fourier $values $first $count $step $f0 1] cosine sine
+    if {$cosine == 0 && $sine == 0} {
+        error "no fundamental, so its phase is undefined"
+    }
+    return [expr {atan2($cosine, $sine) * 180.0 / acos(-1.0)}]
 }
 
 proc wave::mean {values first count} {

@@ -32,6 +32,19 @@ test sweep-1.1 {P1dB against the lowest gain, past the expansion} -body {
     list $status [synth::near [synth::figure $output p1db_dbm] 14.0 0.01]
 } -result {0 ok}
 
+test sweep-1.1a {P1dB against the peak gain} -body {
+    lassign [synth::run sweep $folder hp.txt p1db_dbm=p1peak gain_db=gain@p1peak] status output
+    list $status [synth::near [synth::figure $output p1db_dbm] 13.0 0.01] \
+        [synth::near [synth::figure $output gain_db] 14.2 0.01]
+} -result {0 ok ok}
+
+test sweep-1.1b {no compression after the peak fails} -setup {
+    synth::staircase [file join $folder rising.txt] [known_levels {8 8.5 9 9.5 10 10.5 11 11.5 12} 2.0 15.0]
+} -body {
+    lassign [synth::run sweep $folder rising.txt p1db_dbm=p1peak] status output
+    list $status [string match "*never compresses by 1 dB below its peak gain*" $output]
+} -result {1 1}
+
 test sweep-1.2 {drain efficiency, supply power and H2 at 10 dBm} -body {
     lassign [synth::run sweep $folder hp.txt de_10dbm_pct=de@10 supply_10dbm_mw=supply@10 h2_dbc=h2@10] \
         status output
@@ -80,6 +93,28 @@ test sweep-1.6 {level table} -body {
         [synth::near $de 27.4 0.01] [synth::near $supply [known_supply_mw 11.2 27.4] 0.01] \
         [synth::near $h2 -38.8 0.01]
 } -result {10 pout_dbm 5 ok ok ok ok ok ok}
+
+test sweep-1.6a {phase and drain current in the level table} -setup {
+    set phased {}
+    foreach level [known_levels] phase {-40 -30 -20 -10 25 0 10 20 30} {
+        lappend phased [dict replace $level phase $phase]
+    }
+    synth::staircase [file join $folder phased.txt] $phased
+} -body {
+    synth::run sweep $folder --table phased_levels.txt phased.txt
+    set channel [open [file join $folder phased_levels.txt]]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set columns [lindex $lines 0]
+    set first [lindex $lines 1]
+    set fifth [lindex $lines 5]
+    set phase [lsearch -exact $columns phase_deg]
+    set ipa [lsearch -exact $columns ipa_ma]
+    # 11.2 dBm at 27.4 % from 1.5 V
+    set ipa_expected [expr {pow(10.0, 1.12) / 0.274 / 1.5}]
+    list [synth::near [lindex $first $phase] -40.0 0.01] [synth::near [lindex $fifth $phase] 25.0 0.01] \
+        [synth::near [lindex $fifth $ipa] $ipa_expected 0.01]
+} -result {ok ok ok}
 
 # Off-pair conduction
 #

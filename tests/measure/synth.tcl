@@ -80,8 +80,9 @@ proc synth::write_table {file names rows} {
 # Power sweep
 
 # Writes a drive staircase. Each level is a dictionary with pin (dBm),
-# gain (dB), de (%), h2 (dBc) and swing (V, the amplitude of the vlp
-# column). A level holds settle periods of wrong output before hold periods
+# gain (dB), de (%), h2 (dBc), swing (V, the amplitude of the vlp
+# column) and optionally phase (degrees of out against sin(2 pi f0 t), 0.3
+# rad when absent). A level holds settle periods of wrong output before hold periods
 # of the right one, and the levels are joined by ramps of ramp periods.
 # Columns adds more columns, name -> mean value on every level, each with a
 # ripple at f0; they read three times that while a level settles.
@@ -96,17 +97,19 @@ proc synth::staircase {file levels args} {
 
     set segments {}
     set env_previous 0.0
-    lappend segments [list 0.0 0.0 0.0 1e-3 0.0 [expr {2 * $per_period}] 0]
+    lappend segments [list 0.0 0.0 0.0 1e-3 0.0 [expr {2 * $per_period}] 0 0.3]
     foreach level $levels {
+        set phase [expr {0.3 * 180.0 / $pi}]
         dict with level {}
+        set radians [expr {$phase * $pi / 180.0}]
         set env [expr {sqrt(8.0 * 100.0 * 1e-3 * pow(10.0, $pin / 10.0))}]
         set pout [expr {1e-3 * pow(10.0, ($pin + $gain) / 10.0)}]
         set a1 [expr {sqrt(2.0 * 50.0 * $pout)}]
         set a2 [expr {$a1 * pow(10.0, $h2 / 20.0)}]
         set ipa [expr {$drain_sign * $pout / ($de / 100.0) / 1.5}]
         lappend segments [list ramp $env_previous $env [expr {$ramp * $per_period}]]
-        lappend segments [list $env [expr {2.0 * $a1}] $a2 [expr {2.0 * $ipa}] $swing [expr {$settle * $per_period}] 0]
-        lappend segments [list $env $a1 $a2 $ipa $swing [expr {$hold * $per_period}] 1]
+        lappend segments [list $env [expr {2.0 * $a1}] $a2 [expr {2.0 * $ipa}] $swing [expr {$settle * $per_period}] 0 $radians]
+        lappend segments [list $env $a1 $a2 $ipa $swing [expr {$hold * $per_period}] 1 $radians]
         set env_previous $env
     }
 
@@ -124,13 +127,13 @@ proc synth::staircase {file levels args} {
             }
             continue
         }
-        lassign $segment env a1 a2 ipa swing count right
+        lassign $segment env a1 a2 ipa swing count right radians
         set scale [expr {$right ? 1.0 : 3.0}]
         for {set k 0} {$k < $count} {incr k} {
             set t [expr {$i * $step}]
             set x [expr {$omega * $t}]
             lappend rows [concat [list $t $env \
-                [expr {$a1 * sin($x + 0.3) + $a2 * sin(2.0 * $x + 1.1)}] \
+                [expr {$a1 * sin($x + $radians) + $a2 * sin(2.0 * $x + 1.1)}] \
                 1.5 [expr {$ipa * (1.0 + 0.5 * cos(2.0 * $x))}] 1.5 $idd \
                 [expr {1.2 + $swing * sin($x)}]] \
                 [lmap mean [dict values $columns] {expr {$scale * $mean * (1.0 + 0.8 * sin($x - 0.7))}}]]
