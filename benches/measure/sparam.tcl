@@ -1,10 +1,10 @@
 # Rollett stability factor and |Delta| of two-port S-parameter sweeps
 source [file join [file dirname [info script]] wave.tcl]
 
-set usage "usage: sparam.tcl \[--fmin HZ\] \[--fmax HZ\] FILE ..."
+set usage "usage: sparam.tcl \[--fmin HZ\] \[--fmax HZ\] \[--table FILE\] FILE ..."
 
 wave::main sparam {
-    lassign [wave::parse_args $argv {fmin 0.5e9 fmax 8e9}] options requests files
+    lassign [wave::parse_args $argv {fmin 0.5e9 fmax 8e9 table kdelta.txt}] options requests files
     if {[llength $files] == 0 || [llength $requests] > 0} {
         error $usage
     }
@@ -13,7 +13,11 @@ wave::main sparam {
 
     set k_min {}
     set delta_max {}
+    set rows {}
     foreach file $files {
+        if {[regexp {\s} $file]} {
+            error "file name '$file' has a space, which the table cannot hold"
+        }
         set table [wave::read_table $file]
         set frequencies [wave::column $table frequency]
         set parameters {}
@@ -41,6 +45,7 @@ wave::main sparam {
                 error "S12*S21 is zero at [format %.4g $f] Hz in $file, so K is undefined"
             }
             set k [expr {(1.0 - $a_re ** 2 - $a_im ** 2 - $d_re ** 2 - $d_im ** 2 + $delta ** 2) / (2.0 * $loop)}]
+            lappend rows [format "%s %.9g %.6g %.6g" $file $f $k $delta]
 
             if {$k_min eq "" || $k < [lindex $k_min 0]} {
                 set k_min [list $k $f $file]
@@ -53,6 +58,12 @@ wave::main sparam {
             error [format "%s has no point from %.4g to %.4g Hz" [dict get $table file] $fmin $fmax]
         }
     }
+
+    # points in the band only, as judged
+    set channel [open [wave::path [dict get $options table]] w]
+    puts $channel "file frequency_hz k delta"
+    puts $channel [join $rows \n]
+    close $channel
 
     wave::figure k_min [lindex $k_min 0]
     wave::figure delta_max [lindex $delta_max 0]

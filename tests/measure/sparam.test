@@ -101,4 +101,49 @@ test sparam-3.5 {missing column} -setup {
     list $status [synth::figure $output k_min]
 } -result {1 {}}
 
+# Table of K and |Delta|
+#
+# At 1 GHz, S11 = 0.6, S12 = 0.1j, S21 = 3 and S22 = 0.2j give
+# Delta = 0.12j - 0.3j, so |Delta| = 0.18 and K = (1 - 0.36 - 0.04 + 0.0324) / 0.6
+# = 1.054. At 3 GHz, S11 = 0.3 - 0.4j, S12 = 0.2j, S21 = 1.5j and S22 = 0.4
+# give Delta = 0.42 - 0.16j, so |Delta| = sqrt(0.202) and K = 0.792 / 0.6 = 1.32.
+# K and Delta hold when S12 and S21 trade places, so the case takes them
+# unequal and complex to catch a transmission read as a reflection instead.
+set first  {{0.6 0} {0 0.1} {3 0} {0 0.2}}
+set second {{0.3 -0.4} {0 0.2} {0 1.5} {0.4 0}}
+synth::sparam [file join $folder known.txt] [concat [points 1e9 $first] [points 3e9 $second]]
+
+proc read_rows {file} {
+    set channel [open $file]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    return $lines
+}
+
+test sparam-4.1 {K and Delta at each point of the table} -body {
+    lassign [synth::run sparam $folder --table known_kdelta.txt known.txt] status output
+    lassign [read_rows [file join $folder known_kdelta.txt]] header low high
+    list $status $header [llength [concat $low $high]] [lindex $low 0] \
+        [synth::near [lindex $low 1] 1e9 1] [synth::near [lindex $low 2] 1.054 1e-4] \
+        [synth::near [lindex $low 3] 0.18 1e-4] \
+        [synth::near [lindex $high 1] 3e9 1] [synth::near [lindex $high 2] 1.32 1e-4] \
+        [synth::near [lindex $high 3] [expr {sqrt(0.202)}] 1e-4] \
+        [synth::near [synth::figure $output k_min] 1.054 1e-4] \
+        [synth::near [synth::figure $output delta_max] [expr {sqrt(0.202)}] 1e-4]
+} -result {0 {file frequency_hz k delta} 8 known.txt ok ok ok ok ok ok ok ok}
+
+test sparam-4.2 {one row per point in the band, files in order} -body {
+    file delete [file join $folder kdelta.txt]
+    lassign [synth::run sparam $folder reversed.txt outside.txt] status output
+    set lines [read_rows [file join $folder kdelta.txt]]
+    list $status [llength $lines] [lsort -unique [lmap line $lines {llength $line}]] \
+        [lmap line [lrange $lines 1 end] {lindex $line 0}] \
+        [lmap line [lrange $lines 1 end] {format %.3g [lindex $line 1]}]
+} -result {0 6 4 {reversed.txt reversed.txt reversed.txt outside.txt outside.txt} {5e+08 2e+09 8e+09 1e+09 8e+09}}
+
+test sparam-4.3 {no table from a failed run} -body {
+    lassign [synth::run sparam $folder --table failed.txt known.txt absent.txt] status output
+    list $status [file exists [file join $folder failed.txt]]
+} -result {1 0}
+
 synth::finish
