@@ -2,13 +2,13 @@
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/libpa.toml
-BENCHES := xfmr quiescent hp_sweep lp_sweep backoff h2 stability stress sequence
+BENCHES := xfmr quiescent hp_sweep lp_sweep backoff h2 stability stress sequence model
 CELLS := libpa_driver libpa_core
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout picture typical test check signoff pending probe crossings clean
+.PHONY: all netlists layout picture plots python-packages typical test check signoff pending probe crossings model-corners clean
 
 all: netlists layout
 
@@ -43,8 +43,33 @@ build/layout/libpa_core.gds: layout/libpa_core.tcl layout/extblock.py
 picture: build/layout/libpa_core.gds
 	$(PYTHON_EXE) layout/render.py $< doc/libpa_core.png
 
+# datasheet plots at typical, from runs in build/plots; signoff sim exits 1
+# when a row misses, and the plot script fails on a missing table
+PLOT_RUNS := hp_sweep lp_sweep stability model
+plots: netlists layout python-packages
+	@$(PYTHON_EXE) -c 'import matplotlib' 2>/dev/null || $(PYTHON_EXE) -m pip install -q matplotlib
+	rm -rf build/plots && mkdir -p build/plots
+	@for bench in $(PLOT_RUNS); do \
+	    signoff sim $(CONFIG) $$bench --corner typical --out build/plots/$$bench > build/plots/$$bench.log 2>&1 & \
+	done; wait
+	$(PYTHON_EXE) doc/plots.py $(foreach bench,$(PLOT_RUNS),$(bench)=build/plots/$(bench))
+
+# the model fitted at every corner, outside CI, into doc/model_corners.md;
+# a corner whose run forms no figure still gets its row
+MODEL_CORNERS := typical slow_cold slow_hot fast_cold
+model-corners: netlists layout python-packages
+	rm -rf build/model && mkdir -p build/model
+	@for corner in $(MODEL_CORNERS); do \
+	    signoff sim $(CONFIG) model --corner $$corner --out build/model/$$corner > build/model/$$corner.log 2>&1 & \
+	done; wait
+	$(PYTHON_EXE) model/corners.py build/model doc/model_corners.md
+
+# the model's and the plots' Python packages, installed where missing
+python-packages:
+	@$(PYTHON_EXE) -c 'import numpy, scipy' 2>/dev/null || $(PYTHON_EXE) -m pip install -q numpy scipy
+
 # typical-corner results, one bench after another
-typical: netlists layout
+typical: netlists layout python-packages
 	@for bench in $(BENCHES); do \
 	    signoff sim $(CONFIG) $$bench --corner typical || exit 1; \
 	done
@@ -64,8 +89,9 @@ probe: netlists
 	    node_low_v=min:csp@p1db node_high_v=max:csp@p1db node_excess_ma=1000*mean:excess@p1db \
 	    > probe.figures && cat probe.figures
 
-test:
+test: python-packages
 	tclsh tests/run.tcl
+	$(PYTHON_EXE) -m unittest discover -s tests/model
 
 # short benches at the crossings of the ranges, outside CI, into build/crossings/table.txt
 crossings: netlists
