@@ -87,10 +87,11 @@ now runs in CI, or is listed as pending where its part is not built yet.
        Rapp curve cannot expand.
      - minor
      - P1dB is taken against the gain of the lowest level, and the off-LP
-       drain row is read at 10 dBm output. The model's expansion term is not
-       built yet.
-     - Measurement test ``sweep-1.1`` (an expanding staircase). The model's
-       fit test is pending with the model.
+       drain row is read at 10 dBm output. The model's AM-AM has an
+       expansion term ahead of its Rapp limiter.
+     - Measurement test ``sweep-1.1`` (an expanding staircase) and the
+       model test ``test_fit_recovers_expansion_and_p1db`` (a synthetic
+       expanding curve whose expansion and P1dB the fit must recover).
    * - R10
      - About 0.5 pF on each driver output leaves 0.35 V of swing at 5 mA
        per side.
@@ -110,7 +111,8 @@ now runs in CI, or is listed as pending where its part is not built yet.
        faults.
      - minor
      - Every bench has a budget, and the README gives the measured time of
-       one ``hp_sweep`` and of the whole CI run.
+       one ``hp_sweep`` and of the whole CI run. The model bench runs its
+       transistor sweeps as separate ngspice processes, two at a time.
      - The CI run itself.
    * - R13
      - The sweeps go 3 dB past compression, so the stress bench must reach
@@ -253,8 +255,10 @@ then read it against the first cut's figures (P1 to P5).
      - The model's agreement row cannot catch a fault that moves a figure of
        the model.
      - serious
-     - That fault comes with the model and names a transistor row.
-     - Pending with the model.
+     - That fault (the core's LP drains wired to the HP taps at the top
+       level) moves the model's LP compression point and its efficiency at
+       backoff, and names the transistor row ``de_ratio_0dbm``.
+     - The fault entry ``lp_pair_on_hp_taps`` of ``signoff/libpa.toml``.
    * - P5
      - The layout fault examples were invisible to LVS (swapped fingers of
        one device, one via missing from an array).
