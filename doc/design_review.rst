@@ -259,6 +259,9 @@ then read it against the first cut's figures (P1 to P5).
        level) moves the model's LP compression point and its efficiency at
        backoff, and names the transistor row ``de_ratio_0dbm``.
      - The fault entry ``lp_pair_on_hp_taps`` of ``signoff/libpa.toml``.
+       On a patched copy, the ``model`` bench at typical gave an LP P1dB of
+       1.09 dBm (6.01 dBm without the fault) and an average efficiency of
+       12.6% (19.9%), while its own agreement row still passed at 0.12 dB.
    * - P5
      - The layout fault examples were invisible to LVS (swapped fingers of
        one device, one via missing from an array).

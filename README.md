@@ -40,13 +40,13 @@ top output is given instead.
 | LP drain efficiency at −6 dBm (%, stretch) | ≥ 10 | 8.02 | | | | unmet |
 | LP / HP drain efficiency at 0 dBm | ≥ 2 | 2.47 (17.60% / 7.12%) | | | | met |
 | H2 at 10 dBm (dBc), worst of 10 mismatch samples | ≤ −30 | | −51.96 | | | met |
-| Rollett K, least from 0.5 to 8 GHz | > 1 | 245 | 257 | 264 | 299 | met |
-| Largest \|Delta\| | < 1 | 0.35 | 0.37 | 0.34 | 0.38 | met |
+| Rollett K, least from 0.5 to 8 GHz | ≥ 1 | 245 | 257 | 264 | 299 | met |
+| Largest \|Delta\| | ≤ 1 | 0.35 | 0.37 | 0.34 | 0.38 | met |
 | Largest sg13_lv voltage (V) | ≤ 1.6 | | | | 1.18 | met |
 | Largest sg13_hv voltage (V) | ≤ 3.0 | | | | 2.83 | met |
 | Margin of the states at +8 dBm drive (dB) | ≥ 0 | 1.54 | −0.14 | −2.02 | 2.20 | pending |
 | Settling after EN and MODE edges (ns) | ≤ 500 | 279 | 332 | 342 | 234 | met |
-| Model P1dB error (dB) | ≤ 0.5 | | | | | not built |
+| Model P1dB error (dB) | ≤ 0.5 | 0.077 | | | | met |
 
 Our own rows, from the same runs:
 
@@ -76,6 +76,22 @@ the off LP CG at 2.83 V at fast_cold, and it costs the HP stage about
 knee moves with the resistor corner and the process, which the design
 review and `doc/crossings.md` cover. `doc/failures.md` gives the attempts
 and the analysis, and `signoff/pending` lists every row that is not met.
+
+The model row comes from the `model` run of `make plots` on commit 138c159
+(`build/plots/model`). The complex-envelope model, fitted to the extracted
+core at typical, gives P1dB of 11.27 dBm (HP) and 6.01 dBm (LP) against
+11.26 and 5.93 dBm from an independent transistor sweep, and an average
+drain efficiency of 19.9% over -6 to 10 dBm output with the better mode
+at each power. The [datasheet](doc/datasheet.md) gives the model, its
+plots and the pins, states and use of Libpa.
+
+Three faults are planted as patches on a copy, and the sign-off's faults
+check must see each caught: the LP driver section fed from the HP
+section's bias line (caught by `vdd_lp_mode`), the core's LP drains wired
+to the HP taps at the top level, which moves the model's LP compression
+point from 6.0 to 1.1 dBm (caught by `de_ratio_0dbm`), and a CS finger of
+the drawn core contacted to the other side's gate line (caught by LVS in
+`signoff/libpa_core.toml`).
 
 ## Run time
 
@@ -143,7 +159,7 @@ drawing:
 | LP CG, per side | 8 x 25 |
 | HP gate replica MRHG | 2 x 12.5 |
 | CG gate limit mirror MGO | 16 x 2 |
-| CG gate limit switch MGE | 2 x 10 |
+| CG gate limit switch MGE | 8 x 10 |
 | Every other bias device | 1 finger |
 
 Magic writes no EXTBlock over the rppd bodies, so `layout/extblock.py` adds
@@ -174,16 +190,20 @@ schematic.
 
 The PDK must be installed under `PDK_ROOT` (default `/opt/pdk`), with xschem,
 ngspice, Magic and `signoff` on the path, and `PYTHON_EXE` naming a Python
-with the `klayout` module. Two commands do everything from a fresh clone:
+with the `klayout` module. The model needs NumPy and SciPy and the plots
+Matplotlib, which the make targets install into that Python where they are
+missing. Two commands do everything from a fresh clone:
 
 ```
 make typical      # builds the netlists and prints every bench's figures at the typical corner
 bash .ci/run      # installs what is missing, runs the tests and the whole sign-off (make check)
 ```
 
-`make test` runs only the tests of the measurement scripts, `make layout`
-builds the core's layout and `make picture` redraws `doc/libpa_core.png`
-from it. `make probe CORNER=slow_hot` saves the HP CS and CG drain currents
+`make test` runs only the tests of the measurement scripts and the model,
+`make layout` builds the core's layout and `make picture` redraws
+`doc/libpa_core.png` from it. `make plots` reruns the benches behind the
+datasheet's plots at typical and redraws them, and `make model-corners`
+fits the model at every corner into `doc/model_corners.md`. `make probe CORNER=slow_hot` saves the HP CS and CG drain currents
 apart in a probed copy of the schematic and prints their peaks, the
 cascode node's range and its charge current at P1dB. `make crossings` runs
 the short benches at the crossings of the ranges, outside CI.
@@ -202,6 +222,7 @@ signed off. SIGNOFF OPEN means that everything that failed is listed in
 | `spice/` | Top level and transformer |
 | `layout/` | Magic script of the core, EXTBlock and picture scripts for KLayout |
 | `benches/` | One ngspice deck per bench, `libpa_bench.inc` (source, load, supplies), measurement scripts in Tcl |
-| `tests/` | Tests of the measurement scripts, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `model/` | The complex-envelope model (`envelope.py`), its fit (`fit.py`), the `model` bench (`bench.py`) and the corner table (`corners.py`), in Python |
+| `tests/` | Tests of the measurement scripts (Tcl) and of the model (Python), own inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | `libpa.toml`, `libpa_core.toml`, the copied limits, `pending` |
-| `doc/` | Design review table, design failure notes, picture of the core |
+| `doc/` | [Datasheet](doc/datasheet.md) and its plots (`plots.py`), design review table, design failure notes, the model at every corner, picture of the core |

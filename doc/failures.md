@@ -3,6 +3,54 @@
 Each note gives what failed, why, and what was done about it. Figures name the
 run that showed them.
 
+## Rows out of reach
+
+These binding rows are still unmet, and the notes below show them out of
+reach with this driver and pair. Each table gathers the recorded attempts
+in one place, with the figure and the run of each. The best figure is that
+of the whole sign-off run on a fresh clone of bee4b6e.
+
+### hp_p1db (HP P1dB at least 10 dBm, every corner)
+
+Best figure: 9.30 dBm at slow_cold, and slow_hot tops out at 8.37 dBm with
++12 dBm available. Typical gives 11.17 dBm and fast_cold 11.67 dBm.
+
+| Attempt | Change | Figure | Run |
+|---|---|---|---|
+| 1 | CS 900 um and CG 1.3 mm, then CS 1.2 mm and CG 1.6 mm | slow_hot P1dB 4.85 and 3.99 dBm (top 6.28 and 5.92) against 6.09 dBm before | `hp_sweep` slow_hot, scratch copy of the schematic |
+| 2 | CG gates driven in phase from the CS gate lines, or from the opposite input pin | slow_hot P1dB 3.07 to 6.17 dBm (top 4.0 to 6.70) | `hp_sweep` slow_hot, scratch copies |
+| 3 | HP driver section doubled (720 um, 31 ohm loads) | slow_hot P1dB 5.23 dBm (top 6.12) | `hp_sweep` slow_hot, scratch copy |
+| 4 | HP bias replica at 1/33 of the CS (in the design) | slow_hot P1dB 5.23 dBm (top 6.00), slow_cold 6.59 dBm | `hp_sweep`, scratch copy |
+| bound | CG gates held by an ideal source at VDD + 0.3 V and VDD + 0.6 V | slow_hot top 8.79 and 9.68 dBm, P1dB 8.07 and 7.12 dBm | `hp_sweep` slow_hot, scratch copy |
+
+The sections "HP output power at 1.35 V, from the drain currents" and
+"Schematic CG slower than its drawn fingers" give the analysis. At 1.35 V
+the CG can only run at VDD less the CS drain at the current peak, and the
+cascode node charge takes current every cycle. Even the ideal CG gate
+drive of the bound leaves the 1 dB point below 10 dBm at slow_hot.
+
+### hp_de_10dbm (HP drain efficiency at 10 dBm at least 25%, every corner)
+
+Best figure: 24.2% at fast_cold, and slow_hot never reaches 10 dBm output.
+
+| Attempt | Change | DE at 10 dBm, fast_cold | Run |
+|---|---|---|---|
+| 1 | HP bias at 0.83 and 0.63 of the first cut (0.83 is in the design) | 24.2% and 24.4% | `hp_sweep` fast_cold, scratch copy |
+| 2 | capacitor across the HP taps 19.6 and 20.2 um | 24.0% and 23.9% | `hp_sweep` fast_cold, scratch copy |
+| 3 | CG gates held at 1.4 V; CS 450 um | 24.8% and 24.4% | `hp_sweep` fast_cold, scratch copy |
+| 4 | drawn core with the HP CS at 400 um | 25.5%, but slow_cold then tops out at 9.81 dBm | `hp_sweep` fast_cold and slow_cold, scratch branch of the extracted core |
+
+"HP drain efficiency at fast_cold" gives the power count. Attempt 4 meets
+the row at fast_cold only by giving up 10 dBm at slow_cold.
+
+### function_modes and the off-LP rows at slow_hot
+
+`function_modes` misses by 0.14 dB at slow_cold and 2.02 dB at slow_hot
+(the HP state at +8 dBm available), and `offlp_drain`, `offgate_hp_mode`
+and `offpair_hp_mode` cannot be read at slow_hot, where the HP stage never
+reaches 10 dBm output. All four are the HP output at 1.35 V of hp_p1db,
+with the same attempts.
+
 ## Tank detuned at the capacitor corners
 
 The `xfmr` bench at slow_cold and fast_cold gave 90.8 and 100.1 ohm on the HP
@@ -102,7 +150,6 @@ share.
 | 1 | HP bias at 0.83 and 0.63 of the first cut | 24.2% and 24.4% (at 0.63 the typical staircase never compresses by 1 dB) | `hp_sweep` fast_cold, scratch copy |
 | 2 | capacitor across the HP taps 19.6 and 20.2 um instead of 19.15 um, for the bcs capacitors | 24.0% and 23.9% | `hp_sweep` fast_cold, scratch copy |
 | 3 | CG gates held at 1.4 V, to cut the node swing; CS 450 um | 24.8% (P1dB down to 10.84 dBm); 24.4% | `hp_sweep` fast_cold, scratch copy |
-
 | 4 | drawn core, HP CS 400 um instead of 600 um | 25.5% on the extracted core, but slow_cold then tops out at 9.81 dBm, so neither 10 dBm row can be read there | `hp_sweep` fast_cold and slow_cold, scratch branch of the extracted core |
 
 The bias of attempt 1 at 0.83 is in the design. On the extracted core the
@@ -288,3 +335,46 @@ and the LP state of `sequence` at slow_hot has 0.32 dB of margin against
 our goal of 1 dB. Since the LP gate lines drop to their rails at the LP
 end of the bias, the whole `signoff run` gives 40.7 mV and 0.86 dB there. That goal stays listed as unmet, since the wider LP CG
 that meets it breaks HP drain efficiency at typical.
+
+## Staircase levels shorter than the bias settling
+
+The first model bench fitted a coarse staircase (2 dB steps, 24 periods a
+level) and compared it with a fine one (0.5 dB steps). In LP mode the two
+disagreed by 0.31 dB on P1dB, and at the same drive the coarse sweep read
+up to 0.5 dB less output than the 1 dB staircase of `lp_sweep`. The stage
+was not settled. After a drive step the output settles with the gate
+lines through their rppd feeds, with a time constant of about 17 periods
+(7 ns) in LP mode, where the first step is large, and about 120 periods
+(50 ns) in HP mode, where it is a tenth of that size.
+
+Two single-level runs at typical on the extracted core, held for 1000
+periods after a start at -21 dBm (`build/model_dev/settle_lp` and
+`settle_hp`, raw ngspice with the model bench's circuit), give the settled
+figures:
+
+| Mode, drive | Settled output / DE | Staircase of the locked sweeps |
+|---|---|---|
+| LP, +5 dBm available | 2.52 dBm / 23.9% | 1.87 dBm / 22.2% (`lp_sweep`) |
+| HP, +7 dBm available | 11.37 dBm / 28.5% | 11.23 dBm / 28.2% (`hp_sweep`) |
+
+So the 24-period staircases of `hp_sweep`, `lp_sweep` and `backoff` read
+the output low at a given drive, by about 0.65 dB in LP mode and 0.14 dB in
+HP mode near compression. The HP compression point that they read is
+therefore on the pessimistic side. Drain efficiency at a given output
+moves much less. Interpolated at 2.52 dBm, `lp_sweep` gives 24.1% against
+the settled 23.9%, so the LP efficiency rows read about 0.2 points high,
+against margins of 1.2 points or more. We keep the staircases as they are,
+since settled levels (about 128 periods instead of 24) would cost about
+five times their CPU, by our estimate.
+
+A rate-matched pair of sweeps (2 dB per 64 periods against 0.5 dB per 16)
+still left the LP levels of the fine sweep 0.3 to 0.5 dB below the coarse
+ones, because the lag of a staircase depends on its step as well as on its
+rate. The model bench now holds every large-signal level long enough to
+settle (96 periods after a 3 dB step, 40 after a 0.5 dB step, 128 after
+the jump into the fine window), so the model is the stage's steady
+response to a carrier and the comparison no longer depends on the
+staircase. With levels of 128 and 48 periods, the LP levels read within
+0.02 dB of their value 32 periods earlier, and the model's P1dB agreed
+with the fine sweep to 0.08 dB (`signoff sim signoff/libpa.toml model
+--corner typical`, scratch run `build/model_dev/run3`).

@@ -1,0 +1,219 @@
+# Libpa datasheet
+
+Libpa is a 2.4 GHz power amplifier on IHP SG13G2 for the transmitter of a
+wearable medical radio. It has a high-power (HP) mode for outputs up to
+about 10 dBm and a low-power (LP) mode that keeps the drain efficiency up at
+0 dBm, where it must reach at least twice the HP mode's. A differential
+driver takes the input from a 100 ohm source and a transformer delivers the
+output to a single-ended 50 ohm load.
+
+The two modes share one output transformer, and no switch sits in the RF
+path. The HP cascode pair drives the inner taps of the two-segment primary
+(about 100 ohm differential), and the LP pair drives the outer taps, where
+both segments in series present about four times that. The bias alone
+decides which pair and which driver section conduct. The pairs and their
+bias form the drawn core (`libpa_core`), which every figure below simulates
+as extracted from its layout. The driver, the lumped transformer (k = 0.75,
+winding Q of 10) and the top level are schematics.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD | supply | 1.35 to 1.65 V, 1.5 V typical | Driver, bias and reference |
+| VDDPA | supply | same supply as VDD | Centre tap of the primary, the output stage's only DC feed |
+| VSS | ground | 0 V | Common ground of every block and of the load |
+| INP, INN | input | RF, 100 ohm differential | Drive, terminated on chip by 100 ohm and coupled by capacitors, so no DC bias is needed |
+| EN | input | CMOS, 0 V or VDD | Enable, high is on |
+| MODE | input | CMOS, 0 V or VDD | High selects HP, low selects LP |
+| IREF | input | 50 uA into the pin | Bias reference |
+| OUT | output | RF, 50 ohm single-ended | Secondary of the transformer, at VSS for DC |
+
+## States
+
+| EN | MODE | State | Quiescent current at typical |
+|---|---|---|---|
+| 0 | x | Disabled: the CS gate lines and the HP cascode gates are pulled to 0 V | 49.9 uA from VDD, the reference included |
+| 1 | 1 | HP: the HP driver section and the HP pair are on, class AB | 5.90 mA in the HP pair |
+| 1 | 0 | LP: the LP driver section and the LP pair are on, near class B | 0.69 mA in the LP pair, 2.95 mA from VDD |
+
+## Using Libpa
+
+VDD and VDDPA are fed from the same 1.35 to 1.65 V supply. They are kept
+apart because VDDPA feeds only the centre tap, so its current gives the
+output stage's DC power, and drain efficiency is the fundamental power in the
+50 ohm load over that power. VDD carries the driver, the bias and the
+reference. A 50 uA reference current must flow into IREF, from VDD in our
+benches. It is drawn in every state, and makes up nearly all of the disabled
+current.
+
+The drive comes from a 100 ohm differential source across INP and INN, and
+input power is quoted as the power available from that source. OUT drives a
+50 ohm load to VSS with no blocking capacitor, since the secondary already
+holds OUT at VSS and the tuning capacitor from OUT to VSS is part of Libpa.
+The benches run at 2.44 GHz. In the plotted runs at typical, HP reaches
+0 dBm output at about −6.2 dBm available and 10 dBm at about +3.6 dBm, and
+LP reaches 0 dBm at about +3.6 dBm available. LP gives the higher drain
+efficiency at every output that it reaches there, up to 6.5 dBm at +12 dBm
+available, and HP serves the outputs above that up to its compression point.
+At 0 dBm, LP runs at 17.6% drain efficiency against 7.12% in HP mode.
+
+EN and MODE are CMOS inputs at the VDD levels, and the benches drive them
+through 1 kOhm with 1 ns edges. The mode can be changed under drive. After
+an EN or MODE edge the output stays within 0.5 dB of its final level (or
+below −30 dBm when disabling) within 279 ns at typical and 342 ns at the
+slowest corner, so a burst can start 500 ns after an edge. The device
+voltages stay inside their ratings through mode changes and disabling at the
+highest drive that the stress bench applies (3 dB beyond each mode's
+compression point, at fast_cold). That bench runs without mismatch. An
+estimate, not a simulation, puts the off LP CG device at about 3.03 V
+(3 sigma) at fast_cold once mismatch in the HP cascode gate limit is
+counted, against its 3.0 V rating.
+
+## Results
+
+The figures are those of the README's Results section, from the whole
+`signoff run signoff/libpa.toml` that `bash .ci/run` made on a fresh clone
+of commit bee4b6e, except the model row, which comes from the `model` run
+of `make plots` described under "Behavioural model". No circuit has changed
+since bee4b6e. Every row ran on the extracted core, with the driver,
+transformer and top level as schematics, and the bench column names the
+bench of that run. The corners are typical (tt, 1.5 V, 27 C), slow_cold (ss,
+1.35 V, −20 C), slow_hot (ss, 1.35 V, 85 C) and fast_cold (ff, 1.65 V,
+−20 C). An empty cell is a corner at which the row is not judged. A dash
+means that the sweep never reached the output at which the row is read, and
+the sweep's top output is given in parentheses. A pending row misses at one
+corner or more and is listed as open in `signoff/pending`.
+
+| Row | Limit | typical | slow_cold | slow_hot | fast_cold | Source | Bench | Status |
+|---|---|---|---|---|---|---|---|---|
+| HP P1dB (dBm) | ≥ 10 | 11.17 | 9.30 | – (top 8.37) | 11.67 | extracted core | hp_sweep | pending |
+| HP drain efficiency at 10 dBm (%) | ≥ 25 | 25.5 | 26.2 | – | 24.2 | extracted core | hp_sweep | pending |
+| Total supply at 10 dBm, HP (mW) | ≤ 80 | 77.3 | | | | extracted core | hp_sweep | met |
+| LP drain efficiency at 0 dBm (%) | ≥ 15 | 17.6 | 18.6 | 18.4 | 16.2 | extracted core | lp_sweep | met |
+| LP drain efficiency at −6 dBm (%, stretch) | ≥ 10 | 8.02 | | | | extracted core | lp_sweep | unmet |
+| LP / HP drain efficiency at 0 dBm | ≥ 2 | 2.47 | | | | extracted core | backoff | met |
+| H2 at 10 dBm, worst of 10 mismatch samples (dBc) | ≤ −30 | | −51.96 | | | extracted core | h2 | met |
+| Least Rollett K, 0.5 to 8 GHz | ≥ 1 | 245 | 257 | 264 | 299 | extracted core | stability | met |
+| Largest \|Delta\|, 0.5 to 8 GHz | ≤ 1 | 0.35 | 0.37 | 0.34 | 0.38 | extracted core | stability | met |
+| Largest sg13_lv voltage (V) | ≤ 1.6 | | | | 1.18 | extracted core | stress | met |
+| Largest sg13_hv voltage (V) | ≤ 3.0 | | | | 2.83 | extracted core | stress | met |
+| Margin of the states at +8 dBm drive (dB) | ≥ 0 | 1.54 | −0.14 | −2.02 | 2.20 | extracted core | sequence | pending |
+| Settling after EN and MODE edges (ns) | ≤ 500 | 279 | 332 | 342 | 234 | extracted core | sequence | met |
+| Model P1dB error (dB) | ≤ 0.5 | 0.077 | | | | model against extracted core | model | met |
+
+HP output at 1.35 V falls short at both slow corners, and HP drain
+efficiency at 10 dBm misses by 0.8 points at fast_cold. The Design failures
+notes give the attempts behind both. The specification holds the settling
+time at typical, and the other corners come from our own row on the same
+bench. The transformer model has no winding or substrate capacitance, so the
+second harmonic reaches the load only through the imbalance of the mismatch
+samples, and the H2 row does not see what a real winding capacitance would
+couple through.
+
+### Plots
+
+![Output power and drain efficiency against available input power](sweep_typical.png)
+
+Output power and drain efficiency against available input power at typical,
+HP and LP mode, on the extracted core, from the `levels.txt` tables of the
+hp_sweep and lp_sweep runs of `make plots` on commit 138c159 (run folders
+`build/plots/hp_sweep` and `build/plots/lp_sweep`). These runs give the
+typical figures of the table (P1dB of 11.17 dBm, 17.6% LP drain efficiency
+at 0 dBm). Each level of these staircases is read 16 periods after its
+step, before the gate lines have settled, so near compression they read
+the output about 0.65 dB low in LP mode and 0.14 dB low in HP mode against
+a carrier held at one level (the design failure notes, "Staircase levels
+shorter than the bias settling").
+
+![Rollett K and |Delta| against frequency](stability_typical.png)
+
+Rollett K and |Delta| from 0.5 to 8 GHz at quiescent bias and typical, HP
+and LP mode, on the extracted core, from the `kdelta.txt` table of the
+stability run of `make plots` (`build/plots/stability`), which gives the
+least K of 245 and the largest |Delta| of 0.35 of the table.
+
+![The drawn core](libpa_core.png)
+
+The drawn core from the GDS that `make layout` builds, drawn by
+`make picture`. From left to right: the HP bypass plates, the HP pair, the
+bias, the LP pair and its plates.
+
+`make plots` reruns the hp_sweep, lp_sweep, stability and model benches at
+typical into `build/plots/` and redraws the four plots.
+
+## Behavioural model
+
+The complex-envelope model in `model/` describes each mode by three
+equations of the drive x = sqrt(P_avail / 1 mW), with y = sqrt(P_out / 1 mW):
+
+| Part | Equation | Parameters |
+|---|---|---|
+| AM-AM | u = G x (1 + e x^2), y = u / (1 + (u / y_sat)^(2p))^(1/(2p)) | small-signal gain G, expansion e, saturated output y_sat, knee p |
+| AM-PM | phi = phi_0 + S(x; a1, b1) + S(x; a2, b2), S = a x^2 / (1 + b x^2) | two Saleh phase terms, the first for the expansion and the second for the compression |
+| Drain current | i = c_0 + c_1 y + c_2 y^2 + c_3 y^3 + c_4 y^4, with y = y(x) | polynomial through the AM-AM curve |
+
+The expansion term is there because a class AB stage gains as its
+conduction angle grows before it runs out of swing. The drain current is a
+polynomial in the drive taken through the AM-AM curve, since the stage
+draws in step with its output swing and saturates with it. Fitted to the
+coarse sweeps of the run below, a polynomial in x of the same degree
+misses the drain current of the independent sweep by up to 4.4% (HP) and
+3.2% (LP), and the polynomial through y(x) by up to 1.3% and 1.5%. The
+model's output power stays within 0.11 dB of that sweep.
+
+The `model` bench fits the model at the corner it runs at. It simulates a
+coarse sweep of each mode on the extracted core (-21, -17 and -13 dBm, then
+3 dB steps from -9 to +12 dBm available), fits the three parts by least
+squares, and predicts each mode's P1dB. It then simulates an independent
+sweep in 0.5 dB steps around each predicted compression point and measures
+P1dB there with the same measurement as `hp_sweep`. The model never sees
+those points. HP compression is read against the gain at -21 dBm, as the
+hp_p1db row reads it. The LP pair sits near class B and its gain rises by
+5 dB from the lowest drive, so LP compression is read against its peak gain.
+Every large-signal level holds 40 to 128 periods, long enough for the gate
+lines to settle, so the model is the steady response to a carrier, and its
+figures differ from the 24-period staircases of the locked sweeps by the
+lag given above.
+
+Results of `signoff sim signoff/libpa.toml model --corner typical`, the
+model run of `make plots` on commit 138c159 (`build/plots/model`), at typical, fitted to and
+compared with the extracted core:
+
+| Figure | HP | LP |
+|---|---|---|
+| P1dB, model (dBm) | 11.27 | 6.01 |
+| P1dB, transistors in the independent sweep (dBm) | 11.26 | 5.93 |
+| AM-PM at P1dB, model (deg) | 3.6 | 24.7 |
+| AM-PM at P1dB, transistors (deg) | 1.7 | 24.1 |
+| Fit residual of the gain, rms (dB) | 0.028 | 0.023 |
+| Fit residual of the phase, rms (deg) | 1.29 | 0.23 |
+| Fit residual of the drain current, rms (mA) | 0.065 | 0.050 |
+
+The P1dB error (`model.p1db_error_db`, the larger of the two magnitudes) is
+0.077 dB against the specification's 0.5 dB. The average drain
+efficiency over -6 to 10 dBm output in 1 dB steps, each power taken in the
+mode that reaches it with the higher efficiency, is 19.9%. LP serves
+every power up to 6 dBm and HP from 7 dBm up. The two Saleh terms follow
+the LP phase to 0.2 degrees but the HP phase, which rises by 9 degrees and
+falls back within 8 dB of drive, only to about 1.3 degrees rms, so the
+model gives 3.6 degrees of AM-PM at HP compression where the transistors
+give 1.7.
+
+![Model AM-AM and AM-PM against the transistors](model_amam_typical.png)
+
+Output power and AM-PM (phase against the phase at -21 dBm available) of
+the model (lines) against the coarse sweep that it was fitted to (open
+circles) and the independent fine sweep (dots), both modes, from the model
+run of `make plots`. The crosses mark the model's P1dB.
+
+![Drain efficiency against output power](model_de_typical.png)
+
+Drain efficiency against output power of both modes, from the model
+(lines) and the coarse sweeps (circles), with the mode chosen at each
+1 dB step from -6 to 10 dBm (diamonds), the mode change and the average
+efficiency, from the same run.
+
+`make model-corners` runs the model bench at every corner, outside CI, and
+writes `doc/model_corners.md` with each mode's P1dB, AM-PM at P1dB and the
+average efficiency.
