@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 from envelope import ModeModel, average_de, best_mode  # noqa: E402
 from fit import SweepError, fit_mode, read_levels, worst_error  # noqa: E402
+import bench  # noqa: E402
 
 HEADER = "sweep level env_v pavail_dbm pout_dbm gain_db de_pct drain_mw supply_mw h2_dbc phase_deg ipa_ma"
 COARSE_DBM = [-21.0, -17.0, -13.0, *np.arange(-9.0, 12.5, 3.0)]
@@ -141,6 +142,36 @@ class Choices(unittest.TestCase):
     def test_power_reached_by_neither_mode(self):
         with self.assertRaisesRegex(ValueError, "10 dBm output is reached by neither mode"):
             average_de([Stub("lp", 4.0, 20.0), Stub("hp", 9.0, 10.0)])
+
+
+class Staircases(Folder):
+    def test_fine_window_around_the_model(self):
+        model = ModeModel("hp", gain=1.9, expansion=0.15, y_sat=3.9, smoothness=1.5)
+        p1db_in, _ = model.p1db()
+        levels = bench.fine_levels(model)
+        self.assertEqual(levels[0], (-21.0, 24))
+        self.assertEqual(levels[1][1], bench.SETTLE_PERIODS)
+        drives = [level for level, _ in levels[1:]]
+        self.assertLessEqual(drives[0], p1db_in - 1.5)
+        self.assertGreater(drives[0], p1db_in - 2.0)
+        self.assertLessEqual(drives[-1], p1db_in + 1.5)
+        self.assertGreater(drives[-1], p1db_in + 1.0)
+        self.assertTrue(np.allclose(np.diff(drives), 0.5))
+
+    def test_fine_window_stops_at_the_top_drive(self):
+        model = ModeModel("lp", gain=0.4, expansion=0.7, y_sat=2.3, smoothness=0.6, reference="peak")
+        drives = [level for level, _ in bench.fine_levels(model)]
+        self.assertLessEqual(max(drives), bench.TOP_DBM)
+
+    def test_staircase_levels_and_length(self):
+        bench.write_staircase(self.folder, 0, [(-21.0, 24), (3.0, 96)])
+        text = (self.folder / "staircase.inc").read_text()
+        self.assertIn(".param mode_level=0", text)
+        self.assertIn(f"tstop={120 / bench.F0:.6e}", text)
+        values = [float(line.split()[2]) for line in text.splitlines() if line.startswith("+")]
+        # env is the open-circuit amplitude of the 100 ohm source
+        self.assertAlmostEqual(values[-1], math.sqrt(8.0 * 100.0 * 1e-3 * 10.0 ** 0.3), delta=1e-5)
+        self.assertAlmostEqual(values[0], math.sqrt(8.0 * 100.0 * 1e-3 * 10.0 ** -2.1), delta=1e-6)
 
 
 class BadSweeps(Folder):
