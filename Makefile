@@ -59,6 +59,7 @@ plots: netlists layout python-packages
 MODEL_CORNERS := typical slow_cold slow_hot fast_cold
 model-corners: netlists layout python-packages
 	rm -rf build/model && mkdir -p build/model
+	git rev-parse --short HEAD > build/model/commit
 	@for corner in $(MODEL_CORNERS); do \
 	    signoff sim $(CONFIG) model --corner $$corner --out build/model/$$corner > build/model/$$corner.log 2>&1 & \
 	done; wait
