@@ -215,5 +215,8 @@ Drain efficiency against output power of both modes, from the model
 efficiency, from the same run.
 
 `make model-corners` runs the model bench at every corner, outside CI, and
-writes `doc/model_corners.md` with each mode's P1dB, AM-PM at P1dB and the
-average efficiency.
+writes [Model at every corner](model_corners.md) with each mode's P1dB,
+AM-PM at P1dB and the average efficiency. Its run on commit cdb9826 gives a
+P1dB error of at most 0.18 dB at every corner. At slow_hot the HP mode
+compresses at 7.85 dBm and never reaches 9 dBm, so no average efficiency
+is formed there.

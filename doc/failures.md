@@ -13,7 +13,10 @@ of the whole sign-off run on a fresh clone of bee4b6e.
 ### hp_p1db (HP P1dB at least 10 dBm, every corner)
 
 Best figure: 9.30 dBm at slow_cold, and slow_hot tops out at 8.37 dBm with
-+12 dBm available. Typical gives 11.17 dBm and fast_cold 11.67 dBm.
++12 dBm available. Typical gives 11.17 dBm and fast_cold 11.67 dBm. The
+model bench, whose levels settle, reads 9.29 dBm at slow_cold and 7.85 dBm
+at slow_hot on its fine sweeps (`make model-corners`, recorded in "Model at
+every corner").
 
 | Attempt | Change | Figure | Run |
 |---|---|---|---|
