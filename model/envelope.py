@@ -88,15 +88,8 @@ class ModeModel:
                 f"{self.name}: the model never compresses by 1 dB below its {self.reference} gain "
                 f"({gains[start]:.2f} dB) between {self.drive_min_dbm:g} and {self.drive_max_dbm:g} dBm available")
         i = start + below[0]
-        low, high = pavail[i - 1], pavail[i]
-        for _ in range(40):
-            middle = 0.5 * (low + high)
-            if self.gain_db(middle) < target:
-                high = middle
-            else:
-                low = middle
-        pin = 0.5 * (low + high)
-        return float(pin), float(self.pout_dbm(pin))
+        pin = bisect(pavail[i - 1], pavail[i], lambda middle: self.gain_db(middle) < target)
+        return pin, float(self.pout_dbm(pin))
 
     def ampm_at_p1db(self):
         """Phase at P1dB against the phase at the lowest drive, in degrees."""
@@ -117,14 +110,18 @@ class ModeModel:
         i = above[0]
         if i == 0:
             return float(pavail[0]) if pouts[0] == pout_dbm else None
-        low, high = pavail[i - 1], pavail[i]
-        for _ in range(40):
-            middle = 0.5 * (low + high)
-            if self.pout_dbm(middle) < pout_dbm:
-                low = middle
-            else:
-                high = middle
-        return float(0.5 * (low + high))
+        return bisect(pavail[i - 1], pavail[i], lambda middle: self.pout_dbm(middle) >= pout_dbm)
+
+
+def bisect(low, high, past):
+    """Narrows [low, high] to where past(x) turns true, past(high) being true."""
+    for _ in range(40):
+        middle = 0.5 * (low + high)
+        if past(middle):
+            high = middle
+        else:
+            low = middle
+    return float(0.5 * (low + high))
 
 
 def saleh(x2, alpha, beta):
