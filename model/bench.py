@@ -23,8 +23,9 @@ FINE_STEP_DB = 0.5
 # After a drive step the output settles with the gate lines, with time
 # constants of about 17 periods in LP mode and 120 in HP mode, so a level
 # read 16 periods after its step lags the settled output, by up to 0.6 dB
-# in LP mode. Every large-signal level here holds long enough to settle
-# within about 0.02 dB, so the model is the stage's steady response to a
+# in LP mode. Every large-signal level here holds long enough for LP to
+# settle within about 0.02 dB and for the smaller, slower HP creep to come
+# within about 0.05 dB, so the model is the stage's steady response to a
 # carrier. Below -9 dBm the stage is linear and the levels are short.
 COARSE = [(-21.0, 24), (-17.0, 24), (-13.0, 24), *[(float(level), 96) for level in range(-9, 13, 3)]]
 FINE_PERIODS = 40
