@@ -25,12 +25,25 @@ every corner").
 | 3 | HP driver section doubled (720 um, 31 ohm loads) | slow_hot P1dB 5.23 dBm (top 6.12) | `hp_sweep` slow_hot, scratch copy |
 | 4 | HP bias replica at 1/33 of the CS (in the design) | slow_hot P1dB 5.23 dBm (top 6.00), slow_cold 6.59 dBm | `hp_sweep`, scratch copy |
 | bound | CG gates held by an ideal source at VDD + 0.3 V and VDD + 0.6 V | slow_hot top 8.79 and 9.68 dBm, P1dB 8.07 and 7.12 dBm | `hp_sweep` slow_hot, scratch copy |
+| 5 | tank retuned to 115 and 120 ohm on the HP taps (C2 28 and 25.5 um, capacitor across the HP taps 21.2 and 22.1 um) | slow_cold P1dB 9.16 and 9.05 dBm (top 10.10 and 10.05), slow_hot top 8.50 and 8.48 dBm, typical 10.91 and 10.78 dBm | `hp_sweep` at slow_cold, slow_hot, fast_cold and typical on the extracted core, scratch worktree (`build/tank`) |
 
 The sections "HP output power at 1.35 V, from the drain currents" and
 "Schematic CG slower than its drawn fingers" give the analysis. At 1.35 V
 the CG can only run at VDD less the CS drain at the current peak, and the
 cascode node charge takes current every cycle. Even the ideal CG gate
 drive of the bound leaves the 1 dB point below 10 dBm at slow_hot.
+
+Attempt 5 asked whether a higher tap resistance gives more output for the
+same peak current. On the extracted core it does not. At slow_cold and the
+top drive, the fundamental across the LP taps rose 12% (3.02 to 3.38 V)
+while the HP peak current fell from 26.0 to 24.7 mA, so the top output
+stayed at 10.05 to 10.10 dBm for all three tanks. The gain at the lowest
+level rose with the resistance (5.55 to 6.40 dB), which pulls the 1 dB
+point earlier. The retune also put the off LP gate swing over its own
+50 mV row at typical and fast_cold (up to 52.6 mV), took the off LP drain
+to -0.341 V at slow_cold (120 ohm), and left the tank's own resistance and
+efficiency windows. LP gained a little (18.7% at 0 dBm, ratio 2.50). The
+tank is unchanged.
 
 ### hp_de_10dbm (HP drain efficiency at 10 dBm at least 25%, every corner)
 
@@ -42,6 +55,7 @@ Best figure: 24.2% at fast_cold, and slow_hot never reaches 10 dBm output.
 | 2 | capacitor across the HP taps 19.6 and 20.2 um | 24.0% and 23.9% | `hp_sweep` fast_cold, scratch copy |
 | 3 | CG gates held at 1.4 V; CS 450 um | 24.8% and 24.4% | `hp_sweep` fast_cold, scratch copy |
 | 4 | drawn core with the HP CS at 400 um | 25.5%, but slow_cold then tops out at 9.81 dBm | `hp_sweep` fast_cold and slow_cold, scratch branch of the extracted core |
+| 5 | tank retuned to 115 and 120 ohm on the HP taps (as attempt 5 of hp_p1db) | 24.52% and 24.47% | `hp_sweep` fast_cold on the extracted core, scratch worktree (`build/tank`) |
 
 "HP drain efficiency at fast_cold" gives the power count. Attempt 4 meets
 the row at fast_cold only by giving up 10 dBm at slow_cold.
