@@ -26,8 +26,9 @@ bypassed. Tuning cap_cmim across HPP-HPN.
 Every row below runs on the drawn core, extracted with its wiring
 capacitance, with the driver, tank and top level as schematics. The
 figures come from the whole `signoff run signoff/libpa.toml` that
-`bash .ci/run` made on a fresh clone of commit bee4b6e (its report is
-`build/signoff/libpa/report.json`). A dash means that the
+`bash .ci/run` made on a fresh clone of commit ec6c9b8 (its report is
+`build/signoff/libpa/report.json`), which gave the same figures as the run
+of bee4b6e, since no circuit changed between them. A dash means that the
 sweep never reached the level at which the row is read, and the sweep's
 top output is given instead.
 
@@ -77,8 +78,8 @@ knee moves with the resistor corner and the process, which the design
 review and `doc/crossings.md` cover. `doc/failures.md` gives the attempts
 and the analysis, and `signoff/pending` lists every row that is not met.
 
-The model row comes from the `model` run of `make plots` on commit 138c159
-(`build/plots/model`). The complex-envelope model, fitted to the extracted
+The same CI run gave the model row (0.0771 dB), as did the `model` run of
+`make plots` on commit 138c159 (`build/plots/model`). The complex-envelope model, fitted to the extracted
 core at typical, gives P1dB of 11.27 dBm (HP) and 6.01 dBm (LP) against
 11.26 and 5.93 dBm from an independent transistor sweep, and an average
 drain efficiency of 19.9% over -6 to 10 dBm output with the better mode
@@ -95,16 +96,17 @@ the drawn core contacted to the other side's gate line (caught by LVS in
 
 ## Run time
 
-On the 8-core machine, `bash .ci/run` on a fresh clone of commit bee4b6e
-with an empty HOME took 1654 s from the layout build to the last verdict
-(27.6 minutes with the package step). The extracted core costs about three
+On the 8-core machine, `bash .ci/run` on a fresh clone of commit ec6c9b8
+with an empty HOME took 1321 s from the layout build to the last verdict
+(22 minutes with the package step), the `model` bench and the second
+circuit fault included. The shorter `backoff` staircases paid for both. The extracted core costs about three
 times the schematic's CPU in every bench. The longest single runs are
 `stress` (about 15 minutes) and `sequence` (about 12 minutes at each
 corner), which signoff starts after the sweeps, H2 and stability, so they
 set the end of the run. The sequence runs at reltol = 3e-4, which moved its
 levels at typical by 0.02 dB against the 1e-4 of every other bench. The
-ngspice runs of that CI run took about 160 minutes in all, so we estimate
-about 80 minutes for the same run on a 2-core machine.
+whole CI run took about 141 minutes of CPU, so we estimate about
+70 minutes for the same run on a 2-core machine.
 
 ## Blocks
 

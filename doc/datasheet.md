@@ -74,9 +74,9 @@ counted, against its 3.0 V rating.
 
 The figures are those of the README's Results section, from the whole
 `signoff run signoff/libpa.toml` that `bash .ci/run` made on a fresh clone
-of commit bee4b6e, except the model row, which comes from the `model` run
-of `make plots` described under "Behavioural model". No circuit has changed
-since bee4b6e. Every row ran on the extracted core, with the driver,
+of commit ec6c9b8, the same figures as the run of bee4b6e, since no circuit
+changed between them. The model row of that run (0.0771 dB) equals the
+`model` run of `make plots` described under "Behavioural model". Every row ran on the extracted core, with the driver,
 transformer and top level as schematics, and the bench column names the
 bench of that run. The corners are typical (tt, 1.5 V, 27 C), slow_cold (ss,
 1.35 V, −20 C), slow_hot (ss, 1.35 V, 85 C) and fast_cold (ff, 1.65 V,
