@@ -78,9 +78,9 @@ knee moves with the resistor corner and the process, which the design
 review and `doc/crossings.md` cover. `doc/failures.md` gives the attempts
 and the analysis, and `signoff/pending` lists every row that is not met.
 
-The same CI run gave the model row (0.0771 dB), as did the `model` run of
-`make plots` on commit 138c159 (`build/plots/model`). The complex-envelope model, fitted to the extracted
-core at typical, gives P1dB of 11.27 dBm (HP) and 6.01 dBm (LP) against
+The same CI run gave the model row (0.0771 dB), as did the `model` run
+of `make plots` on commit 138c159 (`build/plots/model`). The
+complex-envelope model, fitted to the extracted core at typical, gives P1dB of 11.27 dBm (HP) and 6.01 dBm (LP) against
 11.26 and 5.93 dBm from an independent transistor sweep, and an average
 drain efficiency of 19.9% over -6 to 10 dBm output with the better mode
 at each power. The [datasheet](doc/datasheet.md) gives the model, its
@@ -99,7 +99,9 @@ the drawn core contacted to the other side's gate line (caught by LVS in
 On the 8-core machine, `bash .ci/run` on a fresh clone of commit ec6c9b8
 with an empty HOME took 1321 s from the layout build to the last verdict
 (22 minutes with the package step), the `model` bench and the second
-circuit fault included. The shorter `backoff` staircases paid for both. The extracted core costs about three
+circuit fault included, against 1654 s for bee4b6e before either was
+added. The `backoff` staircases were shortened in between (348 s of CPU
+to 159 s at typical). The extracted core costs about three
 times the schematic's CPU in every bench. The longest single runs are
 `stress` (about 15 minutes) and `sequence` (about 12 minutes at each
 corner), which signoff starts after the sweeps, H2 and stability, so they

@@ -76,7 +76,8 @@ The figures are those of the README's Results section, from the whole
 `signoff run signoff/libpa.toml` that `bash .ci/run` made on a fresh clone
 of commit ec6c9b8, the same figures as the run of bee4b6e, since no circuit
 changed between them. The model row of that run (0.0771 dB) equals the
-`model` run of `make plots` described under "Behavioural model". Every row ran on the extracted core, with the driver,
+`model` run of `make plots` described under "Behavioural model". Every row
+ran on the extracted core, with the driver,
 transformer and top level as schematics, and the bench column names the
 bench of that run. The corners are typical (tt, 1.5 V, 27 C), slow_cold (ss,
 1.35 V, −20 C), slow_hot (ss, 1.35 V, 85 C) and fast_cold (ff, 1.65 V,
