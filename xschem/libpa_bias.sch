@@ -17,6 +17,8 @@ C {devices/opin.sym} -380 -200 0 0 {name=p9 lab=GHP_N}
 C {devices/opin.sym} -380 -170 0 0 {name=p10 lab=GLP_P}
 C {devices/opin.sym} -380 -140 0 0 {name=p11 lab=GLP_N}
 C {devices/opin.sym} -380 -110 0 0 {name=p12 lab=CGH}
+C {devices/ipin.sym} -380 -80 0 0 {name=p13 lab=LPP}
+C {devices/ipin.sym} -380 -50 0 0 {name=p14 lab=LPN}
 T {EN and MODE buffers} 0 -520 0 0 0.3 0.3 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -420 0 0 {name=MI0P l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -358,8 +360,8 @@ C {devices/lab_pin.sym} 1500 1430 0 0 {name=l175 lab=GLD}
 C {devices/lab_pin.sym} 1500 1490 0 0 {name=l176 lab=VBDL}
 T {1 kOhm} 1540 1450 0 0 0.2 0.2 {}
 
-T {HP cascode gate limit} 0 1560 0 0 0.3 0.3 {}
-T {CGH follows VDD up to a knee near 1.4 V and then stays near 1.3 to 1.4 V, so that the HP swing at 1.65 V leaves the off LP CG within its rating. Above the knee the current through RGSA and RGSB exceeds the 25 uA that MGS sinks, and MGO sinks 16 times the excess through RGX. Below it MGD carries nothing and CGH sits at VDD less the few mV that MGE drops, so the 1.35 V corners keep nearly their whole CG drive. When disabled, MGE opens and MGP holds CGH at 0 V. An enable then brings the CG gates up from below, and a disable stops the HP stage at once, so neither edge lets the HP stage swing with its CG gates at VDD.} 0 1590 0 0 0.2 0.2 {}
+T {HP cascode gate knee} 0 1560 0 0 0.3 0.3 {}
+T {CGH follows VDD up to a knee and then falls as VDD rises, so that a step of the drive at 1.65 V cannot take the off LP CG past its rating before the limiter below acts. Above the knee the current through RGSA and RGSB exceeds what MGS sinks, and MGO sinks 16 times the excess through RGX. MGS takes a PTAT current, so the knee voltage is VT times a resistor ratio plus the VGS of MGD. It sits near 1.40 V at ss and -20 C, so the 1.35 V corners keep their whole CG drive, and lower at ff, where the stage is strongest. Below the knee MGD carries nothing and CGH sits at VDD less the few mV that MGE drops. When disabled, MGE opens and MGP holds CGH at 0 V. An enable then brings the CG gates up from below, and a disable stops the HP stage at once, so neither edge lets the HP stage swing with its CG gates at VDD.} 0 1590 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1700 0 0 {name=MGE l=0.4u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1730 0 1 {name=l177 lab=CGT}
@@ -377,12 +379,12 @@ C {sg13g2_pr/rppd.sym} 300 1800 0 0 {name=RGSB w=1e-6 l=57.5e-6 model=rppd body=
 C {devices/lab_pin.sym} 300 1770 0 0 {name=l197 lab=CGM}
 C {devices/lab_pin.sym} 300 1830 0 0 {name=l198 lab=CGN}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 1820 0 0 {name=MGS l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1820 0 0 {name=MGS l=2u w=31.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 1790 0 1 {name=l183 lab=CGN}
-C {devices/lab_pin.sym} 580 1820 0 0 {name=l184 lab=IREF}
+C {devices/lab_pin.sym} 580 1820 0 0 {name=l184 lab=PTN}
 C {devices/lab_pin.sym} 620 1850 0 1 {name=l185 lab=VSS}
 C {devices/lab_pin.sym} 620 1820 0 1 {name=l186 lab=VSS}
-T {one 25 uA unit} 660 1780 0 0 0.2 0.2 {}
+T {7.8 PTAT units, 26 uA at -20 C, so the knee is a resistor ratio times VT} 660 1780 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 1820 0 0 {name=MGD l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 1790 0 1 {name=l187 lab=CGN}
@@ -398,10 +400,10 @@ C {devices/lab_pin.sym} 1220 1850 0 1 {name=l193 lab=VSS}
 C {devices/lab_pin.sym} 1220 1820 0 1 {name=l194 lab=VSS}
 T {16 fingers of MGD. 16 RGX is 2.2 times the sense resistance, so CGH falls slowly as VDD rises past the knee (1.26 V at 1.65 V, ff).} 1260 1780 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rppd.sym} 1500 1700 0 0 {name=RGX w=1e-6 l=16e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 1700 0 0 {name=RGX w=1e-6 l=28e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1500 1670 0 0 {name=l195 lab=CGT}
 C {devices/lab_pin.sym} 1500 1730 0 0 {name=l196 lab=CGH}
-T {4.2 kOhm} 1540 1690 0 0 0.2 0.2 {}
+T {7.3 kOhm, so the knee is steep enough to leave 1.35 V alone and still pull 1.65 V down to 1.24 V at ff} 1540 1690 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1820 0 0 {name=MGP l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1790 0 1 {name=l199 lab=CGH}
@@ -409,3 +411,318 @@ C {devices/lab_pin.sym} 1780 1820 0 0 {name=l200 lab=ENB}
 C {devices/lab_pin.sym} 1820 1850 0 1 {name=l201 lab=VSS}
 C {devices/lab_pin.sym} 1820 1820 0 1 {name=l202 lab=VSS}
 T {empties the 13.5 pF of CG gates and bypass in about 20 ns} 1860 1780 0 0 0.2 0.2 {}
+
+T {HP cascode gate limiter} 0 2000 0 0 0.3 0.3 {}
+
+T {The limiter holds the drain-source voltage of the off LP cascode, the outer-tap peak less the off LP cascode node, near 2.8 V. Each tap reaches a peak follower through a capacitive divider, and a matched follower sits on a replica of the cascode node plus a fraction of its gate drive. When the peak follower rises above the matched one, the LV PMOS pair steers its tail into MND and MGX sinks CGH through RGX. The divider bias LG sits a VBE fraction and a PTAT drop below VDD, so the trip point stays flat over process, temperature and the resistor corners.} 0 2030 0 0 0.2 0.2 {}
+T {PTAT current, VT ln 8 over RPT} 0 2190 0 0 0.3 0.3 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2280 0 0 {name=MPT2 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2310 0 1 {name=l300 lab=PTX}
+C {devices/lab_pin.sym} -20 2280 0 0 {name=l301 lab=PTX}
+C {devices/lab_pin.sym} 20 2250 0 1 {name=l302 lab=VDD}
+C {devices/lab_pin.sym} 20 2280 0 1 {name=l303 lab=VDD}
+T {mirror diode, L = 2 um to match} 40 2240 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 2280 0 0 {name=MPT1 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 2310 0 1 {name=l304 lab=PTB}
+C {devices/lab_pin.sym} 280 2280 0 0 {name=l305 lab=PTX}
+C {devices/lab_pin.sym} 320 2250 0 1 {name=l306 lab=VDD}
+C {devices/lab_pin.sym} 320 2280 0 1 {name=l307 lab=VDD}
+T {matches MPT2} 340 2240 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/npn13G2.sym} 600 2280 0 0 {name=QT1 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 620 2250 0 1 {name=l308 lab=PTB}
+C {devices/lab_pin.sym} 580 2280 0 0 {name=l309 lab=PTB}
+C {devices/lab_pin.sym} 620 2310 0 1 {name=l310 lab=VSS}
+C {devices/lab_pin.sym} 620 2280 0 1 {name=l311 lab=VSS}
+T {centre of the 3x3 group} 640 2240 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/npn13G2.sym} 900 2280 0 0 {name=QT2A model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 920 2250 0 1 {name=l312 lab=PTX}
+C {devices/lab_pin.sym} 880 2280 0 0 {name=l313 lab=PTB}
+C {devices/lab_pin.sym} 920 2310 0 1 {name=l314 lab=PTE}
+C {devices/lab_pin.sym} 920 2280 0 1 {name=l315 lab=VSS}
+T {eight around QT1} 940 2240 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/npn13G2.sym} 1200 2280 0 0 {name=QT2B model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 1220 2250 0 1 {name=l316 lab=PTX}
+C {devices/lab_pin.sym} 1180 2280 0 0 {name=l317 lab=PTB}
+C {devices/lab_pin.sym} 1220 2310 0 1 {name=l318 lab=PTE}
+C {devices/lab_pin.sym} 1220 2280 0 1 {name=l319 lab=VSS}
+
+C {sg13g2_pr/npn13G2.sym} 1500 2280 0 0 {name=QT2C model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 1520 2250 0 1 {name=l320 lab=PTX}
+C {devices/lab_pin.sym} 1480 2280 0 0 {name=l321 lab=PTB}
+C {devices/lab_pin.sym} 1520 2310 0 1 {name=l322 lab=PTE}
+C {devices/lab_pin.sym} 1520 2280 0 1 {name=l323 lab=VSS}
+
+C {sg13g2_pr/npn13G2.sym} 0 2410 0 0 {name=QT2D model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 20 2380 0 1 {name=l324 lab=PTX}
+C {devices/lab_pin.sym} -20 2410 0 0 {name=l325 lab=PTB}
+C {devices/lab_pin.sym} 20 2440 0 1 {name=l326 lab=PTE}
+C {devices/lab_pin.sym} 20 2410 0 1 {name=l327 lab=VSS}
+
+C {sg13g2_pr/npn13G2.sym} 300 2410 0 0 {name=QT2E model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 320 2380 0 1 {name=l328 lab=PTX}
+C {devices/lab_pin.sym} 280 2410 0 0 {name=l329 lab=PTB}
+C {devices/lab_pin.sym} 320 2440 0 1 {name=l330 lab=PTE}
+C {devices/lab_pin.sym} 320 2410 0 1 {name=l331 lab=VSS}
+
+C {sg13g2_pr/npn13G2.sym} 600 2410 0 0 {name=QT2F model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 620 2380 0 1 {name=l332 lab=PTX}
+C {devices/lab_pin.sym} 580 2410 0 0 {name=l333 lab=PTB}
+C {devices/lab_pin.sym} 620 2440 0 1 {name=l334 lab=PTE}
+C {devices/lab_pin.sym} 620 2410 0 1 {name=l335 lab=VSS}
+
+C {sg13g2_pr/npn13G2.sym} 900 2410 0 0 {name=QT2G model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 920 2380 0 1 {name=l336 lab=PTX}
+C {devices/lab_pin.sym} 880 2410 0 0 {name=l337 lab=PTB}
+C {devices/lab_pin.sym} 920 2440 0 1 {name=l338 lab=PTE}
+C {devices/lab_pin.sym} 920 2410 0 1 {name=l339 lab=VSS}
+
+C {sg13g2_pr/npn13G2.sym} 1200 2410 0 0 {name=QT2H model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 1220 2380 0 1 {name=l340 lab=PTX}
+C {devices/lab_pin.sym} 1180 2410 0 0 {name=l341 lab=PTB}
+C {devices/lab_pin.sym} 1220 2440 0 1 {name=l342 lab=PTE}
+C {devices/lab_pin.sym} 1220 2410 0 1 {name=l343 lab=VSS}
+
+C {sg13g2_pr/rppd.sym} 1500 2410 0 0 {name=RPT w=1e-6 l=51.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1500 2380 0 0 {name=l344 lab=PTE}
+C {devices/lab_pin.sym} 1500 2440 0 0 {name=l345 lab=VSS}
+T {13.4 kOhm, 3.9 uA at 27 C} 1540 2370 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2540 0 0 {name=MSU l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2570 0 1 {name=l346 lab=PTS}
+C {devices/lab_pin.sym} -20 2540 0 0 {name=l347 lab=VSS}
+C {devices/lab_pin.sym} 20 2510 0 1 {name=l348 lab=VDD}
+C {devices/lab_pin.sym} 20 2540 0 1 {name=l349 lab=VDD}
+T {weak pull-up, 0.1 uA} 40 2500 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 2540 0 0 {name=MSD l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 2510 0 1 {name=l350 lab=PTS}
+C {devices/lab_pin.sym} 280 2540 0 0 {name=l351 lab=PTB}
+C {devices/lab_pin.sym} 320 2570 0 1 {name=l352 lab=VSS}
+C {devices/lab_pin.sym} 320 2540 0 1 {name=l353 lab=VSS}
+T {holds PTS low once PTB is a VBE up} 340 2500 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 2540 0 0 {name=MSK l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 2510 0 1 {name=l354 lab=PTX}
+C {devices/lab_pin.sym} 580 2540 0 0 {name=l355 lab=PTS}
+C {devices/lab_pin.sym} 620 2570 0 1 {name=l356 lab=VSS}
+C {devices/lab_pin.sym} 620 2540 0 1 {name=l357 lab=VSS}
+T {start-up kick while the cell is off} 640 2500 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 2540 0 0 {name=MPT3 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 2570 0 1 {name=l358 lab=PTN}
+C {devices/lab_pin.sym} 880 2540 0 0 {name=l359 lab=PTX}
+C {devices/lab_pin.sym} 920 2510 0 1 {name=l360 lab=VDD}
+C {devices/lab_pin.sym} 920 2540 0 1 {name=l361 lab=VDD}
+T {PTAT copy} 940 2500 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2540 0 0 {name=MNT l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2510 0 1 {name=l362 lab=PTN}
+C {devices/lab_pin.sym} 1180 2540 0 0 {name=l363 lab=PTN}
+C {devices/lab_pin.sym} 1220 2570 0 1 {name=l364 lab=VSS}
+C {devices/lab_pin.sym} 1220 2540 0 1 {name=l365 lab=VSS}
+T {NMOS mirror diode} 1240 2500 0 0 0.2 0.2 {}
+
+T {Divider bias, a VBE fraction and a PTAT drop below VDD} 0 2640 0 0 0.3 0.3 {}
+
+C {sg13g2_pr/npn13G2.sym} 0 2730 0 0 {name=QR model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 20 2700 0 1 {name=l366 lab=VDD}
+C {devices/lab_pin.sym} -20 2730 0 0 {name=l367 lab=VDD}
+C {devices/lab_pin.sym} 20 2760 0 1 {name=l368 lab=QRE}
+C {devices/lab_pin.sym} 20 2730 0 1 {name=l369 lab=VSS}
+T {VBE reference, biased in every state} 40 2690 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 2730 0 0 {name=MNQ l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 2700 0 1 {name=l370 lab=QRE}
+C {devices/lab_pin.sym} 280 2730 0 0 {name=l371 lab=PTN}
+C {devices/lab_pin.sym} 320 2760 0 1 {name=l372 lab=VSS}
+C {devices/lab_pin.sym} 320 2730 0 1 {name=l373 lab=VSS}
+T {two PTAT units for QR and the divider} 340 2690 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/rppd.sym} 600 2730 0 0 {name=RGA w=1e-6 l=207.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 600 2700 0 0 {name=l374 lab=VDD}
+C {devices/lab_pin.sym} 600 2760 0 0 {name=l375 lab=LG}
+T {54% of the VBE, the ratio sets the trip point} 640 2690 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/rppd.sym} 900 2730 0 0 {name=RGB w=1e-6 l=176.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 900 2700 0 0 {name=l376 lab=LG}
+C {devices/lab_pin.sym} 900 2760 0 0 {name=l377 lab=QRE}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2730 0 0 {name=MNG l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2700 0 1 {name=l378 lab=LG}
+C {devices/lab_pin.sym} 1180 2730 0 0 {name=l379 lab=PTN}
+C {devices/lab_pin.sym} 1220 2760 0 1 {name=l380 lab=VSS}
+C {devices/lab_pin.sym} 1220 2730 0 1 {name=l381 lab=VSS}
+T {one PTAT unit, the PTAT part of the drop} 1240 2690 0 0 0.2 0.2 {}
+
+T {Replica of the off LP cascode node and the matched input} 0 2830 0 0 0.3 0.3 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2920 0 0 {name=MRP l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2890 0 1 {name=l382 lab=VDD}
+C {devices/lab_pin.sym} -20 2920 0 0 {name=l383 lab=VDD}
+C {devices/lab_pin.sym} 20 2950 0 1 {name=l384 lab=LR}
+C {devices/lab_pin.sym} 20 2920 0 1 {name=l385 lab=VSS}
+T {LP CG length, 0.2 uA/um like the off node} 40 2880 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 2920 0 0 {name=MNR l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 2890 0 1 {name=l386 lab=LR}
+C {devices/lab_pin.sym} 280 2920 0 0 {name=l387 lab=IREF}
+C {devices/lab_pin.sym} 320 2950 0 1 {name=l388 lab=VSS}
+C {devices/lab_pin.sym} 320 2920 0 1 {name=l389 lab=VSS}
+T {10 uA, of which the divider takes 8 uA} 340 2880 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/rppd.sym} 600 2920 0 0 {name=RFA w=0.5e-6 l=38.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 600 2890 0 0 {name=l390 lab=VDD}
+C {devices/lab_pin.sym} 600 2950 0 0 {name=l391 lab=LF}
+T {LF = VDD - 0.2 VGS of the replica, the same 0.2 as the tap dividers} 640 2880 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/rppd.sym} 900 2920 0 0 {name=RFB w=0.5e-6 l=154e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 900 2890 0 0 {name=l392 lab=LF}
+C {devices/lab_pin.sym} 900 2950 0 0 {name=l393 lab=LR}
+
+T {Tap dividers, 0.2 of the tap swing} 0 3020 0 0 0.3 0.3 {}
+
+C {sg13g2_pr/cap_cmim.sym} 0 3110 0 0 {name=CSP1 w=5.3e-6 l=5.3e-6 model=cap_cmim spiceprefix=X m=1}
+C {devices/lab_pin.sym} 0 3080 0 0 {name=l394 lab=LPP}
+C {devices/lab_pin.sym} 0 3140 0 0 {name=l395 lab=LSP}
+T {42 fF from the tap} 40 3070 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cmim.sym} 300 3110 0 0 {name=CSP2 w=10.4e-6 l=10.4e-6 model=cap_cmim spiceprefix=X m=1}
+C {devices/lab_pin.sym} 300 3080 0 0 {name=l396 lab=LSP}
+C {devices/lab_pin.sym} 300 3140 0 0 {name=l397 lab=VSS}
+T {162 fF, large against the follower base} 340 3070 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/rppd.sym} 600 3110 0 0 {name=RSP w=0.5e-6 l=38.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 600 3080 0 0 {name=l398 lab=LG}
+C {devices/lab_pin.sym} 600 3140 0 0 {name=l399 lab=LSP}
+T {20 kOhm, DC level only} 640 3070 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cmim.sym} 900 3110 0 0 {name=CSN1 w=5.3e-6 l=5.3e-6 model=cap_cmim spiceprefix=X m=1}
+C {devices/lab_pin.sym} 900 3080 0 0 {name=l400 lab=LPN}
+C {devices/lab_pin.sym} 900 3140 0 0 {name=l401 lab=LSN}
+T {as CSP1} 940 3070 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cmim.sym} 1200 3110 0 0 {name=CSN2 w=10.4e-6 l=10.4e-6 model=cap_cmim spiceprefix=X m=1}
+C {devices/lab_pin.sym} 1200 3080 0 0 {name=l402 lab=LSN}
+C {devices/lab_pin.sym} 1200 3140 0 0 {name=l403 lab=VSS}
+T {as CSP2} 1240 3070 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/rppd.sym} 1500 3110 0 0 {name=RSN w=0.5e-6 l=38.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1500 3080 0 0 {name=l404 lab=LG}
+C {devices/lab_pin.sym} 1500 3140 0 0 {name=l405 lab=LSN}
+T {as RSP} 1540 3070 0 0 0.2 0.2 {}
+
+T {Peak followers and matched followers, 2x2 common centroid} 0 3340 0 0 0.3 0.3 {}
+
+C {sg13g2_pr/npn13G2.sym} 0 3430 0 0 {name=QPP model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 20 3400 0 1 {name=l406 lab=VDD}
+C {devices/lab_pin.sym} -20 3430 0 0 {name=l407 lab=LSP}
+C {devices/lab_pin.sym} 20 3460 0 1 {name=l408 lab=LH}
+C {devices/lab_pin.sym} 20 3430 0 1 {name=l409 lab=VSS}
+T {LPP peak} 40 3390 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/npn13G2.sym} 300 3430 0 0 {name=QPN model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 320 3400 0 1 {name=l410 lab=VDD}
+C {devices/lab_pin.sym} 280 3430 0 0 {name=l411 lab=LSN}
+C {devices/lab_pin.sym} 320 3460 0 1 {name=l412 lab=LH}
+C {devices/lab_pin.sym} 320 3430 0 1 {name=l413 lab=VSS}
+T {LPN peak} 340 3390 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/npn13G2.sym} 600 3430 0 0 {name=QMA model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 620 3400 0 1 {name=l414 lab=VDD}
+C {devices/lab_pin.sym} 580 3430 0 0 {name=l415 lab=LF}
+C {devices/lab_pin.sym} 620 3460 0 1 {name=l416 lab=LHM}
+C {devices/lab_pin.sym} 620 3430 0 1 {name=l417 lab=VSS}
+T {matched pair} 640 3390 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/npn13G2.sym} 900 3430 0 0 {name=QMB model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 920 3400 0 1 {name=l418 lab=VDD}
+C {devices/lab_pin.sym} 880 3430 0 0 {name=l419 lab=LF}
+C {devices/lab_pin.sym} 920 3460 0 1 {name=l420 lab=LHM}
+C {devices/lab_pin.sym} 920 3430 0 1 {name=l421 lab=VSS}
+
+C {sg13g2_pr/cap_cmim.sym} 1200 3430 0 0 {name=CHH w=10e-6 l=10e-6 model=cap_cmim spiceprefix=X m=1}
+C {devices/lab_pin.sym} 1200 3400 0 0 {name=l422 lab=LH}
+C {devices/lab_pin.sym} 1200 3460 0 0 {name=l423 lab=VSS}
+T {150 fF, 5 mV ripple at 4 uA} 1240 3390 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cmim.sym} 1500 3430 0 0 {name=CHM w=10e-6 l=10e-6 model=cap_cmim spiceprefix=X m=1}
+C {devices/lab_pin.sym} 1500 3400 0 0 {name=l424 lab=LHM}
+C {devices/lab_pin.sym} 1500 3460 0 0 {name=l425 lab=VSS}
+T {matches CHH} 1540 3390 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3560 0 0 {name=MNH l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 3530 0 1 {name=l426 lab=LH}
+C {devices/lab_pin.sym} -20 3560 0 0 {name=l427 lab=PTN}
+C {devices/lab_pin.sym} 20 3590 0 1 {name=l428 lab=VSS}
+C {devices/lab_pin.sym} 20 3560 0 1 {name=l429 lab=VSS}
+T {bleed, one PTAT unit} 40 3520 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 3560 0 0 {name=MNM l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 3530 0 1 {name=l430 lab=LHM}
+C {devices/lab_pin.sym} 280 3560 0 0 {name=l431 lab=PTN}
+C {devices/lab_pin.sym} 320 3590 0 1 {name=l432 lab=VSS}
+C {devices/lab_pin.sym} 320 3560 0 1 {name=l433 lab=VSS}
+T {matches MNH} 340 3520 0 0 0.2 0.2 {}
+
+T {Comparator and CGH sink} 0 3660 0 0 0.3 0.3 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3750 0 0 {name=MCE l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 3780 0 1 {name=l434 lab=LTE}
+C {devices/lab_pin.sym} -20 3750 0 0 {name=l435 lab=ENB}
+C {devices/lab_pin.sym} 20 3720 0 1 {name=l436 lab=VDD}
+C {devices/lab_pin.sym} 20 3750 0 1 {name=l437 lab=VDD}
+T {tail off when disabled} 40 3710 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 3750 0 0 {name=MCT l=2u w=128u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 3780 0 1 {name=l438 lab=LT}
+C {devices/lab_pin.sym} 280 3750 0 0 {name=l439 lab=PTX}
+C {devices/lab_pin.sym} 320 3720 0 1 {name=l440 lab=LTE}
+C {devices/lab_pin.sym} 320 3750 0 1 {name=l441 lab=VDD}
+T {16 PTAT units, 62 uA at 27 C} 340 3710 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 3750 0 0 {name=MCA l=1u w=100u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 3780 0 1 {name=l442 lab=LZ}
+C {devices/lab_pin.sym} 580 3750 0 0 {name=l443 lab=LHM}
+C {devices/lab_pin.sym} 620 3720 0 1 {name=l444 lab=LT}
+C {devices/lab_pin.sym} 620 3750 0 1 {name=l445 lab=LT}
+T {thin oxide for the low input level, in its own well on LT so that no terminal pair sees more than 1.6 V} 640 3710 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 3750 0 0 {name=MCB l=1u w=100u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 3780 0 1 {name=l446 lab=LD}
+C {devices/lab_pin.sym} 880 3750 0 0 {name=l447 lab=LH}
+C {devices/lab_pin.sym} 920 3720 0 1 {name=l448 lab=LT}
+C {devices/lab_pin.sym} 920 3750 0 1 {name=l449 lab=LT}
+T {matches MCA} 940 3710 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 3750 0 0 {name=MNA l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 3720 0 1 {name=l450 lab=LD}
+C {devices/lab_pin.sym} 1180 3750 0 0 {name=l451 lab=LD}
+C {devices/lab_pin.sym} 1220 3780 0 1 {name=l452 lab=VSS}
+C {devices/lab_pin.sym} 1220 3750 0 1 {name=l453 lab=VSS}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 3750 0 0 {name=MNC l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 3720 0 1 {name=l454 lab=LZ}
+C {devices/lab_pin.sym} 1480 3750 0 0 {name=l455 lab=LD}
+C {devices/lab_pin.sym} 1520 3780 0 1 {name=l456 lab=VSS}
+C {devices/lab_pin.sym} 1520 3750 0 1 {name=l457 lab=VSS}
+T {matches MNA} 1540 3710 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3880 0 0 {name=MND l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 3850 0 1 {name=l458 lab=LZ}
+C {devices/lab_pin.sym} -20 3880 0 0 {name=l459 lab=LZ}
+C {devices/lab_pin.sym} 20 3910 0 1 {name=l460 lab=VSS}
+C {devices/lab_pin.sym} 20 3880 0 1 {name=l461 lab=VSS}
+T {diode, so LZ stays a fast node} 40 3840 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 3880 0 0 {name=MGX l=0.45u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 3850 0 1 {name=l462 lab=CGH}
+C {devices/lab_pin.sym} 280 3880 0 0 {name=l463 lab=LZ}
+C {devices/lab_pin.sym} 320 3910 0 1 {name=l464 lab=VSS}
+C {devices/lab_pin.sym} 320 3880 0 1 {name=l465 lab=VSS}
+T {25 times MND, up to 1 mA to move the 13.5 pF of CGH} 340 3840 0 0 0.2 0.2 {}
+

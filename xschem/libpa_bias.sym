@@ -47,5 +47,11 @@ T {GLP_N} 75 74 0 1 0.15 0.15 {}
 L 4 80 120 100 120 {}
 B 5 97.5 117.5 102.5 122.5 {name=CGH dir=out}
 T {CGH} 75 114 0 1 0.15 0.15 {}
+L 4 -100 80 -80 80 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=LPP dir=in}
+T {LPP} -75 74 0 0 0.15 0.15 {}
+L 4 -100 120 -80 120 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=LPN dir=in}
+T {LPN} -75 114 0 0 0.15 0.15 {}
 T {@symname} -75 145 0 0 0.2 0.2 {}
 T {@name} -75 -165 0 0 0.2 0.2 {}

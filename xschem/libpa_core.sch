@@ -50,3 +50,5 @@ C {devices/lab_pin.sym} 600 -200 0 1 {name=l28 lab=GHP_N}
 C {devices/lab_pin.sym} 600 -160 0 1 {name=l29 lab=GLP_P}
 C {devices/lab_pin.sym} 600 -120 0 1 {name=l30 lab=GLP_N}
 C {devices/lab_pin.sym} 600 -80 0 1 {name=l31 lab=CGH}
+C {devices/lab_pin.sym} 400 -120 0 0 {name=l32 lab=LPP}
+C {devices/lab_pin.sym} 400 -80 0 0 {name=l33 lab=LPN}
