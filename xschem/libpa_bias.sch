@@ -699,13 +699,13 @@ C {devices/lab_pin.sym} 920 3720 0 1 {name=l448 lab=LT}
 C {devices/lab_pin.sym} 920 3750 0 1 {name=l449 lab=LT}
 T {matches MCA} 940 3710 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 3750 0 0 {name=MNA l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 3750 0 0 {name=MNA l=1u w=32u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 3720 0 1 {name=l450 lab=LD}
 C {devices/lab_pin.sym} 1180 3750 0 0 {name=l451 lab=LD}
 C {devices/lab_pin.sym} 1220 3780 0 1 {name=l452 lab=VSS}
 C {devices/lab_pin.sym} 1220 3750 0 1 {name=l453 lab=VSS}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 3750 0 0 {name=MNC l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 3750 0 0 {name=MNC l=1u w=32u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 3720 0 1 {name=l454 lab=LZ}
 C {devices/lab_pin.sym} 1480 3750 0 0 {name=l455 lab=LD}
 C {devices/lab_pin.sym} 1520 3780 0 1 {name=l456 lab=VSS}
