@@ -379,12 +379,12 @@ C {sg13g2_pr/rppd.sym} 300 1800 0 0 {name=RGSB w=1e-6 l=57.5e-6 model=rppd body=
 C {devices/lab_pin.sym} 300 1770 0 0 {name=l197 lab=CGM}
 C {devices/lab_pin.sym} 300 1830 0 0 {name=l198 lab=CGN}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 1820 0 0 {name=MGS l=2u w=31.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1820 0 0 {name=MGS l=2u w=31.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 1790 0 1 {name=l183 lab=CGN}
 C {devices/lab_pin.sym} 580 1820 0 0 {name=l184 lab=PTN}
 C {devices/lab_pin.sym} 620 1850 0 1 {name=l185 lab=VSS}
 C {devices/lab_pin.sym} 620 1820 0 1 {name=l186 lab=VSS}
-T {7.8 PTAT units, 26 uA at -20 C, so the knee is a resistor ratio times VT} 660 1780 0 0 0.2 0.2 {}
+T {7.9 PTAT units, 27 uA at -20 C, so the knee is a resistor ratio times VT} 660 1780 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 1820 0 0 {name=MGD l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 1790 0 1 {name=l187 lab=CGN}
@@ -543,12 +543,12 @@ C {devices/lab_pin.sym} 320 2760 0 1 {name=l372 lab=VSS}
 C {devices/lab_pin.sym} 320 2730 0 1 {name=l373 lab=VSS}
 T {two PTAT units for QR and the divider} 340 2690 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rppd.sym} 600 2730 0 0 {name=RGA w=1e-6 l=207.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 2730 0 0 {name=RGA w=1e-6 l=201.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 2700 0 0 {name=l374 lab=VDD}
 C {devices/lab_pin.sym} 600 2760 0 0 {name=l375 lab=LG}
-T {54% of the VBE, the ratio sets the trip point} 640 2690 0 0 0.2 0.2 {}
+T {52.5% of the VBE, the ratio sets the trip point} 640 2690 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rppd.sym} 900 2730 0 0 {name=RGB w=1e-6 l=176.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 2730 0 0 {name=RGB w=1e-6 l=182.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 900 2700 0 0 {name=l376 lab=LG}
 C {devices/lab_pin.sym} 900 2760 0 0 {name=l377 lab=QRE}
 
@@ -586,27 +586,27 @@ C {devices/lab_pin.sym} 900 2950 0 0 {name=l393 lab=LR}
 
 T {Tap dividers, 0.2 of the tap swing} 0 3020 0 0 0.3 0.3 {}
 
-C {sg13g2_pr/cap_cmim.sym} 0 3110 0 0 {name=CSP1 w=5.3e-6 l=5.3e-6 model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 0 3110 0 0 {name=CSP1 w=3.5e-6 l=3.5e-6 model=cap_cmim spiceprefix=X m=1}
 C {devices/lab_pin.sym} 0 3080 0 0 {name=l394 lab=LPP}
 C {devices/lab_pin.sym} 0 3140 0 0 {name=l395 lab=LSP}
-T {42 fF from the tap} 40 3070 0 0 0.2 0.2 {}
+T {21 fF from the tap, 17 fF in series on it} 40 3070 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} 300 3110 0 0 {name=CSP2 w=10.4e-6 l=10.4e-6 model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 300 3110 0 0 {name=CSP2 w=7e-6 l=7e-6 model=cap_cmim spiceprefix=X m=1}
 C {devices/lab_pin.sym} 300 3080 0 0 {name=l396 lab=LSP}
 C {devices/lab_pin.sym} 300 3140 0 0 {name=l397 lab=VSS}
-T {162 fF, large against the follower base} 340 3070 0 0 0.2 0.2 {}
+T {80 fF, with the wiring 0.2 of the tap swing} 340 3070 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rppd.sym} 600 3110 0 0 {name=RSP w=0.5e-6 l=38.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 3080 0 0 {name=l398 lab=LG}
 C {devices/lab_pin.sym} 600 3140 0 0 {name=l399 lab=LSP}
 T {20 kOhm, DC level only} 640 3070 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} 900 3110 0 0 {name=CSN1 w=5.3e-6 l=5.3e-6 model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 900 3110 0 0 {name=CSN1 w=3.5e-6 l=3.5e-6 model=cap_cmim spiceprefix=X m=1}
 C {devices/lab_pin.sym} 900 3080 0 0 {name=l400 lab=LPN}
 C {devices/lab_pin.sym} 900 3140 0 0 {name=l401 lab=LSN}
 T {as CSP1} 940 3070 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} 1200 3110 0 0 {name=CSN2 w=10.4e-6 l=10.4e-6 model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 1200 3110 0 0 {name=CSN2 w=7e-6 l=7e-6 model=cap_cmim spiceprefix=X m=1}
 C {devices/lab_pin.sym} 1200 3080 0 0 {name=l402 lab=LSN}
 C {devices/lab_pin.sym} 1200 3140 0 0 {name=l403 lab=VSS}
 T {as CSP2} 1240 3070 0 0 0.2 0.2 {}
