@@ -23,6 +23,25 @@ set out_dir build/layout
 file delete -force $out_dir
 file mkdir $out_dir
 cd $out_dir
+
+# Kit cells
+# Magic's npn13G2 generator draws GDS that the deck refuses, while the kit's
+# own cell passes. Read with readonly set, it is written back byte for byte.
+# The rest of the library is deleted again, so that writeall leaves it out.
+gds readonly true
+gds read $PDKPATH/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+set kit_cells [concat npn13G2 [cellname list children npn13G2]]
+set dropped 1
+while {$dropped} {
+    set dropped 0
+    foreach cell [cellname list topcells] {
+        if {$cell ni $kit_cells && $cell ne "(UNNAMED)"} {
+            cellname delete $cell
+            set dropped 1
+        }
+    }
+}
+
 load libpa_core
 cellname delete (UNNAMED)
 box 0 0 0 0
@@ -595,7 +614,25 @@ set bias_resistors {
     RGX  1 16    {CGT CGH}
 }
 
+# Groups beside the channel, left to right, each on Metal4 columns to its
+# tracks. A net with no track in bias_nets stays inside its group.
+#   npn   NAME {rows top down, d a dummy} {letter {C B E} ...}
+#   pair  NAME {type w_finger l units, d a dummy} {S D_A G_A D_B G_B}
+#   chain NAME {w l_segment segments} {R1 R2}
+#   plate NAME size {top bottom}
+# Upper groups sit above the channel after the compensation caps and lower
+# groups below it after side A. A side that runs out of room pushes the
+# rest of the core along.
+set bias_groups_upper {}
+set bias_groups_lower {}
+
+# MIM above an LP tap port, top plate on the tap: name size {tap net}
+set tap_senses {}
+
 proc track_y {net} {
+    if {![info exists ::track($net)]} {
+        error "net $net has no track in bias_nets"
+    }
     return $::track($net)
 }
 
@@ -684,6 +721,423 @@ proc rail_drop {net x} {
     stack via3 [expr {$x - 0.4}] [expr {[lindex $::rail($net) 0] + 0.2}] [expr {$x + 0.4}] [expr {[lindex $::rail($net) 1] - 0.2}]
 }
 
+# Group wiring
+
+# Metal4 from (x, y) to a net's track, if it has one
+proc riser {net x y} {
+    if {![info exists ::track($net)]} {
+        return
+    }
+    set ty [track_y $net]
+    lappend ::track_reach($net) $x
+    rect metal4 [expr {$x - 0.3}] [expr {min($y, $ty) - 0.3}] [expr {$x + 0.3}] [expr {max($y, $ty) + 0.3}]
+    stack via3 [expr {$x - 0.2}] [expr {$ty - 0.15}] [expr {$x + 0.2}] [expr {$ty + 0.15}]
+}
+
+# Metal4 column of one net beside a group, via3 onto its Metal3 bands at ys
+# and on to its track
+proc column {net x ys} {
+    set y1 [tcl::mathfunc::min {*}$ys]
+    set y2 [tcl::mathfunc::max {*}$ys]
+    rect metal4 [expr {$x - 0.3}] [expr {$y1 - 0.3}] [expr {$x + 0.3}] [expr {$y2 + 0.3}]
+    foreach y $ys {
+        stack via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    }
+    if {[info exists ::track($net)]} {
+        riser $net $x [expr {[track_y $net] > $y2 ? $y2 : $y1}]
+    }
+}
+
+proc band {x1 x2 y half} {
+    rect metal3 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+# Bottom y of a group of this height, from the channel-side edge
+proc group_bottom {y_edge side height} {
+    if {$side eq "upper"} {
+        return $y_edge
+    }
+    if {$y_edge - $height < 0} {
+        error "a lower group of [format %.1f $height] um reaches the south rails"
+    }
+    return [expr {$y_edge - $height}]
+}
+
+# npn13G2 arrays
+
+# The kit's cell about its emitter. Cells abut on their substrate-tie rings,
+# which then share one band of contacts. Collector and base leave on Metal2
+# stubs over their Metal1 strips, the emitter from its own Metal2. Each row
+# has two Metal3 tracks for each terminal, offsets from the emitter.
+set npn_pitch {6.3 6.71}
+set npn_tracks {C {1.4 2.5} B {-1.4 -2.5} E {0.42 -0.38}}
+
+# contacts of one substrate-tie band, inset from its ptap
+proc npn_tie {x1 y1 x2 y2} {
+    rect ptapc [expr {$x1 + 0.09}] [expr {$y1 + 0.09}] [expr {$x2 - 0.09}] [expr {$y2 - 0.09}]
+}
+
+proc npn_group {x y_edge side rows nets} {
+    lassign $::npn_pitch px py
+    set columns [string length [lindex $rows 0]]
+    set row_count [llength $rows]
+
+    # nets of each terminal, at most two, and their sides
+    foreach kind {C B E} index {0 1 2} {
+        set kind_nets($kind) {}
+        dict for {letter terminals} $nets {
+            set net [lindex $terminals $index]
+            if {$net ni $kind_nets($kind)} {
+                lappend kind_nets($kind) $net
+            }
+        }
+        if {[llength $kind_nets($kind)] > 2} {
+            error "npn group $rows: more than two $kind nets"
+        }
+    }
+    set left {}
+    foreach net [concat $kind_nets(C) $kind_nets(B)] {
+        if {$net ni $left} {
+            lappend left $net
+        }
+    }
+    set right {}
+    foreach net [concat $kind_nets(E) VSS] {
+        if {$net ni $left && $net ni $right} {
+            lappend right $net
+        }
+    }
+
+    # x and y plan
+    set height [expr {($row_count - 1) * $py + 7.11}]
+    set y_bottom [group_bottom $y_edge $side $height]
+    set cx0 [expr {$x + [llength $left] * 1.2 + 1.35 + 3.35}]
+    set cy_bottom [expr {$y_bottom + 3.33}]
+    set ring_x1 [expr {$cx0 - 3.15}]
+    set ring_x2 [expr {$cx0 + ($columns - 1) * $px + 3.15}]
+    set ring_y1 [expr {$cy_bottom - 3.13}]
+    set ring_y2 [expr {$cy_bottom + ($row_count - 1) * $py + 3.58}]
+    set i 0
+    foreach net $left {
+        set net_x($net) [expr {$ring_x1 - 1.1 - $i * 1.2}]
+        incr i
+    }
+    set i 0
+    foreach net $right {
+        set net_x($net) [expr {$ring_x2 + 1.1 + $i * 1.2}]
+        incr i
+    }
+    foreach net [concat $left $right] {
+        set ys($net) {}
+    }
+
+    # substrate ties
+    set bands {}
+    for {set k 0} {$k <= $columns} {incr k} {
+        set xb [expr {$ring_x1 + $k * $px}]
+        lappend bands [expr {$k == 0 ? $xb : $xb - 0.5}] $ring_y1 \
+            [expr {$k == $columns ? $xb : $xb + 0.5}] $ring_y2
+    }
+    for {set k 0} {$k <= $row_count} {incr k} {
+        set yb [expr {$k == 0 ? $ring_y1 : $cy_bottom + ($k - 1) * $py + 3.58}]
+        lappend bands $ring_x1 [expr {$k == 0 ? $yb : $yb - 0.5}] \
+            $ring_x2 [expr {$k == 0 ? $yb + 0.5 : ($k == $row_count ? $yb : $yb + 0.5)}]
+    }
+    foreach {x1 y1 x2 y2} $bands {
+        rect ptap $x1 $y1 $x2 $y2
+    }
+    foreach {x1 y1 x2 y2} $bands {
+        npn_tie $x1 $y1 $x2 $y2
+    }
+
+    # devices, rows top down
+    set j [expr {$row_count - 1}]
+    foreach row $rows {
+        set cy [expr {$cy_bottom + $j * $py}]
+        set used {}
+        for {set i 0} {$i < $columns} {incr i} {
+            set letter [string index $row $i]
+            set cx [expr {$cx0 + $i * $px}]
+            box ${cx}um ${cy}um ${cx}um ${cy}um
+            getcell npn13G2 child 0 0
+            if {$letter eq "d"} {
+                # dummy: collector and base strips to the ring, emitter across to it
+                rect metal1 [expr {$cx - 0.5}] [expr {$cy + 1.0}] [expr {$cx + 0.5}] [expr {$cy + 3.3}]
+                rect metal1 [expr {$cx - 0.5}] [expr {$cy - 2.85}] [expr {$cx + 0.5}] [expr {$cy - 1.0}]
+                rect metal2 [expr {$cx - 0.7}] [expr {$cy - 0.2}] [expr {$cx + 3.05}] [expr {$cy + 0.2}]
+                rect via1 [expr {$cx + 2.8}] [expr {$cy - 0.1}] [expr {$cx + 3.0}] [expr {$cy + 0.1}]
+                continue
+            }
+            foreach kind {C B E} net [dict get $nets $letter] {
+                set index [lsearch $kind_nets($kind) $net]
+                set ty [expr {$cy + [lindex [dict get $::npn_tracks $kind] $index]}]
+                lappend used [list $kind $index $net $ty]
+                switch $kind {
+                    C {
+                        rect metal2 [expr {$cx - 0.45}] [expr {$cy + 1.0}] [expr {$cx + 0.45}] [expr {$ty + 0.35}]
+                        rect via1 [expr {$cx - 0.4}] [expr {$cy + 1.04}] [expr {$cx + 0.4}] [expr {$cy + 1.24}]
+                    }
+                    B {
+                        rect metal2 [expr {$cx - 0.45}] [expr {$ty - 0.35}] [expr {$cx + 0.45}] [expr {$cy - 1.0}]
+                        rect via1 [expr {$cx - 0.4}] [expr {$cy - 1.23}] [expr {$cx + 0.4}] [expr {$cy - 1.03}]
+                    }
+                }
+                rect via2 [expr {$cx - 0.2}] [expr {$ty - 0.15}] [expr {$cx + 0.2}] [expr {$ty + 0.15}]
+            }
+        }
+
+        # row tracks out to their columns
+        foreach track [lsort -unique $used] {
+            lassign $track kind index net ty
+            set half [expr {$kind eq "E" ? 0.25 : 0.3}]
+            if {$net in $left} {
+                band [expr {$net_x($net) - 0.35}] $ring_x2 $ty $half
+            } else {
+                band $ring_x1 [expr {$net_x($net) + 0.35}] $ty $half
+            }
+            lappend ys($net) $ty
+        }
+        incr j -1
+    }
+
+    # ring to its VSS column on Metal1 along the bottom band
+    set tie_y [expr {$ring_y1 + 0.25}]
+    if {"VSS" in $left} {
+        rect metal1 [expr {$net_x(VSS) - 0.3}] [expr {$tie_y - 0.16}] [expr {$ring_x1 + 0.3}] [expr {$tie_y + 0.16}]
+    } else {
+        rect metal1 [expr {$ring_x2 - 0.3}] [expr {$tie_y - 0.16}] [expr {$net_x(VSS) + 0.3}] [expr {$tie_y + 0.16}]
+    }
+    stack {via1 via2} [expr {$net_x(VSS) - 0.2}] [expr {$tie_y - 0.13}] [expr {$net_x(VSS) + 0.2}] [expr {$tie_y + 0.13}]
+    lappend ys(VSS) $tie_y
+
+    foreach net [concat $left $right] {
+        if {[llength $ys($net)] > 0} {
+            column $net $net_x($net) $ys($net)
+        }
+    }
+    set x_end [expr {$ring_x2 + 0.2}]
+    foreach net $right {
+        set x_end [expr {max($x_end, $net_x($net) + 0.3)}]
+    }
+    return $x_end
+}
+
+# Thin-oxide PMOS pairs
+
+# Units of two fingers, sources on the outer columns, in their own NWell
+# with an ntap ring on the common source. Source and drain bands run below
+# the ring and gate bands above it. A dummy has its gate strapped to its
+# outer source column and every column on the source band.
+proc thin_pair {x y_edge side type w l units nets} {
+    lassign $nets source drain_a gate_a drain_b gate_b
+    set params [mos_params $type $w $l 2 top]
+    lassign [device_size $type $params] unit_w unit_h
+    set unit_gap 0.6
+    set count [string length $units]
+    set row_w [expr {$count * ($unit_w + $unit_gap) - $unit_gap}]
+
+    # y plan, bottom up: drain B, drain A and source bands, ring, units,
+    # ring, gate bands A and B
+    set height [expr {$unit_h + 10.8}]
+    set y0 [group_bottom $y_edge $side $height]
+    set band_drain_b [expr {$y0 + 0.4}]
+    set band_drain_a [expr {$y0 + 1.8}]
+    set band_source [expr {$y0 + 3.2}]
+    set ring_y1 [expr {$y0 + 4.2}]
+    set unit_y [expr {$ring_y1 + 2.0}]
+    set unit_top [expr {$unit_y + $unit_h}]
+    set ring_y2 [expr {$unit_top + 2.0}]
+    set band_gate_a [expr {$ring_y2 + 1.2}]
+    set band_gate_b [expr {$ring_y2 + 2.6}]
+
+    # x plan: ring, units, columns on the right
+    set ring_x1 [expr {$x + 0.6}]
+    set ring_x2 [expr {$ring_x1 + $row_w + 4.0}]
+    set net_x0 [expr {$ring_x2 + 1.9}]
+    set group_nets {}
+    foreach net $nets {
+        if {$net ni $group_nets} {
+            lappend group_nets $net
+        }
+    }
+    set i 0
+    foreach net $group_nets {
+        set net_x($net) [expr {$net_x0 + $i * 1.2}]
+        set ys($net) {}
+        incr i
+    }
+
+    # well and ring
+    rect nwell [expr {$ring_x1 - 0.6}] [expr {$ring_y1 - 0.6}] [expr {$ring_x2 + 0.6}] [expr {$ring_y2 + 0.6}]
+    tap_band ntap $ring_x1 $ring_y1 $ring_x2 [expr {$ring_y1 + 1.0}]
+    tap_band ntap $ring_x1 [expr {$ring_y2 - 1.0}] $ring_x2 $ring_y2
+    tap_band ntap $ring_x1 $ring_y1 [expr {$ring_x1 + 1.0}] $ring_y2
+    tap_band ntap [expr {$ring_x2 - 1.0}] $ring_y1 $ring_x2 $ring_y2
+    set tie_x [expr {$ring_x1 + 0.5}]
+    set tie_y [expr {$ring_y1 + 0.5}]
+    stack via1 [expr {$tie_x - 0.15}] [expr {$tie_y - 0.15}] [expr {$tie_x + 0.15}] [expr {$tie_y + 0.15}]
+    rect metal2 [expr {$tie_x - 0.2}] [expr {$band_source - 0.3}] [expr {$tie_x + 0.2}] [expr {$tie_y + 0.2}]
+    rect via2 [expr {$tie_x - 0.15}] [expr {$band_source - 0.15}] [expr {$tie_x + 0.15}] [expr {$band_source + 0.15}]
+
+    # units, columns dropped to their bands
+    set x [expr {$ring_x1 + 2.0}]
+    foreach unit [split $units ""] {
+        set bbox [place $type $params $x $unit_y]
+        lassign $bbox bx1 by1 bx2 by2
+        switch $unit {
+            A {
+                set drain_y $band_drain_a
+                gate_stub $bbox 2 $l top [expr {$band_gate_a + 0.4}]
+            }
+            B {
+                set drain_y $band_drain_b
+                gate_stub $bbox 2 $l top [expr {$band_gate_b + 0.4}]
+            }
+            default {
+                set drain_y $band_source
+                set sx [column_x $bbox $l 2 0]
+                rect metal1 [expr {$sx - 0.15}] [expr {$by2 - 0.48}] [expr {$sx + 0.15}] [expr {$by2 - 0.07}]
+            }
+        }
+        for {set k 0} {$k <= 2} {incr k} {
+            set cx [column_x $bbox $l 2 $k]
+            set y_band [expr {$k == 1 ? $drain_y : $band_source}]
+            rect metal2 [expr {$cx - 0.1}] [expr {$y_band - 0.3}] [expr {$cx + 0.1}] [expr {$unit_y + 1.0}]
+            rect via2 [expr {$cx - 0.1}] [expr {$y_band - 0.2}] [expr {$cx + 0.1}] [expr {$y_band + 0.2}]
+        }
+        set x [expr {$bx2 + $unit_gap}]
+    }
+
+    # bands out to their columns
+    foreach net [list $source $drain_a $drain_b] y [list $band_source $band_drain_a $band_drain_b] {
+        band [expr {$ring_x1 - 0.2}] [expr {$net_x($net) + 0.35}] $y 0.4
+        lappend ys($net) $y
+    }
+    foreach net [list $gate_a $gate_b] y [list $band_gate_a $band_gate_b] {
+        band [expr {$ring_x1 + 1.0}] [expr {$net_x($net) + 0.35}] $y 0.4
+        lappend ys($net) $y
+    }
+    foreach net $group_nets {
+        column $net $net_x($net) $ys($net)
+    }
+    return [expr {$net_x([lindex $group_nets end]) + 0.3}]
+}
+
+# Folded rppd
+
+# Segments side by side in series, joined by Metal2 at alternate ends,
+# starting at the channel side. LVS merges them into one resistor of the
+# whole length, and every segment adds its two heads in simulation.
+proc resistor_chain {x y_edge side w l segments nets} {
+    lassign $nets first last
+    set params [list w $w l $l bar 0]
+    lassign [device_size rppd $params] seg_w seg_h
+    set pitch [expr {$seg_w + 1.0}]
+    set y0 [group_bottom $y_edge $side $seg_h]
+    set start [expr {$side eq "lower" ? 1 : -1}]
+
+    set heads {}
+    for {set i 0} {$i < $segments} {incr i} {
+        lassign [place rppd $params [expr {$x + 1.6 + $i * $pitch}] $y0] x1 y1 x2 y2
+        set xc [expr {($x1 + $x2) / 2.0}]
+        set yc [expr {($y1 + $y2) / 2.0}]
+        lappend heads [list $xc [expr {$yc + $start * ($l / 2.0 + 0.24)}] [expr {$yc - $start * ($l / 2.0 + 0.24)}]]
+    }
+
+    # segment i leaves by its far end when i is even
+    for {set i 0} {$i < $segments - 1} {incr i} {
+        lassign [lindex $heads $i] xa near_y far_y
+        set xb [lindex $heads [expr {$i + 1}] 0]
+        set hy [expr {$i % 2 ? $near_y : $far_y}]
+        rect metal2 [expr {$xa - 0.43}] [expr {$hy - 0.185}] [expr {$xb + 0.43}] [expr {$hy + 0.185}]
+    }
+
+    # ends out to a column on each side
+    lassign [lindex $heads 0] xa first_y
+    set first_x [expr {$x + 0.3}]
+    lassign [lindex $heads end] xb near_y far_y
+    set last_y [expr {$segments % 2 ? $far_y : $near_y}]
+    set last_x [expr {$xb + $seg_w / 2.0 + 1.3}]
+    foreach net [list $first $last] xh [list $xa $xb] hy [list $first_y $last_y] xc [list $first_x $last_x] {
+        rect metal2 [expr {min($xh, $xc) - 0.43}] [expr {$hy - 0.185}] [expr {max($xh, $xc) + 0.43}] [expr {$hy + 0.185}]
+        stack via2 [expr {$xc - 0.2}] [expr {$hy - 0.15}] [expr {$xc + 0.2}] [expr {$hy + 0.15}]
+        column $net $xc [list $hy]
+    }
+    return [expr {$last_x + 0.3}]
+}
+
+# MIM plates
+
+# Top plate on a TopMetal1 tab and bottom plate on a Metal5 tab, both toward
+# the channel, each down a via stack to its column.
+proc bias_plate {x y_edge side size nets} {
+    lassign $nets top_net bottom_net
+    set params [list w $size l $size]
+    lassign [device_size cap_cmim $params] width height
+    set dir [expr {$side eq "lower" ? 1 : -1}]
+    lassign [place cap_cmim $params $x [expr {[group_bottom $y_edge $side [expr {$height + 4.0}]] + ($dir > 0 ? 0 : 4.0)}]] x1 y1 x2 y2
+    set edge [expr {$dir > 0 ? $y2 : $y1}]
+    set stack_y [expr {$edge + 2.2 * $dir}]
+
+    set tab_x [expr {$x2 - 2.44}]
+    rect metal6 $tab_x [expr {$stack_y + 0.6 * $dir}] [expr {$tab_x + 1.64}] [expr {$edge - 1.8 * $dir}]
+    stack {via3 via4 via5} [expr {$tab_x + 0.4}] [expr {$stack_y - 0.4}] [expr {$tab_x + 1.24}] [expr {$stack_y + 0.4}]
+    column $top_net [expr {$tab_x + 0.82}] [list $stack_y]
+
+    rect metal5 [expr {$x1 + 0.2}] [expr {$edge - 0.5 * $dir}] [expr {$x1 + 1.4}] [expr {$stack_y + 0.6 * $dir}]
+    stack {via3 via4} [expr {$x1 + 0.3}] [expr {$stack_y - 0.4}] [expr {$x1 + 1.3}] [expr {$stack_y + 0.4}]
+    column $bottom_net [expr {$x1 + 0.8}] [list $stack_y]
+    return [expr {$x2 + 0.5}]
+}
+
+# One side's groups from x; returns the x after the last
+proc bias_groups {table x y_edge side} {
+    foreach {kind name shape nets} $table {
+        switch $kind {
+            npn {
+                set x [npn_group $x $y_edge $side $shape $nets]
+            }
+            pair {
+                set x [thin_pair $x $y_edge $side {*}$shape $nets]
+            }
+            chain {
+                set x [resistor_chain $x $y_edge $side {*}$shape $nets]
+            }
+            plate {
+                set x [bias_plate $x $y_edge $side $shape $nets]
+            }
+            default {
+                error "bias group $name: unknown kind $kind"
+            }
+        }
+        set x [expr {$x + 2.0}]
+    }
+    return $x
+}
+
+# Sense MIM above a tap's TopMetal2 port, reached on a TopMetal1 tab from
+# the tap's strap. Its bottom plate runs west on Metal5, above the others'
+# routes, to the channel's east end and drops there on Metal4.
+proc tap_sense {pad size index nets east} {
+    lassign $nets tap net
+    lassign $pad px1 py1 px2 py2
+    if {$px1 < $east} {
+        error "tap sense on $tap: a sense reaches the channel from its east end only"
+    }
+    set params [list w $size l $size]
+    lassign [device_size cap_cmim $params] width height
+    set xc [expr {($px1 + $px2) / 2.0}]
+    lassign [place cap_cmim $params [expr {$xc - $width / 2.0}] [expr {$py2 + 2.0}]] x1 y1 x2 y2
+    rect metal6 [expr {$xc - 0.82}] [expr {$py2 - 1.0}] [expr {$xc + 0.82}] [expr {$y1 + 1.8}]
+
+    set route_y [expr {$y2 + 1.5 + $index * 2.5}]
+    set down_x [expr {$east + 1.5 + $index * 1.5}]
+    rect metal5 [expr {$x1 + 0.2}] [expr {$y2 - 0.5}] [expr {$x1 + 1.4}] [expr {$route_y + 0.5}]
+    rect metal5 [expr {$down_x - 0.5}] [expr {$route_y - 0.5}] [expr {$x1 + 1.4}] [expr {$route_y + 0.5}]
+    stack via4 [expr {$down_x - 0.3}] [expr {$route_y - 0.3}] [expr {$down_x + 0.3}] [expr {$route_y + 0.3}]
+    riser $net $down_x $route_y
+}
+
 proc draw_bias {x0 y_top y_top_b} {
     # channel
     set y_channel [expr {$y_top + 3.4}]
@@ -721,8 +1175,12 @@ proc draw_bias {x0 y_top y_top_b} {
     stack via1 [expr {$x_a - 1.3}] [expr {$y_top + 1.45}] [expr {$x_a - 0.9}] [expr {$y_top + 1.95}]
     drop [expr {$x_a - 1.1}] [expr {$y_top + 1.7}] VSS 0.2
 
+    # groups below the channel after side A, and above it after the caps
+    set x_lower [bias_groups $::bias_groups_lower [expr {$x_a2 + 4.0}] $y_top lower]
+    set x_upper [bias_groups $::bias_groups_upper [expr {$x_a + 62.0}] $y_upper upper]
+
     # upper side: PMOS in one well with an ntap ring, then the resistors
-    set x_p [expr {$x_a2 + 4.0}]
+    set x_p [expr {max($x_a2 + 4.0, $x_upper)}]
     set x [expr {$x_p + 3.0}]
     set top $y_upper
     foreach {name type w l nf nets} $::bias_upper {
@@ -746,7 +1204,7 @@ proc draw_bias {x0 y_top y_top_b} {
     }
 
     # lower side B, the LP replica
-    set x_b [expr {$x + 4.0}]
+    set x_b [expr {max($x + 4.0, $x_lower + 2.0)}]
     set x $x_b
     foreach {name type w l nf nets} $::bias_lower_b {
         set x [bias_mos $x $y_top_b lower $type $w $l $nf $nets]
@@ -761,18 +1219,23 @@ proc draw_bias {x0 y_top y_top_b} {
     # loop compensation caps above side A
     bias_cap [expr {$x_a + 10.0}] [expr {$y_upper + 4.0}] 18 XHG
     bias_cap [expr {$x_a + 40.0}] [expr {$y_upper + 4.0}] 18 XLG
+    return $x_end
+}
 
-    # each track only as long as its drops
+# Each track only as long as its drops, drawn once the taps' senses are in
+proc draw_tracks {} {
     foreach net $::bias_nets {
         if {$net eq "-"} {
             continue
+        }
+        if {![info exists ::track_reach($net)]} {
+            error "net $net has a track that nothing reaches"
         }
         set ty [track_y $net]
         set x1 [expr {[tcl::mathfunc::min {*}$::track_reach($net)] - 0.6}]
         set x2 [expr {[tcl::mathfunc::max {*}$::track_reach($net)] + 0.6}]
         rect metal3 $x1 [expr {$ty - 0.25}] $x2 [expr {$ty + 0.25}]
     }
-    return $x_end
 }
 
 # HP pair, bias, LP pair
@@ -817,9 +1280,19 @@ foreach net $rail_nets {
 }
 
 # tap ports on TopMetal2
+set tap_pads {}
 foreach {pair key net} [list $hp dp_pad HPP $hp dn_pad HPN $lp dp_pad LPP $lp dn_pad LPN] {
     port_label $net metal7 {*}[dict get $pair $key]
+    dict set tap_pads $net [dict get $pair $key]
 }
+
+# tap senses, then the channel's tracks
+set index 0
+foreach {name size nets} $tap_senses {
+    tap_sense [dict get $tap_pads [lindex $nets 0]] $size $index $nets $bias_x1
+    incr index
+}
+draw_tracks
 
 select top cell
 writeall force
