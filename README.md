@@ -190,6 +190,53 @@ tap and 24 fF to each LP tap, and the tank is tuned for the extracted taps.
 An extracted `hp_sweep` takes about 190 s of CPU against about 60 s on the
 schematic.
 
+### Bias groups
+
+The devices of the coming CGH limiter are drawn as groups, listed in
+`bias_groups_upper` and `bias_groups_lower` in `layout/libpa_core.tcl`.
+Upper groups sit above the channel after the compensation caps and lower
+groups below it after side A, left to right, and a side that runs out of
+room pushes the rest of the core along. Each group joins its own devices
+on Metal3 bands and brings every net to a Metal4 column beside it. A
+column runs on to the net's channel track when the net has one in
+`bias_nets`, and otherwise the net stays inside the group. Every added
+track raises the core by 1.2 um, about 830 um2.
+
+| Kind | Shape | Nets | Drawn as |
+|---|---|---|---|
+| `npn` | rows top down, one letter a device, `d` a dummy | `{C B E}` for each letter | the kit's npn13G2 cells abutted on shared, contacted substrate-tie rings, dummies on VSS |
+| `pair` | `type w_finger l units`, for example `sg13_lv_pmos 5 1 dABBAd` | `{S D_A G_A D_B G_B}` | two-finger units in their own NWell, ntap ring on S |
+| `chain` | `w l_segment segments` | `{R1 R2}` | rppd segments in series, `bar 0` |
+| `plate` | plate size in um | `{top bottom}` | one cap_cmim |
+
+`tap_senses` puts a cap_cmim right above an LP tap port with its top plate
+on the tap. Its bottom plate runs west on Metal5 to the east end of the
+channel and drops there onto its track.
+
+A few things about these kinds are not obvious:
+
+- Magic's npn13G2 generator draws GDS that the kit's deck refuses. The
+  script reads `sg13g2_pr.gds` after `gds readonly true`, keeps only
+  npn13G2 and its base cell, and places that. The cell's ring has no
+  contacts of its own, so the group contacts it. Magic finds one
+  unconnected emitter and swaps le and we, and signoff mends both.
+- A dummy npn13G2 or MOS with every terminal on one net is dropped by LVS
+  on both sides, so dummies get no schematic instance. The extracted netlist
+  keeps them.
+- A schematic net that reaches only input pins (an npn base, a MOS gate)
+  makes xschem exit with code 10, so make rejects the netlist even though it
+  was written.
+- A thin-oxide PMOS needs its own NWell, 1.8 um from any well on another
+  net (NW.b1). The ThickGateOx that Magic grows around HV diffusion
+  (0.27 um, bridging gaps under 0.86 um) does not reach it. An sg13_lv_pmos
+  between two sg13_hv_pmos with their wells abutting still extracted as a
+  thin device, with no TGO error.
+- LVS merges a chain into one resistor of the whole length, so the schematic
+  holds one rppd instance with the total `l`. In simulation every segment
+  adds its two heads (35 ohm um over w each), so 8 segments of 50 um at
+  1 um width read about 490 ohm above a single 400 um resistor.
+  `layout/extblock.py` gives every rppd cell its EXTBlock.
+
 ## Using it
 
 The PDK must be installed under `PDK_ROOT` (default `/opt/pdk`), with xschem,
