@@ -517,7 +517,7 @@ proc cg_feed {x y cg_strip net} {
     rect metal2 [expr {$xc - 0.3}] $r1 [expr {$xc + 0.3}] [expr {$y2 + 1.2}]
     rect metal2 [expr {$xc - 0.3}] [expr {$y2 + 0.6}] [expr {$riser + 0.4}] [expr {$y2 + 1.2}]
     stack {via2 via3} [expr {$riser - 0.25}] [expr {$y2 + 0.65}] [expr {$riser + 0.25}] [expr {$y2 + 1.15}]
-    rect metal4 [expr {$riser - 0.5}] [lindex $::rail($net) 0] [expr {$riser + 0.5}] [expr {$y2 + 1.2}]
+    metal4_run $net $riser [lindex $::rail($net) 0] [expr {$y2 + 1.2}] 0.5
     stack via3 [expr {$riser - 0.4}] [expr {[lindex $::rail($net) 0] + 0.3}] [expr {$riser + 0.4}] [expr {[lindex $::rail($net) 1] - 0.3}]
     return $riser
 }
@@ -537,14 +537,16 @@ foreach net $rail_nets {
 
 # Mode-steering bias
 
-# Channel of Metal3 tracks, one per net. NMOS sit below it, top aligned
-# with the HP CS row, and reach up; PMOS and resistors sit above it and
-# reach down. The two sides never share an x range, so their Metal2 drops
-# cannot meet.
+# Channel of Metal3 tracks, one per net, bottom up. NMOS sit below it, top
+# aligned with the HP CS row, and reach up; PMOS and resistors sit above it
+# and reach down. The two sides never share an x range, so their Metal2
+# drops cannot meet.
 # The four gate lines run the length of the channel, so each keeps a quiet
-# track or an empty one (-) between it and the next.
+# track or an empty one (-) between it and the next. Nets in braces share
+# one track and must not overlap along it.
 set bias_nets {VSS VDD CGH IREF EN MODE ENB ENA MODEB MODEA PH PL XHG XLG GHD GLD
-    DHG GHG DLG GLG DHD DLD CGN CGM CGT GHP_P - VBDH GHP_N - GLP_P - VBDL GLP_N}
+    DHG GHG DLG GLG DHD DLD {PTE LZ LR} {LD PTS LF} {LT QRE} PTX PTB PTN LG LH LHM
+    CGN CGM CGT GHP_P - VBDH GHP_N - GLP_P - VBDL GLP_N}
 
 # name type w_finger l nf {D G S}
 set bias_lower_a {
@@ -574,7 +576,7 @@ set bias_lower_a {
     MDREF sg13_hv_nmos 4    0.45 1 {IREF ENB VSS}
     MCLG  sg13_hv_nmos 20   0.45 1 {XLG VDD DLG}
     MGP   sg13_hv_nmos 4    0.45 1 {CGH ENB VSS}
-    MGS   sg13_hv_nmos 10   1.0  1 {CGN IREF VSS}
+    MGS   sg13_hv_nmos 15.6 2.0  2 {CGN PTN VSS}
     MGD   sg13_hv_nmos 2    1.0  1 {CGN CGN VSS}
     MGO   sg13_hv_nmos 2    1.0  16 {CGH CGN VSS}
 }
@@ -600,18 +602,19 @@ set bias_upper {
     MGE   sg13_hv_pmos 10   0.4  8 {CGT ENB VDD}
 }
 # name w l {R1 R2}, R1 at the top
+# The short ones come first, under the groups over the PMOS well.
 set bias_resistors {
-    RSHG 1 34.35 {XHG GHG}
-    RSLG 1 72.8 {XLG GLG}
     RHP  1 15.12 {GHG GHP_P}
     RHN  1 15.12 {GHG GHP_N}
     RLP  1 15.12 {GLG GLP_P}
     RLN  1 15.12 {GLG GLP_N}
     RBH  1 3.58  {GHD VBDH}
     RBL  1 3.58  {GLD VBDL}
+    RGX  1 28    {CGT CGH}
+    RSHG 1 34.35 {XHG GHG}
+    RSLG 1 72.8  {XLG GLG}
     RGSA 1 57.5  {CGT CGM}
     RGSB 1 57.5  {CGM CGN}
-    RGX  1 16    {CGT CGH}
 }
 
 # Groups beside the channel, left to right, each on Metal4 columns to its
@@ -620,14 +623,53 @@ set bias_resistors {
 #   pair  NAME {type w_finger l units, d a dummy} {S D_A G_A D_B G_B}
 #   chain NAME {w l_segment segments} {R1 R2}
 #   plate NAME size {top bottom}
+#   mos   NAME {type body units, d a dummy} {letter {w_finger l nf {D G S}} ...}
 # Upper groups sit above the channel after the compensation caps and lower
-# groups below it after side A. A side that runs out of room pushes the
-# rest of the core along.
-set bias_groups_upper {}
-set bias_groups_lower {}
+# groups below it after side A. Two more rows sit higher up, over the caps
+# and over the PMOS well, and reach the channel past them. A row that runs
+# out of room pushes the rest of the core along.
+set bias_groups_over_caps {
+    npn   QT  {ddddd dbbbd dbabd dbbbd ddddd} {a {PTB PTB VSS} b {PTX PTB PTE}}
+    chain RPT {1 25.75 2}                     {PTE VSS}
+}
+set bias_groups_upper {
+    mos   MPT {sg13_hv_pmos VDD dMM123MMdE}
+          {d {16 2 1 {VDD VDD VDD}} M {16 2 2 {LT PTX LTE}} 1 {8 2 1 {PTB PTX VDD}}
+           2 {8 2 1 {PTX PTX VDD}} 3 {8 2 1 {PTN PTX VDD}} E {4 0.4 1 {LTE ENB VDD}}}
+}
+set bias_groups_over_pmos {
+    pair  MC  {sg13_lv_pmos 25 1 dABBAd}      {LT LZ LHM LD LH}
+    chain RGA {1 25.925 8}                    {VDD LG}
+    chain RGB {1 22.075 8}                    {LG QRE}
+    mos   MS  {sg13_hv_nmos VSS SKPR}
+          {S {10 0.45 1 {PTS PTB VSS}} K {1 1 1 {PTX PTS VSS}} P {10 0.45 1 {VDD VDD LR}} R {8 1 1 {LR IREF VSS}}}
+}
+set bias_groups_lower {
+    mos   MX  {sg13_hv_nmos VSS dXDXd}
+          {d {10 0.45 1 {VSS VSS VSS}} X {10 0.45 5 {CGH LZ VSS}} D {4 0.45 1 {LZ LZ VSS}}}
+    mos   MN  {sg13_hv_nmos VSS dACCAd}
+          {d {16 1 1 {VSS VSS VSS}} A {16 1 1 {LD LD VSS}} C {16 1 1 {LZ LD VSS}}}
+    mos   MT  {sg13_hv_nmos VSS dQTGQd}
+          {d {4 2 1 {VSS VSS VSS}} Q {4 2 1 {QRE PTN VSS}} T {4 2 1 {PTN PTN VSS}} G {4 2 1 {LG PTN VSS}}}
+    mos   MSU {sg13_hv_pmos VDD U}            {U {0.5 20 1 {PTS VSS VDD}}}
+    npn   QR  {a}                             {a {VDD VDD QRE}}
+    chain RFA {0.5 19.25 2}                   {VDD LF}
+    chain RFB {0.5 19.25 8}                   {LF LR}
+}
 
-# MIM above an LP tap port, top plate on the tap: name size {tap net}
-set tap_senses {}
+# Sense block over the LP taps: plate sizes, the LG resistors, the block's
+# channel tracks bottom up, the followers and what sits above its channel
+set sense_tap_plate 5.3
+set sense_plate 10.4
+set sense_resistor {0.5 38.5}
+set sense_nets {VDD LF LG VSS LH LHM PTN}
+set sense_followers {dddd dmnd dpmd dddd}
+set sense_groups_upper {
+    mos   MNH {sg13_hv_nmos VSS dHMd}
+          {d {4 2 1 {VSS VSS VSS}} H {4 2 1 {LH PTN VSS}} M {4 2 1 {LHM PTN VSS}}}
+    plate CHH 10                              {LH VSS}
+    plate CHM 10                              {LHM VSS}
+}
 
 proc track_y {net} {
     if {![info exists ::track($net)]} {
@@ -703,11 +745,11 @@ proc bias_cap {x y size top_net} {
     stack {via3 via4 via5} [expr {$xc + 2.4}] [expr {$stack_y - 0.4}] [expr {$xc + 3.24}] [expr {$stack_y + 0.4}]
     lappend ::track_reach($top_net) [expr {$xc + 2.82}]
     lappend ::track_reach(VSS) [expr {$xc - 5.0}]
-    rect metal4 [expr {$xc + 2.4}] [expr {[track_y $top_net] - 0.3}] [expr {$xc + 3.24}] $stack_y
+    metal4_run $top_net [expr {$xc + 2.82}] [expr {[track_y $top_net] - 0.3}] $stack_y 0.42
     stack via3 [expr {$xc + 2.5}] [expr {[track_y $top_net] - 0.15}] [expr {$xc + 3.14}] [expr {[track_y $top_net] + 0.15}]
     rect metal5 [expr {$xc - 6.0}] [expr {$stack_y - 0.6}] [expr {$xc - 4.0}] [expr {$y1 + 0.5}]
     stack {via3 via4} [expr {$xc - 5.6}] [expr {$stack_y - 0.4}] [expr {$xc - 4.4}] [expr {$stack_y + 0.4}]
-    rect metal4 [expr {$xc - 5.6}] [expr {[track_y VSS] - 0.3}] [expr {$xc - 4.4}] $stack_y
+    metal4_run VSS [expr {$xc - 5.0}] [expr {[track_y VSS] - 0.3}] $stack_y 0.6
     stack via3 [expr {$xc - 5.5}] [expr {[track_y VSS] - 0.15}] [expr {$xc - 4.5}] [expr {[track_y VSS] + 0.15}]
 }
 
@@ -716,34 +758,85 @@ proc rail_drop {net x} {
     set ::drop_x($net) $x
     set ty [track_y $net]
     lappend ::track_reach($net) $x
-    rect metal4 [expr {$x - 0.5}] [lindex $::rail($net) 0] [expr {$x + 0.5}] [expr {$ty + 0.3}]
+    metal4_run $net $x [lindex $::rail($net) 0] [expr {$ty + 0.3}] 0.5
     stack via3 [expr {$x - 0.4}] [expr {$ty - 0.15}] [expr {$x + 0.4}] [expr {$ty + 0.15}]
     stack via3 [expr {$x - 0.4}] [expr {[lindex $::rail($net) 0] + 0.2}] [expr {$x + 0.4}] [expr {[lindex $::rail($net) 1] - 0.2}]
 }
 
 # Group wiring
 
-# Metal4 from (x, y) to a net's track, if it has one
+# Metal4 from (x, y) to a net's track, if it has one. With riser_layer set
+# to metal5 the run goes over every Metal4 column below it, and it steps
+# aside on Metal5 where its via down to the track would meet one.
+set riser_layer metal4
 proc riser {net x y} {
     if {![info exists ::track($net)]} {
         return
     }
     set ty [track_y $net]
+    if {$::riser_layer eq "metal5"} {
+        set x0 $x
+        foreach step {0 1 -1 2 -2 3 -3} {
+            set x [expr {$x0 + 0.9 * $step}]
+            if {[metal_free $net metal4 [expr {$x - 0.26}] [expr {$ty - 0.21}] [expr {$x + 0.26}] [expr {$ty + 0.21}]]
+                    && [metal_free $net metal5 [expr {min($x, $x0) - 0.3}] [expr {$y - 0.3}] [expr {max($x, $x0) + 0.3}] [expr {$y + 0.3}]]
+                    && [metal_free $net metal5 [expr {$x - 0.3}] [expr {min($y, $ty) - 0.3}] [expr {$x + 0.3}] [expr {max($y, $ty) + 0.3}]]} {
+                break
+            }
+        }
+        stack via4 [expr {$x0 - 0.2}] [expr {$y - 0.2}] [expr {$x0 + 0.2}] [expr {$y + 0.2}]
+        metal_box $net metal5 [expr {min($x, $x0) - 0.3}] [expr {$y - 0.3}] [expr {max($x, $x0) + 0.3}] [expr {$y + 0.3}]
+        metal4_run $net $x [expr {min($y, $ty) - 0.3}] [expr {max($y, $ty) + 0.3}] 0.3 metal5
+        stack {via3 via4} [expr {$x - 0.2}] [expr {$ty - 0.15}] [expr {$x + 0.2}] [expr {$ty + 0.15}]
+        metal_box $net metal4 [expr {$x - 0.26}] [expr {$ty - 0.21}] [expr {$x + 0.26}] [expr {$ty + 0.21}]
+    } else {
+        metal4_run $net $x [expr {min($y, $ty) - 0.3}] [expr {max($y, $ty) + 0.3}] 0.3
+        stack via3 [expr {$x - 0.2}] [expr {$ty - 0.15}] [expr {$x + 0.2}] [expr {$ty + 0.15}]
+    }
     lappend ::track_reach($net) $x
-    rect metal4 [expr {$x - 0.3}] [expr {min($y, $ty) - 0.3}] [expr {$x + 0.3}] [expr {max($y, $ty) + 0.3}]
-    stack via3 [expr {$x - 0.2}] [expr {$ty - 0.15}] [expr {$x + 0.2}] [expr {$ty + 0.15}]
+}
+
+# Metal4 and Metal5 boxes of the nets that cross the channel. Groups,
+# risers and senses all cross it on these two layers, so every box is kept
+# and two nets that would touch stop the build.
+set metal_boxes {}
+proc metal_free {net layer x1 y1 x2 y2} {
+    foreach box $::metal_boxes {
+        lassign $box other olayer ox1 oy1 ox2 oy2
+        if {$other ne $net && $olayer eq $layer && $x1 < $ox2 + 0.21 && $ox1 < $x2 + 0.21
+                && $y1 < $oy2 + 0.21 && $oy1 < $y2 + 0.21} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc metal_box {net layer x1 y1 x2 y2} {
+    if {![metal_free $net $layer $x1 $y1 $x2 $y2]} {
+        error "$layer of $net at [format {%.2f %.2f} $x1 $y1] meets another net"
+    }
+    lappend ::metal_boxes [list $net $layer $x1 $y1 $x2 $y2]
+    rect $layer $x1 $y1 $x2 $y2
+}
+
+proc metal4_run {net x y1 y2 half {layer metal4}} {
+    metal_box $net $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 
 # Metal4 column of one net beside a group, via3 onto its Metal3 bands at ys
-# and on to its track
+# and on to its track. The last group's columns are kept in group_columns,
+# and a column stays off its track while column_risers is 0.
+set group_columns {}
+set column_risers 1
 proc column {net x ys} {
     set y1 [tcl::mathfunc::min {*}$ys]
     set y2 [tcl::mathfunc::max {*}$ys]
-    rect metal4 [expr {$x - 0.3}] [expr {$y1 - 0.3}] [expr {$x + 0.3}] [expr {$y2 + 0.3}]
+    metal4_run $net $x [expr {$y1 - 0.3}] [expr {$y2 + 0.3}] 0.3
     foreach y $ys {
         stack via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     }
-    if {[info exists ::track($net)]} {
+    dict set ::group_columns $net [list $x $y1 $y2]
+    if {$::column_risers && [info exists ::track($net)]} {
         riser $net $x [expr {[track_y $net] > $y2 ? $y2 : $y1}]
     }
 }
@@ -768,7 +861,8 @@ proc group_bottom {y_edge side height} {
 # The kit's cell about its emitter. Cells abut on their substrate-tie rings,
 # which then share one band of contacts. Collector and base leave on Metal2
 # stubs over their Metal1 strips, the emitter from its own Metal2. Each row
-# has two Metal3 tracks for each terminal, offsets from the emitter.
+# has two Metal3 tracks for each terminal, offsets from the emitter, and a
+# band runs only as far as the last device on it.
 set npn_pitch {6.3 6.71}
 set npn_tracks {C {1.4 2.5} B {-1.4 -2.5} E {0.42 -0.38}}
 
@@ -777,12 +871,15 @@ proc npn_tie {x1 y1 x2 y2} {
     rect ptapc [expr {$x1 + 0.09}] [expr {$y1 + 0.09}] [expr {$x2 - 0.09}] [expr {$y2 - 0.09}]
 }
 
-proc npn_group {x y_edge side rows nets} {
+# Columns go west for base and collector nets and east for emitter nets and
+# VSS, unless sides gives the order of each side's columns from the ring
+# out: {west {...} east {...}}.
+proc npn_group {x y_edge side rows nets {sides {}}} {
     lassign $::npn_pitch px py
     set columns [string length [lindex $rows 0]]
     set row_count [llength $rows]
 
-    # nets of each terminal, at most two, and their sides
+    # nets of each terminal in the order of the letters
     foreach kind {C B E} index {0 1 2} {
         set kind_nets($kind) {}
         dict for {letter terminals} $nets {
@@ -791,20 +888,22 @@ proc npn_group {x y_edge side rows nets} {
                 lappend kind_nets($kind) $net
             }
         }
-        if {[llength $kind_nets($kind)] > 2} {
-            error "npn group $rows: more than two $kind nets"
-        }
     }
-    set left {}
-    foreach net [concat $kind_nets(C) $kind_nets(B)] {
-        if {$net ni $left} {
-            lappend left $net
+    if {[dict size $sides] > 0} {
+        set left [dict get $sides west]
+        set right [dict get $sides east]
+    } else {
+        set left {}
+        foreach net [concat $kind_nets(B) $kind_nets(C)] {
+            if {$net ni $left} {
+                lappend left $net
+            }
         }
-    }
-    set right {}
-    foreach net [concat $kind_nets(E) VSS] {
-        if {$net ni $left && $net ni $right} {
-            lappend right $net
+        set right {}
+        foreach net [concat $kind_nets(E) VSS] {
+            if {$net ni $left && $net ni $right} {
+                lappend right $net
+            }
         }
     }
 
@@ -854,7 +953,27 @@ proc npn_group {x y_edge side rows nets} {
     set j [expr {$row_count - 1}]
     foreach row $rows {
         set cy [expr {$cy_bottom + $j * $py}]
-        set used {}
+
+        # each terminal's nets in this row, at most two, in the group's order
+        foreach kind {C B E} index {0 1 2} {
+            set present {}
+            foreach letter [split $row ""] {
+                if {$letter ne "d"} {
+                    lappend present [lindex [dict get $nets $letter] $index]
+                }
+            }
+            set row_nets($kind) {}
+            foreach net $kind_nets($kind) {
+                if {$net in $present} {
+                    lappend row_nets($kind) $net
+                }
+            }
+            if {[llength $row_nets($kind)] > 2} {
+                error "npn group $rows: more than two $kind nets in one row"
+            }
+        }
+
+        set reach [dict create]
         for {set i 0} {$i < $columns} {incr i} {
             set letter [string index $row $i]
             set cx [expr {$cx0 + $i * $px}]
@@ -869,9 +988,9 @@ proc npn_group {x y_edge side rows nets} {
                 continue
             }
             foreach kind {C B E} net [dict get $nets $letter] {
-                set index [lsearch $kind_nets($kind) $net]
+                set index [lsearch $row_nets($kind) $net]
                 set ty [expr {$cy + [lindex [dict get $::npn_tracks $kind] $index]}]
-                lappend used [list $kind $index $net $ty]
+                dict lappend reach [list $kind $net $ty] $cx
                 switch $kind {
                     C {
                         rect metal2 [expr {$cx - 0.45}] [expr {$cy + 1.0}] [expr {$cx + 0.45}] [expr {$ty + 0.35}]
@@ -887,13 +1006,13 @@ proc npn_group {x y_edge side rows nets} {
         }
 
         # row tracks out to their columns
-        foreach track [lsort -unique $used] {
-            lassign $track kind index net ty
+        dict for {track xs} $reach {
+            lassign $track kind net ty
             set half [expr {$kind eq "E" ? 0.25 : 0.3}]
             if {$net in $left} {
-                band [expr {$net_x($net) - 0.35}] $ring_x2 $ty $half
+                band [expr {$net_x($net) - 0.35}] [expr {[tcl::mathfunc::max {*}$xs] + 0.5}] $ty $half
             } else {
-                band $ring_x1 [expr {$net_x($net) + 0.35}] $ty $half
+                band [expr {[tcl::mathfunc::min {*}$xs] - 0.5}] [expr {$net_x($net) + 0.35}] $ty $half
             }
             lappend ys($net) $ty
         }
@@ -1023,6 +1142,127 @@ proc thin_pair {x y_edge side type w l units nets} {
     return [expr {$net_x([lindex $group_nets end]) + 0.3}]
 }
 
+# MOS rows
+
+# Devices of one type side by side in one ring, in the order of the units
+# string, each letter {w l nf {D G S}} with nf fingers of w. Sources and
+# drains drop to bands below the ring and gates rise to bands above it. An
+# NMOS row has a ptap ring, a PMOS row its own NWell with an ntap ring, and
+# the ring is tied to the body net. A dummy is a letter with every terminal
+# on the body net.
+proc mos_row {x y_edge side type body units devices} {
+    set unit_gap 1.0
+
+    # band nets in order of use
+    set sd_nets {}
+    set gate_nets {}
+    set row_w [expr {-$unit_gap}]
+    set unit_h 0
+    foreach unit [split $units ""] {
+        lassign [dict get $devices $unit] w l nf nets
+        lassign $nets drain gate source
+        foreach net [list $source $drain] {
+            if {$net ni $sd_nets} {
+                lappend sd_nets $net
+            }
+        }
+        if {$gate ni $gate_nets} {
+            lappend gate_nets $gate
+        }
+        lassign [device_size $type [mos_params $type $w $l $nf top]] unit_w height
+        set row_w [expr {$row_w + $unit_w + $unit_gap}]
+        set unit_h [expr {max($unit_h, $height)}]
+    }
+    if {$body ni $sd_nets} {
+        lappend sd_nets $body
+    }
+
+    # y plan, bottom up: source and drain bands, ring, units, ring, gate bands
+    set sd_count [llength $sd_nets]
+    set gate_count [llength $gate_nets]
+    set height [expr {1.4 * ($sd_count + $gate_count) + $unit_h + 4.2}]
+    set y0 [group_bottom $y_edge $side $height]
+    set ring_y1 [expr {$y0 + 1.4 * $sd_count}]
+    set unit_y [expr {$ring_y1 + 2.0}]
+    set ring_y2 [expr {$unit_y + $unit_h + 2.0}]
+    foreach net $sd_nets {
+        set band_y($net) [expr {$y0 + 0.4 + 1.4 * [lsearch $sd_nets $net]}]
+    }
+    foreach net $gate_nets {
+        set gate_y($net) [expr {$ring_y2 + 1.2 + 1.4 * [lsearch $gate_nets $net]}]
+    }
+
+    # x plan: ring, units, columns on the right
+    set ring_x1 [expr {$x + 0.6}]
+    set ring_x2 [expr {$ring_x1 + $row_w + 4.0}]
+    set group_nets {}
+    foreach net [concat $sd_nets $gate_nets] {
+        if {$net ni $group_nets} {
+            lappend group_nets $net
+        }
+    }
+    set i 0
+    foreach net $group_nets {
+        set net_x($net) [expr {$ring_x2 + 1.9 + $i * 1.2}]
+        set ys($net) {}
+        incr i
+    }
+
+    # ring, tied to the body band at its lower left corner
+    set tap [expr {[string match *pmos $type] ? "ntap" : "ptap"}]
+    if {$tap eq "ntap"} {
+        rect nwell [expr {$ring_x1 - 0.6}] [expr {$ring_y1 - 0.6}] [expr {$ring_x2 + 0.6}] [expr {$ring_y2 + 0.6}]
+    }
+    tap_band $tap $ring_x1 $ring_y1 $ring_x2 [expr {$ring_y1 + 1.0}]
+    tap_band $tap $ring_x1 [expr {$ring_y2 - 1.0}] $ring_x2 $ring_y2
+    tap_band $tap $ring_x1 $ring_y1 [expr {$ring_x1 + 1.0}] $ring_y2
+    tap_band $tap [expr {$ring_x2 - 1.0}] $ring_y1 $ring_x2 $ring_y2
+    set tie_x [expr {$ring_x1 + 0.5}]
+    set tie_y [expr {$ring_y1 + 0.5}]
+    stack via1 [expr {$tie_x - 0.15}] [expr {$tie_y - 0.15}] [expr {$tie_x + 0.15}] [expr {$tie_y + 0.15}]
+    rect metal2 [expr {$tie_x - 0.2}] [expr {$band_y($body) - 0.3}] [expr {$tie_x + 0.2}] [expr {$tie_y + 0.2}]
+    rect via2 [expr {$tie_x - 0.15}] [expr {$band_y($body) - 0.15}] [expr {$tie_x + 0.15}] [expr {$band_y($body) + 0.15}]
+
+    # units: contact columns down to their bands, the gate bar up to its band
+    # The thick PMOS has its gate contacts further in from its cell's edge.
+    set bar_inset [expr {$type eq "sg13_hv_pmos" ? 0.48 : 0.23}]
+    set x [expr {$ring_x1 + 2.0}]
+    foreach unit [split $units ""] {
+        lassign [dict get $devices $unit] w l nf nets
+        lassign $nets drain gate source
+        set bbox [place $type [mos_params $type $w $l $nf top] $x $unit_y]
+        lassign $bbox bx1 by1 bx2 by2
+        for {set k 0} {$k <= $nf} {incr k} {
+            set cx [column_x $bbox $l $nf $k]
+            set y_band $band_y([expr {$k % 2 ? $drain : $source}])
+            rect metal2 [expr {$cx - 0.1}] [expr {$y_band - 0.3}] [expr {$cx + 0.1}] [expr {$unit_y + 1.0}]
+            rect via2 [expr {$cx - 0.1}] [expr {$y_band - 0.2}] [expr {$cx + 0.1}] [expr {$y_band + 0.2}]
+        }
+        set gx1 [expr {[column_x $bbox $l $nf 0] + 0.1}]
+        set gx2 [expr {[column_x $bbox $l $nf $nf] - 0.1}]
+        set strip_edge [expr {$gate_y($gate) + 0.4}]
+        rect metal1 $gx1 [expr {$by2 - $bar_inset}] $gx2 [expr {$by2 + 0.6}]
+        stack via1 [expr {$gx1 + 0.1}] [expr {$by2 + 0.2}] [expr {$gx2 - 0.1}] [expr {$by2 + 0.5}]
+        rect metal2 [expr {$gx1 + 0.04}] [expr {$by2 + 0.14}] [expr {$gx2 - 0.04}] $strip_edge
+        rect via2 [expr {$gx1 + 0.04}] [expr {$strip_edge - 0.7}] [expr {$gx2 - 0.04}] [expr {$strip_edge - 0.1}]
+        set x [expr {$bx2 + $unit_gap}]
+    }
+
+    # bands out to their columns
+    foreach net $sd_nets {
+        band [expr {$ring_x1 - 0.2}] [expr {$net_x($net) + 0.35}] $band_y($net) 0.4
+        lappend ys($net) $band_y($net)
+    }
+    foreach net $gate_nets {
+        band [expr {$ring_x1 + 1.0}] [expr {$net_x($net) + 0.35}] $gate_y($net) 0.4
+        lappend ys($net) $gate_y($net)
+    }
+    foreach net $group_nets {
+        column $net $net_x($net) $ys($net)
+    }
+    return [expr {$net_x([lindex $group_nets end]) + 0.3}]
+}
+
 # Folded rppd
 
 # Segments side by side in series, joined by Metal2 at alternate ends,
@@ -1100,6 +1340,9 @@ proc bias_groups {table x y_edge side} {
             pair {
                 set x [thin_pair $x $y_edge $side {*}$shape $nets]
             }
+            mos {
+                set x [mos_row $x $y_edge $side {*}$shape $nets]
+            }
             chain {
                 set x [resistor_chain $x $y_edge $side {*}$shape $nets]
             }
@@ -1115,35 +1358,139 @@ proc bias_groups {table x y_edge side} {
     return $x
 }
 
-# Sense MIM above a tap's TopMetal2 port, reached on a TopMetal1 tab from
-# the tap's strap. Its bottom plate runs west on Metal5, above the others'
-# routes, to the channel's east end and drops there on Metal4.
-proc tap_sense {pad size index nets east} {
-    lassign $nets tap net
-    lassign $pad px1 py1 px2 py2
-    if {$px1 < $east} {
-        error "tap sense on $tap: a sense reaches the channel from its east end only"
-    }
-    set params [list w $size l $size]
-    lassign [device_size cap_cmim $params] width height
-    set xc [expr {($px1 + $px2) / 2.0}]
-    lassign [place cap_cmim $params [expr {$xc - $width / 2.0}] [expr {$py2 + 2.0}]] x1 y1 x2 y2
-    rect metal6 [expr {$xc - 0.82}] [expr {$py2 - 1.0}] [expr {$xc + 0.82}] [expr {$y1 + 1.8}]
+# Sense block
 
-    set route_y [expr {$y2 + 1.5 + $index * 2.5}]
-    set down_x [expr {$east + 1.5 + $index * 1.5}]
-    rect metal5 [expr {$x1 + 0.2}] [expr {$y2 - 0.5}] [expr {$x1 + 1.4}] [expr {$route_y + 0.5}]
-    rect metal5 [expr {$down_x - 0.5}] [expr {$route_y - 0.5}] [expr {$x1 + 1.4}] [expr {$route_y + 0.5}]
-    stack via4 [expr {$down_x - 0.3}] [expr {$route_y - 0.3}] [expr {$down_x + 0.3}] [expr {$route_y + 0.3}]
-    riser $net $down_x $route_y
+# The tap plates sit on the LP tap ports and their sense nets go no further
+# than the block: each one ends on its divider plate, its resistor from LG
+# and its peak follower. The P and N halves are mirror images about the
+# pair's centre line and a VSS spine runs between them. The block's other
+# nets take a small channel of their own above the followers, which joins
+# the main channel at its east end.
+proc sense_block {pad_p pad_n x_west} {
+    set centre [expr {([lindex $pad_p 0] + [lindex $pad_p 2] + [lindex $pad_n 0] + [lindex $pad_n 2]) / 4.0}]
+    set y0 [lindex $pad_p 3]
+
+    # tap plates right over the ports, on TopMetal1 tabs from the straps
+    set params [list w $::sense_tap_plate l $::sense_tap_plate]
+    lassign [device_size cap_cmim $params] tap_w tap_h
+    foreach pad [list $pad_p $pad_n] side {-1 1} {
+        lassign $pad x1 y1 x2 y2
+        set xc [expr {($x1 + $x2) / 2.0}]
+        set tap_box($side) [place cap_cmim $params [expr {$xc - $tap_w / 2.0}] [expr {$y2 + 2.0}]]
+        rect metal6 [expr {$xc - 0.82}] [expr {$y2 - 1.0}] [expr {$xc + 0.82}] [expr {[lindex $tap_box($side) 1] + 1.8}]
+    }
+
+    # divider plates above them, shifted out, bottom plates to the spine
+    set params [list w $::sense_plate l $::sense_plate]
+    lassign [device_size cap_cmim $params] plate_w plate_h
+    set plate_y [expr {$y0 + 11.0}]
+    set node_y [expr {$plate_y + $plate_h / 2.0}]
+    foreach side {-1 1} {
+        set inner [expr {$centre + $side * 4.77}]
+        set x [expr {$side < 0 ? $inner - $plate_w : $inner}]
+        set plate_box($side) [place cap_cmim $params $x $plate_y]
+        set tab [expr {$inner + $side * 0.8}]
+        rect metal5 [expr {min($tab, $centre) - 0.6}] [expr {$node_y - 0.6}] [expr {max($tab, $centre) + 0.6}] [expr {$node_y + 0.6}]
+    }
+
+    # sense nodes: one stack on the resistor's lower head joins the tap
+    # plate's bottom plate (Metal5), the divider plate's top plate
+    # (TopMetal1) and the follower's column (Metal4)
+    lassign $::sense_resistor res_w res_l
+    set params [list w $res_w l $res_l bar 0]
+    lassign [device_size rppd $params] res_cell_w res_cell_h
+    foreach side {-1 1} {
+        set node_x($side) [expr {$centre + $side * 18.94}]
+        set x $node_x($side)
+        lassign $tap_box($side) tx1 ty1 tx2 ty2
+        set tap_y [expr {($ty1 + $ty2) / 2.0}]
+        set tap_edge [expr {$side < 0 ? $tx1 + 1.4 : $tx2 - 1.4}]
+        rect metal5 [expr {min($x, $tap_edge) - 0.6}] [expr {$tap_y - 0.6}] [expr {max($x, $tap_edge) + 0.6}] [expr {$tap_y + 0.6}]
+        rect metal5 [expr {$x - 0.6}] [expr {$tap_y - 0.6}] [expr {$x + 0.6}] [expr {$node_y + 0.6}]
+        lassign $plate_box($side) bx1 by1 bx2 by2
+        set plate_edge [expr {$side < 0 ? $bx1 + 2.0 : $bx2 - 2.0}]
+        rect metal6 [expr {min($x, $plate_edge) - 0.8}] [expr {$node_y - 0.82}] [expr {max($x, $plate_edge) + 0.8}] [expr {$node_y + 0.82}]
+
+        set res_box($side) [place rppd $params [expr {$x - $res_cell_w / 2.0}] [expr {$node_y - 1.21}]]
+        set res_yc [expr {([lindex $res_box($side) 1] + [lindex $res_box($side) 3]) / 2.0}]
+        set head_low [expr {$res_yc - $res_l / 2.0 - 0.24}]
+        set head_high($side) [expr {$res_yc + $res_l / 2.0 + 0.24}]
+        stack via2 [expr {$x - 0.2}] [expr {$head_low - 0.15}] [expr {$x + 0.2}] [expr {$head_low + 0.15}]
+        stack {via3 via4 via5} [expr {$x - 0.42}] [expr {$head_low - 0.4}] [expr {$x + 0.42}] [expr {$head_low + 0.4}]
+        set node_low($side) $head_low
+        stack {via2 via3} [expr {$x - 0.2}] [expr {$head_high($side) - 0.15}] [expr {$x + 0.2}] [expr {$head_high($side) + 0.15}]
+    }
+
+    # the block's own channel
+    set array_top [expr {$y0 + 51.84}]
+    set y_local [expr {$array_top + 5.4}]
+    array set main_track [array get ::track]
+    array set main_reach [array get ::track_reach]
+    array unset ::track
+    array unset ::track_reach
+    set i 0
+    foreach net $::sense_nets {
+        set ::track($net) [expr {$y_local + 0.6 + $i * 1.2}]
+        incr i
+    }
+    set y_local_upper [expr {$y_local + 0.6 + ($i - 1) * 1.2 + 3.8}]
+
+    # followers, the sense columns run down to their nodes under the plates
+    # and both stop at the same height
+    set ::group_columns {}
+    npn_group [expr {$centre - 17.75}] $array_top lower $::sense_followers \
+        {p {VDD LSP LH} n {VDD LSN LH} m {VDD LF LHM}} \
+        {west {LSP VDD LF} east {LSN VSS LH LHM}}
+    set sense_top [expr {max([lindex [dict get $::group_columns LSP] 2], [lindex [dict get $::group_columns LSN] 2])}]
+    foreach side {-1 1} net {LSP LSN} {
+        set column_x [lindex [dict get $::group_columns $net] 0]
+        set x $node_x($side)
+        rect metal4 [expr {min($x, $column_x) - 0.42}] [expr {$node_low($side) - 0.4}] \
+            [expr {max($x, $column_x) + 0.42}] [expr {$node_low($side) + 0.4}]
+        metal4_run $net $column_x [expr {$node_low($side) - 0.4}] [expr {$sense_top + 0.3}] 0.3
+        riser LG $x $head_high($side)
+    }
+
+    # VSS spine between the halves, up to the followers' ring
+    set ring_y [expr {$array_top - 27.24 + 0.45}]
+    rect metal5 [expr {$centre - 0.6}] [expr {$node_y - 0.6}] [expr {$centre + 0.6}] [expr {$ring_y + 0.4}]
+    rect metal1 [expr {$centre - 0.4}] [expr {$ring_y - 0.16}] [expr {$centre + 0.4}] [expr {$ring_y + 0.16}]
+    stack {via1 via2 via3 via4} [expr {$centre - 0.3}] [expr {$ring_y - 0.13}] [expr {$centre + 0.3}] [expr {$ring_y + 0.13}]
+
+    # bleeds and hold plates above the channel
+    bias_groups $::sense_groups_upper [expr {$x_west + 1.0}] $y_local_upper upper
+
+    # the channel's west end rises from the main tracks
+    set i 0
+    foreach net $::sense_nets {
+        set bus_x($net) [expr {$x_west + 1.0 + $i * 1.2}]
+        set local_y($net) $::track($net)
+        lappend ::track_reach($net) $bus_x($net)
+        incr i
+    }
+    draw_tracks $::sense_nets
+    array unset ::track
+    array unset ::track_reach
+    array set ::track [array get main_track]
+    array set ::track_reach [array get main_reach]
+    foreach net $::sense_nets {
+        set x $bus_x($net)
+        set ty [track_y $net]
+        lappend ::track_reach($net) $x
+        metal4_run $net $x [expr {$ty - 0.3}] [expr {$local_y($net) + 0.3}] 0.3
+        stack via3 [expr {$x - 0.2}] [expr {$ty - 0.15}] [expr {$x + 0.2}] [expr {$ty + 0.15}]
+        stack via3 [expr {$x - 0.2}] [expr {$local_y($net) - 0.15}] [expr {$x + 0.2}] [expr {$local_y($net) + 0.15}]
+    }
 }
 
 proc draw_bias {x0 y_top y_top_b} {
     # channel
     set y_channel [expr {$y_top + 3.4}]
     set i 0
-    foreach net $::bias_nets {
-        set ::track($net) [expr {$y_channel + 0.6 + $i * 1.2}]
+    foreach entry $::bias_nets {
+        foreach net $entry {
+            set ::track($net) [expr {$y_channel + 0.6 + $i * 1.2}]
+        }
         incr i
     }
     set y_upper [expr {$y_channel + 0.6 + ($i - 1) * 1.2 + 3.8}]
@@ -1198,8 +1545,17 @@ proc draw_bias {x0 y_top y_top_b} {
     stack via1 [expr {$rx1 + 0.3}] [expr {$ry1 + 0.3}] [expr {$rx1 + 0.7}] [expr {$ry1 + 0.7}]
     drop [expr {$rx1 + 0.5}] [expr {$ry1 + 0.5}] VDD 0.2
 
+    # groups over the well, then the resistors; one that would reach them
+    # waits until they end
+    set y_over [expr {$ry2 + 2.0}]
+    set ::riser_layer metal5
+    set x_over [bias_groups $::bias_groups_over_pmos [expr {$rx1 + 1.0}] $y_over upper]
+    set ::riser_layer metal4
     set x [expr {$rx2 + 4.0}]
     foreach {name w l nets} $::bias_resistors {
+        if {$y_upper + $l + 4.5 > $y_over} {
+            set x [expr {max($x, $x_over + 2.0)}]
+        }
         set x [bias_res $x $y_upper $w $l $nets]
     }
 
@@ -1216,25 +1572,39 @@ proc draw_bias {x0 y_top y_top_b} {
     rail_drop GLP_N [expr {$x + 4.0}]
     set x_end [expr {$x + 6.0}]
 
-    # loop compensation caps above side A
+    # loop compensation caps above side A, groups over them
     bias_cap [expr {$x_a + 10.0}] [expr {$y_upper + 4.0}] 18 XHG
     bias_cap [expr {$x_a + 40.0}] [expr {$y_upper + 4.0}] 18 XLG
+    set x_caps [bias_groups $::bias_groups_over_caps [expr {$x_a + 1.0}] [expr {$y_upper + 25.0}] upper]
+    if {$x_caps > $x_a + 60.0} {
+        error "the groups over the caps reach the upper groups"
+    }
     return $x_end
 }
 
-# Each track only as long as its drops, drawn once the taps' senses are in
-proc draw_tracks {} {
-    foreach net $::bias_nets {
-        if {$net eq "-"} {
-            continue
+# Each track only as long as its drops, drawn once the senses are in. Nets
+# that share a track must not overlap on it.
+proc draw_tracks {nets} {
+    foreach entry $nets {
+        set spans {}
+        foreach net $entry {
+            if {$net eq "-"} {
+                continue
+            }
+            if {![info exists ::track_reach($net)]} {
+                error "net $net has a track that nothing reaches"
+            }
+            set ty [track_y $net]
+            set x1 [expr {[tcl::mathfunc::min {*}$::track_reach($net)] - 0.6}]
+            set x2 [expr {[tcl::mathfunc::max {*}$::track_reach($net)] + 0.6}]
+            foreach {other ox1 ox2} $spans {
+                if {$x1 < $ox2 + 0.5 && $ox1 < $x2 + 0.5} {
+                    error "nets $other and $net overlap on their shared track"
+                }
+            }
+            lappend spans $net $x1 $x2
+            rect metal3 $x1 [expr {$ty - 0.25}] $x2 [expr {$ty + 0.25}]
         }
-        if {![info exists ::track_reach($net)]} {
-            error "net $net has a track that nothing reaches"
-        }
-        set ty [track_y $net]
-        set x1 [expr {[tcl::mathfunc::min {*}$::track_reach($net)] - 0.6}]
-        set x2 [expr {[tcl::mathfunc::max {*}$::track_reach($net)] + 0.6}]
-        rect metal3 $x1 [expr {$ty - 0.25}] $x2 [expr {$ty + 0.25}]
     }
 }
 
@@ -1286,13 +1656,9 @@ foreach {pair key net} [list $hp dp_pad HPP $hp dn_pad HPN $lp dp_pad LPP $lp dn
     dict set tap_pads $net [dict get $pair $key]
 }
 
-# tap senses, then the channel's tracks
-set index 0
-foreach {name size nets} $tap_senses {
-    tap_sense [dict get $tap_pads [lindex $nets 0]] $size $index $nets $bias_x1
-    incr index
-}
-draw_tracks
+# sense block, then the channel's tracks
+sense_block [dict get $tap_pads LPP] [dict get $tap_pads LPN] $bias_x1
+draw_tracks $bias_nets
 
 select top cell
 writeall force
