@@ -664,6 +664,8 @@ set sense_plate 10.4
 set sense_resistor {0.5 38.5}
 set sense_nets {VDD LF LG VSS LH LHM PTN}
 set sense_followers {dddd dmnd dpmd dddd}
+set sense_follower_nets {m {VDD LF LHM} p {VDD LSP LH} n {VDD LSN LH}}
+set sense_follower_sides {west {LSP VDD LF} east {LSN VSS LH LHM LF}}
 set sense_groups_upper {
     mos   MNH {sg13_hv_nmos VSS dHMd}
           {d {4 2 1 {VSS VSS VSS}} H {4 2 1 {LH PTN VSS}} M {4 2 1 {LHM PTN VSS}}}
@@ -873,7 +875,8 @@ proc npn_tie {x1 y1 x2 y2} {
 
 # Columns go west for base and collector nets and east for emitter nets and
 # VSS, unless sides gives the order of each side's columns from the ring
-# out: {west {...} east {...}}.
+# out: {west {...} east {...}}. A net named on both sides gets a column on
+# each, and each row's band takes the nearer one.
 proc npn_group {x y_edge side rows nets {sides {}}} {
     lassign $::npn_pitch px py
     set columns [string length [lindex $rows 0]]
@@ -918,16 +921,15 @@ proc npn_group {x y_edge side rows nets {sides {}}} {
     set ring_y2 [expr {$cy_bottom + ($row_count - 1) * $py + 3.58}]
     set i 0
     foreach net $left {
-        set net_x($net) [expr {$ring_x1 - 1.1 - $i * 1.2}]
+        set west_x($net) [expr {$ring_x1 - 1.1 - $i * 1.2}]
+        set ys(west,$net) {}
         incr i
     }
     set i 0
     foreach net $right {
-        set net_x($net) [expr {$ring_x2 + 1.1 + $i * 1.2}]
+        set east_x($net) [expr {$ring_x2 + 1.1 + $i * 1.2}]
+        set ys(east,$net) {}
         incr i
-    }
-    foreach net [concat $left $right] {
-        set ys($net) {}
     }
 
     # substrate ties
@@ -1009,12 +1011,15 @@ proc npn_group {x y_edge side rows nets {sides {}}} {
         dict for {track xs} $reach {
             lassign $track kind net ty
             set half [expr {$kind eq "E" ? 0.25 : 0.3}]
-            if {$net in $left} {
-                band [expr {$net_x($net) - 0.35}] [expr {[tcl::mathfunc::max {*}$xs] + 0.5}] $ty $half
+            set x_min [tcl::mathfunc::min {*}$xs]
+            set x_max [tcl::mathfunc::max {*}$xs]
+            if {$net in $left && ($net ni $right || $x_min + $x_max < $ring_x1 + $ring_x2)} {
+                band [expr {$west_x($net) - 0.35}] [expr {$x_max + 0.5}] $ty $half
+                lappend ys(west,$net) $ty
             } else {
-                band [expr {[tcl::mathfunc::min {*}$xs] - 0.5}] [expr {$net_x($net) + 0.35}] $ty $half
+                band [expr {$x_min - 0.5}] [expr {$east_x($net) + 0.35}] $ty $half
+                lappend ys(east,$net) $ty
             }
-            lappend ys($net) $ty
         }
         incr j -1
     }
@@ -1022,21 +1027,27 @@ proc npn_group {x y_edge side rows nets {sides {}}} {
     # ring to its VSS column on Metal1 along the bottom band
     set tie_y [expr {$ring_y1 + 0.25}]
     if {"VSS" in $left} {
-        rect metal1 [expr {$net_x(VSS) - 0.3}] [expr {$tie_y - 0.16}] [expr {$ring_x1 + 0.3}] [expr {$tie_y + 0.16}]
+        set tie_x $west_x(VSS)
+        rect metal1 [expr {$tie_x - 0.3}] [expr {$tie_y - 0.16}] [expr {$ring_x1 + 0.3}] [expr {$tie_y + 0.16}]
+        lappend ys(west,VSS) $tie_y
     } else {
-        rect metal1 [expr {$ring_x2 - 0.3}] [expr {$tie_y - 0.16}] [expr {$net_x(VSS) + 0.3}] [expr {$tie_y + 0.16}]
+        set tie_x $east_x(VSS)
+        rect metal1 [expr {$ring_x2 - 0.3}] [expr {$tie_y - 0.16}] [expr {$tie_x + 0.3}] [expr {$tie_y + 0.16}]
+        lappend ys(east,VSS) $tie_y
     }
-    stack {via1 via2} [expr {$net_x(VSS) - 0.2}] [expr {$tie_y - 0.13}] [expr {$net_x(VSS) + 0.2}] [expr {$tie_y + 0.13}]
-    lappend ys(VSS) $tie_y
+    stack {via1 via2} [expr {$tie_x - 0.2}] [expr {$tie_y - 0.13}] [expr {$tie_x + 0.2}] [expr {$tie_y + 0.13}]
 
-    foreach net [concat $left $right] {
-        if {[llength $ys($net)] > 0} {
-            column $net $net_x($net) $ys($net)
+    foreach net $left {
+        if {[llength $ys(west,$net)] > 0} {
+            column $net $west_x($net) $ys(west,$net)
         }
     }
     set x_end [expr {$ring_x2 + 0.2}]
     foreach net $right {
-        set x_end [expr {max($x_end, $net_x($net) + 0.3)}]
+        if {[llength $ys(east,$net)] > 0} {
+            column $net $east_x($net) $ys(east,$net)
+        }
+        set x_end [expr {max($x_end, $east_x($net) + 0.3)}]
     }
     return $x_end
 }
@@ -1072,9 +1083,10 @@ proc thin_pair {x y_edge side type w l units nets} {
     # x plan: ring, units, columns on the right
     set ring_x1 [expr {$x + 0.6}]
     set ring_x2 [expr {$ring_x1 + $row_w + 4.0}]
+    # columns: the gates side by side, then the source, then the drains
     set net_x0 [expr {$ring_x2 + 1.9}]
     set group_nets {}
-    foreach net $nets {
+    foreach net [list $gate_a $gate_b $source $drain_a $drain_b] {
         if {$net ni $group_nets} {
             lappend group_nets $net
         }
@@ -1146,18 +1158,20 @@ proc thin_pair {x y_edge side type w l units nets} {
 
 # Devices of one type side by side in one ring, in the order of the units
 # string, each letter {w l nf {D G S}} with nf fingers of w. Sources and
-# drains drop to bands below the ring and gates rise to bands above it. An
-# NMOS row has a ptap ring, a PMOS row its own NWell with an ntap ring, and
-# the ring is tied to the body net. A dummy is a letter with every terminal
-# on the body net.
+# drains reach bands on the channel side of the ring and gates bands on the
+# far side, so a lower row is drawn upside down. An NMOS row has a ptap
+# ring, a PMOS row its own NWell with an ntap ring, and the ring is tied to
+# the body net. A dummy is a letter with every terminal on the body net.
 proc mos_row {x y_edge side type body units devices} {
     set unit_gap 1.0
+    set flip [expr {$side eq "lower"}]
 
     # band nets in order of use
     set sd_nets {}
     set gate_nets {}
     set row_w [expr {-$unit_gap}]
     set unit_h 0
+    set contacts [expr {$flip ? "bottom" : "top"}]
     foreach unit [split $units ""] {
         lassign [dict get $devices $unit] w l nf nets
         lassign $nets drain gate source
@@ -1169,7 +1183,7 @@ proc mos_row {x y_edge side type body units devices} {
         if {$gate ni $gate_nets} {
             lappend gate_nets $gate
         }
-        lassign [device_size $type [mos_params $type $w $l $nf top]] unit_w height
+        lassign [device_size $type [mos_params $type $w $l $nf $contacts]] unit_w height
         set row_w [expr {$row_w + $unit_w + $unit_gap}]
         set unit_h [expr {max($unit_h, $height)}]
     }
@@ -1177,19 +1191,30 @@ proc mos_row {x y_edge side type body units devices} {
         lappend sd_nets $body
     }
 
-    # y plan, bottom up: source and drain bands, ring, units, ring, gate bands
-    set sd_count [llength $sd_nets]
-    set gate_count [llength $gate_nets]
-    set height [expr {1.4 * ($sd_count + $gate_count) + $unit_h + 4.2}]
+    # y plan, from the channel side: source and drain bands, ring, units,
+    # ring, gate bands
+    set near_nets [expr {$flip ? $gate_nets : $sd_nets}]
+    set far_nets [expr {$flip ? $sd_nets : $gate_nets}]
+    set height [expr {1.4 * ([llength $sd_nets] + [llength $gate_nets]) + $unit_h + 4.2}]
     set y0 [group_bottom $y_edge $side $height]
-    set ring_y1 [expr {$y0 + 1.4 * $sd_count}]
+    set ring_y1 [expr {$y0 + 1.4 * [llength $near_nets]}]
     set unit_y [expr {$ring_y1 + 2.0}]
     set ring_y2 [expr {$unit_y + $unit_h + 2.0}]
+    set i 0
+    foreach net $near_nets {
+        set band_y($net) [expr {$y0 + 0.4 + 1.4 * $i}]
+        incr i
+    }
+    set i 0
+    foreach net $far_nets {
+        set band_y(far,$net) [expr {$ring_y2 + 1.2 + 1.4 * $i}]
+        incr i
+    }
     foreach net $sd_nets {
-        set band_y($net) [expr {$y0 + 0.4 + 1.4 * [lsearch $sd_nets $net]}]
+        set sd_y($net) [expr {$flip ? $band_y(far,$net) : $band_y($net)}]
     }
     foreach net $gate_nets {
-        set gate_y($net) [expr {$ring_y2 + 1.2 + 1.4 * [lsearch $gate_nets $net]}]
+        set gate_y($net) [expr {$flip ? $band_y($net) : $band_y(far,$net)}]
     }
 
     # x plan: ring, units, columns on the right
@@ -1208,7 +1233,7 @@ proc mos_row {x y_edge side type body units devices} {
         incr i
     }
 
-    # ring, tied to the body band at its lower left corner
+    # ring, tied to the body band at its corner on that side
     set tap [expr {[string match *pmos $type] ? "ntap" : "ptap"}]
     if {$tap eq "ntap"} {
         rect nwell [expr {$ring_x1 - 0.6}] [expr {$ring_y1 - 0.6}] [expr {$ring_x2 + 0.6}] [expr {$ring_y2 + 0.6}]
@@ -1218,40 +1243,52 @@ proc mos_row {x y_edge side type body units devices} {
     tap_band $tap $ring_x1 $ring_y1 [expr {$ring_x1 + 1.0}] $ring_y2
     tap_band $tap [expr {$ring_x2 - 1.0}] $ring_y1 $ring_x2 $ring_y2
     set tie_x [expr {$ring_x1 + 0.5}]
-    set tie_y [expr {$ring_y1 + 0.5}]
+    set tie_y [expr {$flip ? $ring_y2 - 0.5 : $ring_y1 + 0.5}]
     stack via1 [expr {$tie_x - 0.15}] [expr {$tie_y - 0.15}] [expr {$tie_x + 0.15}] [expr {$tie_y + 0.15}]
-    rect metal2 [expr {$tie_x - 0.2}] [expr {$band_y($body) - 0.3}] [expr {$tie_x + 0.2}] [expr {$tie_y + 0.2}]
-    rect via2 [expr {$tie_x - 0.15}] [expr {$band_y($body) - 0.15}] [expr {$tie_x + 0.15}] [expr {$band_y($body) + 0.15}]
+    rect metal2 [expr {$tie_x - 0.2}] [expr {min($sd_y($body), $tie_y) - 0.3}] [expr {$tie_x + 0.2}] [expr {max($sd_y($body), $tie_y) + 0.3}]
+    rect via2 [expr {$tie_x - 0.15}] [expr {$sd_y($body) - 0.15}] [expr {$tie_x + 0.15}] [expr {$sd_y($body) + 0.15}]
 
-    # units: contact columns down to their bands, the gate bar up to its band
+    # units: contact columns to their bands, the gate bar to its band
     # The thick PMOS has its gate contacts further in from its cell's edge.
     set bar_inset [expr {$type eq "sg13_hv_pmos" ? 0.48 : 0.23}]
     set x [expr {$ring_x1 + 2.0}]
     foreach unit [split $units ""] {
         lassign [dict get $devices $unit] w l nf nets
         lassign $nets drain gate source
-        set bbox [place $type [mos_params $type $w $l $nf top] $x $unit_y]
+        set bbox [place $type [mos_params $type $w $l $nf $contacts] $x $unit_y]
         lassign $bbox bx1 by1 bx2 by2
         for {set k 0} {$k <= $nf} {incr k} {
             set cx [column_x $bbox $l $nf $k]
-            set y_band $band_y([expr {$k % 2 ? $drain : $source}])
-            rect metal2 [expr {$cx - 0.1}] [expr {$y_band - 0.3}] [expr {$cx + 0.1}] [expr {$unit_y + 1.0}]
+            set y_band $sd_y([expr {$k % 2 ? $drain : $source}])
+            if {$flip} {
+                rect metal2 [expr {$cx - 0.1}] [expr {$by2 - 1.0}] [expr {$cx + 0.1}] [expr {$y_band + 0.3}]
+            } else {
+                rect metal2 [expr {$cx - 0.1}] [expr {$y_band - 0.3}] [expr {$cx + 0.1}] [expr {$by1 + 1.0}]
+            }
             rect via2 [expr {$cx - 0.1}] [expr {$y_band - 0.2}] [expr {$cx + 0.1}] [expr {$y_band + 0.2}]
         }
         set gx1 [expr {[column_x $bbox $l $nf 0] + 0.1}]
         set gx2 [expr {[column_x $bbox $l $nf $nf] - 0.1}]
-        set strip_edge [expr {$gate_y($gate) + 0.4}]
-        rect metal1 $gx1 [expr {$by2 - $bar_inset}] $gx2 [expr {$by2 + 0.6}]
-        stack via1 [expr {$gx1 + 0.1}] [expr {$by2 + 0.2}] [expr {$gx2 - 0.1}] [expr {$by2 + 0.5}]
-        rect metal2 [expr {$gx1 + 0.04}] [expr {$by2 + 0.14}] [expr {$gx2 - 0.04}] $strip_edge
-        rect via2 [expr {$gx1 + 0.04}] [expr {$strip_edge - 0.7}] [expr {$gx2 - 0.04}] [expr {$strip_edge - 0.1}]
+        if {$flip} {
+            set strip_edge [expr {$gate_y($gate) - 0.4}]
+            rect metal1 $gx1 [expr {$by1 - 0.6}] $gx2 [expr {$by1 + $bar_inset}]
+            stack via1 [expr {$gx1 + 0.1}] [expr {$by1 - 0.5}] [expr {$gx2 - 0.1}] [expr {$by1 - 0.2}]
+            rect metal2 [expr {$gx1 + 0.04}] $strip_edge [expr {$gx2 - 0.04}] [expr {$by1 - 0.14}]
+            rect via2 [expr {$gx1 + 0.04}] [expr {$strip_edge + 0.1}] [expr {$gx2 - 0.04}] [expr {$strip_edge + 0.7}]
+        } else {
+            set strip_edge [expr {$gate_y($gate) + 0.4}]
+            rect metal1 $gx1 [expr {$by2 - $bar_inset}] $gx2 [expr {$by2 + 0.6}]
+            stack via1 [expr {$gx1 + 0.1}] [expr {$by2 + 0.2}] [expr {$gx2 - 0.1}] [expr {$by2 + 0.5}]
+            rect metal2 [expr {$gx1 + 0.04}] [expr {$by2 + 0.14}] [expr {$gx2 - 0.04}] $strip_edge
+            rect via2 [expr {$gx1 + 0.04}] [expr {$strip_edge - 0.7}] [expr {$gx2 - 0.04}] [expr {$strip_edge - 0.1}]
+        }
         set x [expr {$bx2 + $unit_gap}]
     }
 
     # bands out to their columns
     foreach net $sd_nets {
-        band [expr {$ring_x1 - 0.2}] [expr {$net_x($net) + 0.35}] $band_y($net) 0.4
-        lappend ys($net) $band_y($net)
+        band [expr {$ring_x1 - 0.2}] [expr {$net_x($net) + 0.35}] $sd_y($net) 0.4
+        lappend ys($net) $sd_y($net)
     }
     foreach net $gate_nets {
         band [expr {$ring_x1 + 1.0}] [expr {$net_x($net) + 0.35}] $gate_y($net) 0.4
@@ -1399,8 +1436,11 @@ proc sense_block {pad_p pad_n x_west} {
     lassign $::sense_resistor res_w res_l
     set params [list w $res_w l $res_l bar 0]
     lassign [device_size rppd $params] res_cell_w res_cell_h
+    set half_array [expr {[string length [lindex $::sense_followers 0]] * [lindex $::npn_pitch 0] / 2.0}]
+    set outer_columns [tcl::mathfunc::max {*}[lmap {side nets} $::sense_follower_sides {llength $nets}]]
+    set node_offset [expr {$half_array + 1.1 + 1.2 * $outer_columns + 0.3}]
     foreach side {-1 1} {
-        set node_x($side) [expr {$centre + $side * 18.94}]
+        set node_x($side) [expr {$centre + $side * $node_offset}]
         set x $node_x($side)
         lassign $tap_box($side) tx1 ty1 tx2 ty2
         set tap_y [expr {($ty1 + $ty2) / 2.0}]
@@ -1438,9 +1478,9 @@ proc sense_block {pad_p pad_n x_west} {
     # followers, the sense columns run down to their nodes under the plates
     # and both stop at the same height
     set ::group_columns {}
-    npn_group [expr {$centre - 17.75}] $array_top lower $::sense_followers \
-        {p {VDD LSP LH} n {VDD LSN LH} m {VDD LF LHM}} \
-        {west {LSP VDD LF} east {LSN VSS LH LHM}}
+    set west_columns [llength [dict get $::sense_follower_sides west]]
+    npn_group [expr {$centre - $half_array - 1.2 * $west_columns - 1.55}] $array_top lower \
+        $::sense_followers $::sense_follower_nets $::sense_follower_sides
     set sense_top [expr {max([lindex [dict get $::group_columns LSP] 2], [lindex [dict get $::group_columns LSN] 2])}]
     foreach side {-1 1} net {LSP LSN} {
         set column_x [lindex [dict get $::group_columns $net] 0]
