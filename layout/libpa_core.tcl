@@ -517,7 +517,7 @@ proc cg_feed {x y cg_strip net} {
     rect metal2 [expr {$xc - 0.3}] $r1 [expr {$xc + 0.3}] [expr {$y2 + 1.2}]
     rect metal2 [expr {$xc - 0.3}] [expr {$y2 + 0.6}] [expr {$riser + 0.4}] [expr {$y2 + 1.2}]
     stack {via2 via3} [expr {$riser - 0.25}] [expr {$y2 + 0.65}] [expr {$riser + 0.25}] [expr {$y2 + 1.15}]
-    metal4_run $net $riser [lindex $::rail($net) 0] [expr {$y2 + 1.2}] 0.5
+    metal_run $net $riser [lindex $::rail($net) 0] [expr {$y2 + 1.2}] 0.5
     stack via3 [expr {$riser - 0.4}] [expr {[lindex $::rail($net) 0] + 0.3}] [expr {$riser + 0.4}] [expr {[lindex $::rail($net) 1] - 0.3}]
     return $riser
 }
@@ -545,7 +545,7 @@ foreach net $rail_nets {
 # track or an empty one (-) between it and the next. Nets in braces share
 # one track and must not overlap along it.
 set bias_nets {VSS VDD CGH IREF EN MODE ENB ENA MODEB MODEA PH PL XHG XLG GHD GLD
-    DHG GHG DLG GLG DHD DLD {PTE LZ LR} {LD PTS LF} {LT QRE} PTX PTB PTN LG LH LHM
+    {DHG PTE LZ LR} GHG DLG GLG {DHD LT QRE} {DLD LD PTS LF} PTX PTB PTN LG LH LHM
     CGN CGM CGT GHP_P - VBDH GHP_N - GLP_P - VBDL GLP_N}
 
 # name type w_finger l nf {D G S}
@@ -657,10 +657,12 @@ set bias_groups_lower {
     chain RFB {0.5 19.25 8}                   {LF LR}
 }
 
-# Sense block over the LP taps: plate sizes, the LG resistors, the block's
-# channel tracks bottom up, the followers and what sits above its channel
+# Sense block over the LP taps: plate sizes, the divider plates' distance
+# from the centre line, the LG resistors, the block's channel tracks bottom
+# up, the followers and what sits above its channel
 set sense_tap_plate 5.3
 set sense_plate 10.4
+set sense_spine_clearance 4.77
 set sense_resistor {0.5 38.5}
 set sense_nets {VDD LF LG VSS LH LHM PTN}
 set sense_followers {dddd dmnd dpmd dddd}
@@ -747,11 +749,11 @@ proc bias_cap {x y size top_net} {
     stack {via3 via4 via5} [expr {$xc + 2.4}] [expr {$stack_y - 0.4}] [expr {$xc + 3.24}] [expr {$stack_y + 0.4}]
     lappend ::track_reach($top_net) [expr {$xc + 2.82}]
     lappend ::track_reach(VSS) [expr {$xc - 5.0}]
-    metal4_run $top_net [expr {$xc + 2.82}] [expr {[track_y $top_net] - 0.3}] $stack_y 0.42
+    metal_run $top_net [expr {$xc + 2.82}] [expr {[track_y $top_net] - 0.3}] $stack_y 0.42
     stack via3 [expr {$xc + 2.5}] [expr {[track_y $top_net] - 0.15}] [expr {$xc + 3.14}] [expr {[track_y $top_net] + 0.15}]
     rect metal5 [expr {$xc - 6.0}] [expr {$stack_y - 0.6}] [expr {$xc - 4.0}] [expr {$y1 + 0.5}]
     stack {via3 via4} [expr {$xc - 5.6}] [expr {$stack_y - 0.4}] [expr {$xc - 4.4}] [expr {$stack_y + 0.4}]
-    metal4_run VSS [expr {$xc - 5.0}] [expr {[track_y VSS] - 0.3}] $stack_y 0.6
+    metal_run VSS [expr {$xc - 5.0}] [expr {[track_y VSS] - 0.3}] $stack_y 0.6
     stack via3 [expr {$xc - 5.5}] [expr {[track_y VSS] - 0.15}] [expr {$xc - 4.5}] [expr {[track_y VSS] + 0.15}]
 }
 
@@ -760,7 +762,7 @@ proc rail_drop {net x} {
     set ::drop_x($net) $x
     set ty [track_y $net]
     lappend ::track_reach($net) $x
-    metal4_run $net $x [lindex $::rail($net) 0] [expr {$ty + 0.3}] 0.5
+    metal_run $net $x [lindex $::rail($net) 0] [expr {$ty + 0.3}] 0.5
     stack via3 [expr {$x - 0.4}] [expr {$ty - 0.15}] [expr {$x + 0.4}] [expr {$ty + 0.15}]
     stack via3 [expr {$x - 0.4}] [expr {[lindex $::rail($net) 0] + 0.2}] [expr {$x + 0.4}] [expr {[lindex $::rail($net) 1] - 0.2}]
 }
@@ -788,11 +790,11 @@ proc riser {net x y} {
         }
         stack via4 [expr {$x0 - 0.2}] [expr {$y - 0.2}] [expr {$x0 + 0.2}] [expr {$y + 0.2}]
         metal_box $net metal5 [expr {min($x, $x0) - 0.3}] [expr {$y - 0.3}] [expr {max($x, $x0) + 0.3}] [expr {$y + 0.3}]
-        metal4_run $net $x [expr {min($y, $ty) - 0.3}] [expr {max($y, $ty) + 0.3}] 0.3 metal5
+        metal_run $net $x [expr {min($y, $ty) - 0.3}] [expr {max($y, $ty) + 0.3}] 0.3 metal5
         stack {via3 via4} [expr {$x - 0.2}] [expr {$ty - 0.15}] [expr {$x + 0.2}] [expr {$ty + 0.15}]
         metal_box $net metal4 [expr {$x - 0.26}] [expr {$ty - 0.21}] [expr {$x + 0.26}] [expr {$ty + 0.21}]
     } else {
-        metal4_run $net $x [expr {min($y, $ty) - 0.3}] [expr {max($y, $ty) + 0.3}] 0.3
+        metal_run $net $x [expr {min($y, $ty) - 0.3}] [expr {max($y, $ty) + 0.3}] 0.3
         stack via3 [expr {$x - 0.2}] [expr {$ty - 0.15}] [expr {$x + 0.2}] [expr {$ty + 0.15}]
     }
     lappend ::track_reach($net) $x
@@ -821,24 +823,22 @@ proc metal_box {net layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
 }
 
-proc metal4_run {net x y1 y2 half {layer metal4}} {
+proc metal_run {net x y1 y2 half {layer metal4}} {
     metal_box $net $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 
 # Metal4 column of one net beside a group, via3 onto its Metal3 bands at ys
-# and on to its track. The last group's columns are kept in group_columns,
-# and a column stays off its track while column_risers is 0.
+# and on to its track. The last group's columns are kept in group_columns.
 set group_columns {}
-set column_risers 1
 proc column {net x ys} {
     set y1 [tcl::mathfunc::min {*}$ys]
     set y2 [tcl::mathfunc::max {*}$ys]
-    metal4_run $net $x [expr {$y1 - 0.3}] [expr {$y2 + 0.3}] 0.3
+    metal_run $net $x [expr {$y1 - 0.3}] [expr {$y2 + 0.3}] 0.3
     foreach y $ys {
         stack via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     }
     dict set ::group_columns $net [list $x $y1 $y2]
-    if {$::column_risers && [info exists ::track($net)]} {
+    if {[info exists ::track($net)]} {
         riser $net $x [expr {[track_y $net] > $y2 ? $y2 : $y1}]
     }
 }
@@ -1420,10 +1420,10 @@ proc sense_block {pad_p pad_n x_west} {
     # divider plates above them, shifted out, bottom plates to the spine
     set params [list w $::sense_plate l $::sense_plate]
     lassign [device_size cap_cmim $params] plate_w plate_h
-    set plate_y [expr {$y0 + 11.0}]
+    set plate_y [expr {[lindex $tap_box(-1) 3] + 2.5}]
     set node_y [expr {$plate_y + $plate_h / 2.0}]
     foreach side {-1 1} {
-        set inner [expr {$centre + $side * 4.77}]
+        set inner [expr {$centre + $side * $::sense_spine_clearance}]
         set x [expr {$side < 0 ? $inner - $plate_w : $inner}]
         set plate_box($side) [place cap_cmim $params $x $plate_y]
         set tab [expr {$inner + $side * 0.8}]
@@ -1451,19 +1451,18 @@ proc sense_block {pad_p pad_n x_west} {
         set plate_edge [expr {$side < 0 ? $bx1 + 2.0 : $bx2 - 2.0}]
         rect metal6 [expr {min($x, $plate_edge) - 0.8}] [expr {$node_y - 0.82}] [expr {max($x, $plate_edge) + 0.8}] [expr {$node_y + 0.82}]
 
-        set res_box($side) [place rppd $params [expr {$x - $res_cell_w / 2.0}] [expr {$node_y - 1.21}]]
-        set res_yc [expr {([lindex $res_box($side) 1] + [lindex $res_box($side) 3]) / 2.0}]
-        set head_low [expr {$res_yc - $res_l / 2.0 - 0.24}]
-        set head_high($side) [expr {$res_yc + $res_l / 2.0 + 0.24}]
-        stack via2 [expr {$x - 0.2}] [expr {$head_low - 0.15}] [expr {$x + 0.2}] [expr {$head_low + 0.15}]
-        stack {via3 via4 via5} [expr {$x - 0.42}] [expr {$head_low - 0.4}] [expr {$x + 0.42}] [expr {$head_low + 0.4}]
-        set node_low($side) $head_low
+        set res_y [expr {$node_y + $res_l / 2.0 + 0.24 - $res_cell_h / 2.0}]
+        place rppd $params [expr {$x - $res_cell_w / 2.0}] $res_y
+        set head_high($side) [expr {$node_y + $res_l + 0.48}]
+        stack via2 [expr {$x - 0.2}] [expr {$node_y - 0.15}] [expr {$x + 0.2}] [expr {$node_y + 0.15}]
+        stack {via3 via4 via5} [expr {$x - 0.42}] [expr {$node_y - 0.4}] [expr {$x + 0.42}] [expr {$node_y + 0.4}]
         stack {via2 via3} [expr {$x - 0.2}] [expr {$head_high($side) - 0.15}] [expr {$x + 0.2}] [expr {$head_high($side) + 0.15}]
     }
 
-    # the block's own channel
-    set array_top [expr {$y0 + 51.84}]
-    set y_local [expr {$array_top + 5.4}]
+    # the block's own channel, clear of the LG stacks on the resistors
+    set array_height [expr {([llength $::sense_followers] - 1) * [lindex $::npn_pitch 1] + 7.11}]
+    set array_top [expr {$plate_y + $plate_h + 2.0 + $array_height}]
+    set y_local [expr {max($array_top + 3.4, $head_high(-1) + 1.0)}]
     array set main_track [array get ::track]
     array set main_reach [array get ::track_reach]
     array unset ::track
@@ -1485,14 +1484,14 @@ proc sense_block {pad_p pad_n x_west} {
     foreach side {-1 1} net {LSP LSN} {
         set column_x [lindex [dict get $::group_columns $net] 0]
         set x $node_x($side)
-        rect metal4 [expr {min($x, $column_x) - 0.42}] [expr {$node_low($side) - 0.4}] \
-            [expr {max($x, $column_x) + 0.42}] [expr {$node_low($side) + 0.4}]
-        metal4_run $net $column_x [expr {$node_low($side) - 0.4}] [expr {$sense_top + 0.3}] 0.3
+        rect metal4 [expr {min($x, $column_x) - 0.42}] [expr {$node_y - 0.4}] \
+            [expr {max($x, $column_x) + 0.42}] [expr {$node_y + 0.4}]
+        metal_run $net $column_x [expr {$node_y - 0.4}] [expr {$sense_top + 0.3}] 0.3
         riser LG $x $head_high($side)
     }
 
     # VSS spine between the halves, up to the followers' ring
-    set ring_y [expr {$array_top - 27.24 + 0.45}]
+    set ring_y [expr {$array_top - $array_height + 0.45}]
     rect metal5 [expr {$centre - 0.6}] [expr {$node_y - 0.6}] [expr {$centre + 0.6}] [expr {$ring_y + 0.4}]
     rect metal1 [expr {$centre - 0.4}] [expr {$ring_y - 0.16}] [expr {$centre + 0.4}] [expr {$ring_y + 0.16}]
     stack {via1 via2 via3 via4} [expr {$centre - 0.3}] [expr {$ring_y - 0.13}] [expr {$centre + 0.3}] [expr {$ring_y + 0.13}]
@@ -1517,7 +1516,7 @@ proc sense_block {pad_p pad_n x_west} {
         set x $bus_x($net)
         set ty [track_y $net]
         lappend ::track_reach($net) $x
-        metal4_run $net $x [expr {$ty - 0.3}] [expr {$local_y($net) + 0.3}] 0.3
+        metal_run $net $x [expr {$ty - 0.3}] [expr {$local_y($net) + 0.3}] 0.3
         stack via3 [expr {$x - 0.2}] [expr {$ty - 0.15}] [expr {$x + 0.2}] [expr {$ty + 0.15}]
         stack via3 [expr {$x - 0.2}] [expr {$local_y($net) - 0.15}] [expr {$x + 0.2}] [expr {$local_y($net) + 0.15}]
     }

@@ -140,7 +140,8 @@ device generators and wires them (`make layout`, into `build/layout`). The
 picture above is the GDS of that build, drawn by `make picture`. From left
 to right it shows the HP bypass plates, the HP pair, the bias, the LP pair
 and its plates, with the rails and the pin labels along the bottom and the
-tap ports on TopMetal2 at the top of each pair.
+tap ports on TopMetal2 at the top of each pair. The CGH limiter's tap
+senses and peak followers sit in a block right above the LP pair.
 
 Each pair is a row of CS units in ABBA order with a dummy at each end,
 under a row of CG units, inside a ptap ring with a bar between the rows.
@@ -164,13 +165,23 @@ drawing:
 | HP gate replica MRHG | 2 x 12.5 |
 | CG gate limit mirror MGO | 16 x 2 |
 | CG gate limit switch MGE | 8 x 10 |
+| CG gate limit knee sink MGS | 2 x 15.6 |
+| CGH sink MGX | 10 x 10 |
+| Comparator pair MCA, MCB | 4 x 25 each |
+| Comparator tail MCT | 8 x 16 |
+| Comparator loads MNA, MNC | 2 x 16 each |
+| Reference sink MNQ | 2 x 4 |
 | Every other bias device | 1 finger |
+
+MGS and MNQ are the exceptions to the rule above: the schematic gives each
+one finger (ng = 1) and LVS matches them because it merges parallel
+fingers.
 
 Magic writes no EXTBlock over the rppd bodies, so `layout/extblock.py` adds
 it to the GDS that sign-off reads.
 
 `signoff run signoff/libpa_core.toml` judges the drawn core alone: DRC with
-the kit's KLayout deck (0 errors), LVS (match), an area of 125,890 um2, the
+the kit's KLayout deck (0 errors), LVS (match), an area of 134,525 um2, the
 row `core_steering` and the planted layout fault `cs_gate_other_side`,
 which LVS catches. Its bench `core` runs the core with its taps on the
 supply, its gate lines loaded by the driver's output coupling capacitors
@@ -192,26 +203,44 @@ schematic.
 
 ### Bias groups
 
-The devices of the coming CGH limiter are drawn as groups, listed in
-`bias_groups_upper` and `bias_groups_lower` in `layout/libpa_core.tcl`.
-Upper groups sit above the channel after the compensation caps and lower
-groups below it after side A, left to right, and a side that runs out of
-room pushes the rest of the core along. Each group joins its own devices
-on Metal3 bands and brings every net to a Metal4 column beside it. A
-column runs on to the net's channel track when the net has one in
-`bias_nets`, and otherwise the net stays inside the group. Every added
-track raises the core by 1.2 um, about 830 um2.
+The CGH limiter is drawn as groups, listed by row in
+`layout/libpa_core.tcl`. Each group joins its own devices on Metal3 bands
+and brings every net to a Metal4 column beside it. A column runs on to the
+net's channel track when the net has one in `bias_nets`, and otherwise the
+net stays inside the group. A row that runs out of room pushes the rest of
+the core along.
+
+| Table | Row | Groups |
+|---|---|---|
+| `bias_groups_lower` | below the channel after side A | MGX and MND, MNA and MNC, the PTAT NMOS mirror, MSU, QR, RFA, RFB |
+| `bias_groups_upper` | above the channel after the compensation caps | the PTAT PMOS mirror (MPT1 to MPT3, MCT in two halves, MCE) |
+| `bias_groups_over_caps` | over the compensation caps | the PTAT npn13G2 array (QT1 in the centre of eight QT2), RPT |
+| `bias_groups_over_pmos` | over the PMOS well and the short resistors | MCA and MCB, RGA, RGB, the start-up devices with MRP and MNR |
+
+The two higher rows reach the channel past what lies under them. The row
+over the PMOS well comes down on Metal5, so it crosses the lower row's
+Metal4 columns, and where its via down to a track would land on one of
+them it steps sideways first. The bias resistors that are short enough
+go first and sit under that row. Every vertical Metal4 and Metal5 run is
+recorded while drawing, and one that would touch another net stops the
+build and names both nets.
+
+Every track raises the core by 1.2 um, about 850 um2. Nets whose spans do
+not overlap share a track, written in braces in `bias_nets`, and the build
+stops if they come to overlap after a change. The limiter's 14 channel
+nets take six tracks of their own and ride on three short existing ones.
 
 | Kind | Shape | Nets | Drawn as |
 |---|---|---|---|
 | `npn` | rows top down, one letter a device, `d` a dummy | `{C B E}` for each letter | the kit's npn13G2 cells abutted on shared, contacted substrate-tie rings, dummies on VSS |
 | `pair` | `type w_finger l units`, for example `sg13_lv_pmos 5 1 dABBAd` | `{S D_A G_A D_B G_B}` | two-finger units in their own NWell, ntap ring on S |
+| `mos` | `type body units`, for example `sg13_hv_nmos VSS dACCAd` | `{w_finger l nf {D G S}}` for each letter | one type of MOS in a ptap ring (NMOS) or its own NWell with an ntap ring (PMOS), source and drain bands on the channel side, gate bands on the far side |
 | `chain` | `w l_segment segments` | `{R1 R2}` | rppd segments in series, `bar 0` |
 | `plate` | plate size in um | `{top bottom}` | one cap_cmim |
 
-`tap_senses` puts a cap_cmim right above an LP tap port with its top plate
-on the tap. Its bottom plate runs west on Metal5 to the east end of the
-channel and drops there onto its track.
+A `mos` dummy is a letter with every terminal on the body net. A lower
+`mos` row is drawn upside down, so that MGX, for example, reaches the CGH
+track about 8 um above its drain band.
 
 A few things about these kinds are not obvious:
 
@@ -236,6 +265,43 @@ A few things about these kinds are not obvious:
   adds its two heads (35 ohm um over w each), so 8 segments of 50 um at
   1 um width read about 490 ohm above a single 400 um resistor.
   `layout/extblock.py` gives every rppd cell its EXTBlock.
+- The kit's netgen setup does not swap the two plates of a cap_cmim, so
+  the top plate must carry the schematic's first pin. That is why CSP2 and
+  CSN2 have LSP and LSN on top, reached on TopMetal1, and VSS below.
+- An sg13_hv_pmos cell's bounding box includes its NWell, so its gate
+  contacts lie 0.4 um in from the box edge, against 0.15 um for NMOS and
+  sg13_lv_pmos.
+- Magic's GDS output reports about 160 problems on the substrate ties of
+  the npn13G2 arrays. The kit's deck passes them.
+
+### Tap sense block
+
+The sense nets LSP and LSN never leave the block above the LP pair, which
+is mirrored about the pair's centre line. CSP1 and CSN1 sit on the LP tap
+ports, fed by TopMetal1 tabs from the straps. Their bottom plates run out
+on Metal5 to one via stack per side, on the lower head of RSP or RSN,
+which also takes the top plate of CSP2 or CSN2 on TopMetal1 and a Metal4
+run under that plate to the follower's base. A VSS spine runs up between
+the two halves to the follower array's ring.
+
+The followers are a 2x2 common centroid (QPP and QPN on one diagonal, QMA
+and QMB on the other) inside a ring of dummies. The LSP and LSN columns sit
+next to the ring, shielded on their outer side by the VDD and VSS
+columns, and both run up to the same height so that the two nets are
+equally long. LF takes a column on each side of the array, so that no LF
+band runs beside a sense net. The bleeds (MNH and MNM, with dummies) and
+the hold plates (CHH and CHM) sit above the block's own small channel
+(`sense_nets`), which joins the main tracks at the channel's east end.
+
+The extraction gives these wiring capacitances. On the LP taps only the
+part that the block adds is listed.
+
+| Net | Wiring (fF) |
+|---|---|
+| LPP, LPN | 1.2 each, over the pair alone |
+| LSP | 11.0 |
+| LSN | 11.8 |
+| CGH | 107 (71 before the limiter) |
 
 ## Using it
 
