@@ -576,7 +576,7 @@ set bias_lower_a {
     MDREF sg13_hv_nmos 4    0.45 1 {IREF ENB VSS}
     MCLG  sg13_hv_nmos 20   0.45 1 {XLG VDD DLG}
     MGP   sg13_hv_nmos 4    0.45 1 {CGH ENB VSS}
-    MGS   sg13_hv_nmos 15.6 2.0  2 {CGN PTN VSS}
+    MGS   sg13_hv_nmos 15.8 2.0  2 {CGN PTN VSS}
     MGD   sg13_hv_nmos 2    1.0  1 {CGN CGN VSS}
     MGO   sg13_hv_nmos 2    1.0  16 {CGH CGN VSS}
 }
@@ -639,8 +639,8 @@ set bias_groups_upper {
 }
 set bias_groups_over_pmos {
     pair  MC  {sg13_lv_pmos 25 1 dABBAd}      {LT LZ LHM LD LH}
-    chain RGA {1 25.925 8}                    {VDD LG}
-    chain RGB {1 22.075 8}                    {LG QRE}
+    chain RGA {1 25.2 8}                      {VDD LG}
+    chain RGB {1 22.8 8}                      {LG QRE}
     mos   MS  {sg13_hv_nmos VSS SKPR}
           {S {10 0.45 1 {PTS PTB VSS}} K {1 1 1 {PTX PTS VSS}} P {10 0.45 1 {VDD VDD LR}} R {8 1 1 {LR IREF VSS}}}
 }
@@ -660,8 +660,8 @@ set bias_groups_lower {
 # Sense block over the LP taps: plate sizes, the divider plates' distance
 # from the centre line, the LG resistors, the block's channel tracks bottom
 # up, the followers and what sits above its channel
-set sense_tap_plate 5.3
-set sense_plate 10.4
+set sense_tap_plate 3.5
+set sense_plate 7
 set sense_spine_clearance 4.77
 set sense_resistor {0.5 38.5}
 set sense_nets {VDD LF LG VSS LH LHM PTN}

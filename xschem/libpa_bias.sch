@@ -379,7 +379,7 @@ C {sg13g2_pr/rppd.sym} 300 1800 0 0 {name=RGSB w=1e-6 l=57.5e-6 model=rppd body=
 C {devices/lab_pin.sym} 300 1770 0 0 {name=l197 lab=CGM}
 C {devices/lab_pin.sym} 300 1830 0 0 {name=l198 lab=CGN}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 1820 0 0 {name=MGS l=2u w=31.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1820 0 0 {name=MGS l=2u w=31.6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 1790 0 1 {name=l183 lab=CGN}
 C {devices/lab_pin.sym} 580 1820 0 0 {name=l184 lab=PTN}
 C {devices/lab_pin.sym} 620 1850 0 1 {name=l185 lab=VSS}
@@ -536,7 +536,7 @@ C {devices/lab_pin.sym} 20 2760 0 1 {name=l368 lab=QRE}
 C {devices/lab_pin.sym} 20 2730 0 1 {name=l369 lab=VSS}
 T {VBE reference, biased in every state} 40 2690 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 2730 0 0 {name=MNQ l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 2730 0 0 {name=MNQ l=2u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 2700 0 1 {name=l370 lab=QRE}
 C {devices/lab_pin.sym} 280 2730 0 0 {name=l371 lab=PTN}
 C {devices/lab_pin.sym} 320 2760 0 1 {name=l372 lab=VSS}
