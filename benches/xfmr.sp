@@ -4,7 +4,7 @@
 
 * device and wire capacitance per tap to VSS, as quiescent prints them on the extracted core
 .param ctap_hp=0.49p
-.param ctap_lp=0.148p
+.param ctap_lp=0.164p
 
 * ideal optimum with no devices, solved from the same model
 .param c2_ideal=1.9330p
