@@ -143,11 +143,14 @@ let iq_lp_ma = -1e3*iq_lp
 let idd_lp_ma = -1e3*idd_lp
 let iq_off_ua = -1e6*iq_off
 let idd_off_ua = -1e6*idd_off
+* VDDPA draws only leakage when disabled, of either sign, so its row takes the magnitude
+let ipa_off_ua = 1e6*abs(iq_off)
 echo "iq_hp_ma = $&iq_hp_ma"
 echo "idd_hp_ma = $&idd_hp_ma"
 echo "iq_lp_ma = $&iq_lp_ma"
 echo "idd_lp_ma = $&idd_lp_ma"
 echo "iq_off_ua = $&iq_off_ua"
 echo "idd_off_ua = $&idd_off_ua"
+echo "ipa_off_ua = $&ipa_off_ua"
 .endc
 .end
