@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout picture plots python-packages typical test check signoff pending probe crossings model-corners clean
+.PHONY: all netlists layout picture plots python-packages typical test check signoff pending probe crossings model-corners vswr clean
 
 all: netlists layout
 
@@ -89,6 +89,16 @@ probe: netlists
 	    pout_dbm=p1db cs_peak_ma=1000*max:ics@p1db cg_peak_ma=1000*max:icg@p1db \
 	    node_low_v=min:csp@p1db node_high_v=max:csp@p1db node_excess_ma=1000*mean:excess@p1db \
 	    > probe.figures && cat probe.figures
+
+# 2:1 VSWR load at eight phases at fast_cold, two runs at a time, outside CI,
+# into doc/load_mismatch.md; signoff sim exits 1 when the vswr row misses,
+# and the record fails on a run with no figures
+VSWR_PHASES := 0,45,90,135,180,225,270,315
+vswr: netlists layout
+	rm -rf build/vswr
+	tclsh benches/record.tcl stamp build/vswr
+	-signoff sim $(CONFIG) vswr --corner fast_cold --at phase=$(VSWR_PHASES) -j 2 --out build/vswr/runs > build/vswr/sim.log 2>&1
+	tclsh benches/record.tcl vswr build/vswr doc/load_mismatch.md
 
 test: python-packages
 	tclsh tests/run.tcl

@@ -210,7 +210,10 @@ datasheet's plots at typical and redraws them, and `make model-corners`
 fits the model at every corner into `doc/model_corners.md`. `make probe CORNER=slow_hot` saves the HP CS and CG drain currents
 apart in a probed copy of the schematic and prints their peaks, the
 cascode node's range and its charge current at P1dB. `make crossings` runs
-the short benches at the crossings of the ranges, outside CI.
+the short benches at the crossings of the ranges, outside CI. `make vswr`
+runs the `vswr` bench at fast_cold into a 2:1 VSWR load at eight phases and
+records the worst device voltages in `doc/load_mismatch.md`
+(`benches/record.tcl` writes it, about an hour of CPU).
 
 The project needs `signoff`, the sign-off command installed on the machine.
 It runs every bench at the locked corners and judges each figure against the
@@ -225,7 +228,7 @@ signed off. SIGNOFF OPEN means that everything that failed is listed in
 | `xschem/` | Leaf schematics and symbols |
 | `spice/` | Top level and transformer |
 | `layout/` | Magic script of the core, EXTBlock and picture scripts for KLayout |
-| `benches/` | One ngspice deck per bench, `libpa_bench.inc` (source, load, supplies), measurement scripts in Tcl |
+| `benches/` | One ngspice deck per bench, `libpa_unloaded.inc` (source, supplies) and `libpa_bench.inc` (the same with the 50 ohm load), measurement scripts in Tcl, `record.tcl` for the records of the long runs |
 | `model/` | The complex-envelope model (`envelope.py`), its fit (`fit.py`), the `model` bench (`bench.py`) and the corner table (`corners.py`), in Python |
 | `tests/` | Tests of the measurement scripts (Tcl) and of the model (Python), own inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | `libpa.toml`, `libpa_core.toml`, the copied limits, `pending` |
