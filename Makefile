@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout picture plots python-packages typical test check signoff pending probe crossings model-corners vswr clean
+.PHONY: all netlists layout picture plots python-packages typical test check signoff pending probe crossings model-corners vswr steps clean
 
 all: netlists layout
 
@@ -99,6 +99,14 @@ vswr: netlists layout
 	tclsh benches/record.tcl stamp build/vswr
 	-signoff sim $(CONFIG) vswr --corner fast_cold --at phase=$(VSWR_PHASES) -j 2 --out build/vswr/runs > build/vswr/sim.log 2>&1
 	tclsh benches/record.tcl vswr build/vswr doc/load_mismatch.md
+
+# CGH after drive steps and EN and MODE edges at fast_cold, outside CI, into
+# doc/limiter_steps.md, which records a run that failed as well
+steps: netlists layout
+	rm -rf build/steps
+	tclsh benches/record.tcl stamp build/steps
+	-signoff sim $(CONFIG) steps --corner fast_cold -j 1 --out build/steps/runs > build/steps/sim.log 2>&1
+	tclsh benches/record.tcl steps build/steps doc/limiter_steps.md
 
 test: python-packages
 	tclsh tests/run.tcl

@@ -181,22 +181,26 @@ proc record_steps {folder doc} {
         if {[dict exists $unsettled $name]} {
             append settle " (not settled)"
         }
-        lappend rows [format "| %s | %s | %s | %s | %s | %s |" [dict get $titles $name] \
+        lappend rows [format "| %s | %s | %s | %s | %s | %s | %s |" [dict get $titles $name] \
             [expr {[dict exists $times $name] ? [dict get $times $name] : "–"}] \
             [format_value $figures ${name}_final_v %.3f] $settle \
-            [format_value $figures ${name}_ring_mv %.1f] [format_value $figures ${name}_pout_dbm %.2f]]
+            [format_value $figures ${name}_ring_mv %.1f] [format_value $figures ${name}_ripple_mv %.1f] \
+            [format_value $figures ${name}_pout_dbm %.2f]]
     }
 
     set lines [list $comment "" "# Step responses of the HP cascode gate line" "" \
         "CGH, the gate line of the HP cascode devices, must settle after every change of drive and state without sustained ringing, within the 500 ns of the settling row. The \`steps\` testbench starts in HP mode at the nominal +8 dBm available, steps the drive to +12 dBm, the top level of the power sweeps, and then goes through HP to LP, LP to HP, HP to disabled and disabled to HP at that drive before it steps the drive back to +8 dBm. Every state holds long enough to show a settling time of 500 ns. The drive steps take 1 ns and the EN and MODE pins change in 1 ns through their 1 kOhm source resistance." \
         "" \
-        "For each step the measurement takes the mean of CGH over the last 20 ns of the state as its final value. The settling time runs from the step (where the pin or the drive crosses half way) until CGH stays within 20 mV of the final value. The ringing is the largest excursion past the final value, in the direction of the step, after CGH first reaches it. A step that is still outside the band in the last 20 ns is marked as not settled. The output power over the last 20 ns shows which state was reached." \
+        "CGH carries a ripple at the carrier and its harmonics, so the measurement first averages it over each carrier period and reports the ripple apart, as the largest distance of CGH from that average over the last 20 ns of the state. For each step the mean over the last 20 ns of the state is the final value. The settling time runs from the step (where the pin or the drive crosses half way) until CGH stays within 20 mV of the final value. The ringing is the largest excursion past the final value, in the direction of the step, after CGH first reaches it. A step that is still outside the band in the last 20 ns is marked as not settled. The output power over the last 20 ns shows which state was reached." \
         "" \
         "The table comes from one \`signoff sim signoff/libpa.toml steps --corner fast_cold\` run of \`make steps\` on commit $commit, with the core extracted." \
         "" "## Results" "" \
-        "| Step | At (ns) | Final CGH (V) | Settling (ns) | Ringing (mV) | Output power (dBm) |" \
-        "|---|---|---|---|---|---|" {*}$rows ""]
-    if {[dict exists $figures settle_ns]} {
+        "| Step | At (ns) | Final CGH (V) | Settling (ns) | Ringing (mV) | Ripple (mV) | Output power (dBm) |" \
+        "|---|---|---|---|---|---|---|" {*}$rows ""]
+    if {[dict exists $figures unsettled_steps] && [dict get $figures unsettled_steps] > 0} {
+        lappend lines [format "%d steps did not settle within their state, and the largest ringing is %.1f mV." \
+            [dict get $figures unsettled_steps] [dict get $figures ring_mv]]
+    } elseif {[dict exists $figures settle_ns]} {
         lappend lines [format "The slowest step settles in %.1f ns and the largest ringing is %.1f mV." \
             [dict get $figures settle_ns] [dict get $figures ring_mv]]
     }

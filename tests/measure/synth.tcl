@@ -190,6 +190,89 @@ proc synth::sequence {file pieces args} {
     write_table $file {time out en mode} $rows
 }
 
+# Step responses
+
+# Writes a run of drive steps and EN or MODE edges with a known cgh. Each
+# piece is {en mode drive_dbm length_ns pout_dbm shape}. Shape is {final}
+# for a flat line, or {final kick_mv kick_ns peak_mv peak_ns back_ns}: from
+# the previous final value cgh moves straight to kick_mv against the step at
+# kick_ns (left out when kick_ns is 0), to peak_mv past the final value at
+# peak_ns and back to it at back_ns. A ripple of ripple_mv at 2 f0 rides on
+# cgh. The pins and the drive change in 1 ns ramps centred on the piece
+# boundaries.
+proc synth::steps {file pieces args} {
+    variable pi
+    set settings [dict merge {f0 2.44e9 per_period 24 vdd 1.5 ripple_mv 0} $args]
+    dict with settings {}
+    set step [expr {1.0 / ($f0 * $per_period)}]
+    set omega [expr {2.0 * $pi * $f0}]
+
+    set starts {}
+    set levels {}
+    set lines {}
+    set start 0.0
+    set previous ""
+    foreach piece $pieces {
+        lassign $piece en mode drive length pout shape
+        lassign $shape final kick kick_at peak peak_at back_at
+        if {$previous eq ""} {
+            set previous $final
+        }
+        set direction [expr {$final >= $previous ? 1.0 : -1.0}]
+        set points [list 0.0 $previous]
+        if {[llength $shape] > 1} {
+            if {$kick_at > 0} {
+                lappend points [expr {1e-9 * $kick_at}] [expr {$previous - $direction * 1e-3 * $kick}]
+            }
+            lappend points [expr {1e-9 * $peak_at}] [expr {$final + $direction * 1e-3 * $peak}] \
+                [expr {1e-9 * $back_at}] $final
+        } else {
+            set points [list 0.0 $final]
+        }
+        lappend starts [expr {1e-9 * $start}]
+        lappend levels [list $en $mode [expr {sqrt(8.0 * 100.0 * 1e-3 * pow(10.0, $drive / 10.0))}] \
+            [expr {sqrt(2.0 * 50.0 * 1e-3 * pow(10.0, $pout / 10.0))}]]
+        lappend lines $points
+        set start [expr {$start + $length}]
+        set previous $final
+    }
+    set stop [expr {1e-9 * $start}]
+
+    set rows {}
+    set index 0
+    for {set i 0} {$i * $step < $stop} {incr i} {
+        set t [expr {$i * $step}]
+        while {$index + 1 < [llength $starts] && $t >= [lindex $starts $index+1]} {
+            incr index
+        }
+        set local [expr {$t - [lindex $starts $index]}]
+        set cgh [lindex $lines $index end]
+        foreach {t1 v1} [lindex $lines $index] {t2 v2} [lrange [lindex $lines $index] 2 end] {
+            if {$t2 ne "" && $local >= $t1 && $local < $t2} {
+                set cgh [expr {$v1 + ($v2 - $v1) * ($local - $t1) / ($t2 - $t1)}]
+                break
+            }
+        }
+
+        # en, mode and drive ramp across each boundary
+        set values {}
+        foreach column {0 1 2} {
+            set level [lindex $levels 0 $column]
+            foreach boundary [lrange $starts 1 end] before [lrange $levels 0 end-1] after [lrange $levels 1 end] {
+                set ramp [expr {min(1.0, max(0.0, ($t - $boundary + 0.5e-9) / 1e-9))}]
+                set level [expr {$level + ([lindex $after $column] - [lindex $before $column]) * $ramp}]
+            }
+            lappend values $level
+        }
+        lassign $values en mode env
+        set amplitude [lindex $levels $index 3]
+        set cgh [expr {$cgh + 1e-3 * $ripple_mv * sin(2.0 * $omega * $t)}]
+        lappend rows [list $t $cgh [expr {$amplitude * sin($omega * $t)}] $env \
+            [expr {$vdd * $en}] [expr {$vdd * $mode}]]
+    }
+    write_table $file {time cgh out env en mode} $rows
+}
+
 # Device stress
 
 # Writes a raw file of node voltages as ngspice's write does, binary or
