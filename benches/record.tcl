@@ -12,8 +12,9 @@ proc read_file {path} {
 
 proc design_state {} {
     set commit [exec git rev-parse --short HEAD]
-    if {[exec git status --porcelain --untracked-files=no] ne ""} {
-        append commit " with uncommitted changes"
+    set changed [lmap line [split [exec git status --porcelain --untracked-files=no] \n] {string range $line 3 end}]
+    if {[llength $changed] > 0} {
+        append commit " with uncommitted changes to [join $changed {, }]"
     }
     return $commit
 }
@@ -120,6 +121,9 @@ proc record_vswr {folder doc} {
             set worst [list $phase [dict get $figures hv_max_v]]
         }
         set x [expr {[dict exists $figures load_x_ohm] ? [dict get $figures load_x_ohm] : 0}]
+        if {abs($x) < 0.05} {
+            set x 0.0
+        }
         lappend rows [list [expr {double($phase)}] [format "| %g | %s %s j%s | %s | %s | %s | %s |" $phase \
             [format_value $figures load_r_ohm %.1f] [expr {$x < 0 ? "−" : "+"}] [format %.1f [expr {abs($x)}]] \
             [format_value $figures lv_max_v %.3f] [worst_device $path $notes lv] \
@@ -128,14 +132,14 @@ proc record_vswr {folder doc} {
     set rows [lmap row [lsort -real -index 0 $rows] {lindex $row 1}]
 
     set lines [list $comment "" "# Load mismatch" "" \
-        "A body-worn antenna detunes against the body, so Libpa must keep every device within its rating into a 2:1 VSWR load at any phase. The \`vswr\` testbench drives the amplifier from the 100 ohm source at +12 dBm available, the top level of both power sweeps, into a load with |Γ| = 1/3 at the given reflection phase. The load is a series R with an L or a C that gives Z = 50 (1 + Γ) / (1 − Γ) at 2.44 GHz. HP is held until its peaks have settled, then LP, and HP again across the LP to HP edge. The stress measurement reads the largest terminal voltage pair of every MOS instance over the whole run, as the \`stress\` testbench does." \
+        "A body-worn antenna detunes against the body, so Libpa must keep every device within its rating into a 2:1 VSWR load at any phase. The \`vswr\` testbench drives the amplifier from the 100 ohm source at +12 dBm available, the top level of both power sweeps, into a load with |Γ| = 1/3 at the given reflection phase. The load is a series R with an L or a C that gives Z = 50 (1 + Γ) / (1 − Γ) at 2.44 GHz. HP is held until its peaks have settled, the HP to LP edge follows at 200 ns and the LP to HP edge at 300 ns, and the run ends 60 ns later. The stress measurement reads the largest terminal voltage pair of every MOS instance over the whole run, as the \`stress\` testbench does." \
         "" \
         "The table comes from one \`signoff sim signoff/libpa.toml vswr --corner fast_cold --at phase=0,45,...,315\` run of \`make vswr\` on commit $commit, with the core extracted. The ratings are 1.6 V for sg13_lv and 3.0 V for sg13_hv devices. A device is named by its instance in the extracted core (or the driver) and the terminal pair that is worst, with the time of the peak." \
         "" "## Results" "" \
         "| Phase (degrees) | Load at 2.44 GHz (ohm) | Worst sg13_lv (V) | Where | Worst sg13_hv (V) | Where |" \
         "|---|---|---|---|---|---|" {*}$rows ""]
     if {$worst ne ""} {
-        lappend lines "The worst phase for the sg13_hv devices is [lindex $worst 0] degrees, at [format %.3f [lindex $worst 1]] V."
+        lappend lines [format "The worst phase for the sg13_hv devices is %g degrees, at %.3f V." [lindex $worst 0] [lindex $worst 1]]
     }
     if {[regexp -line {^\.param phase=(\S+)\s*$} [read_file benches/vswr.sp] -> fixed]} {
         lappend lines "" "CI runs the same testbench at the phase set in its deck, now $fixed degrees, and holds its sg13_hv figure to 3.0 V in the own row \`vswr_hv\`."
@@ -217,6 +221,7 @@ proc record_mismatch {folder doc} {
     lassign [header $folder stress-mismatch] comment blank commit
     set rows {}
     set missing {}
+    set worst {}
     foreach run [runs_of $folder stress] {
         lassign $run path label
         if {[regexp {_sample_([0-9]+)$} $label -> sample]} {
@@ -232,6 +237,9 @@ proc record_mismatch {folder doc} {
         if {![dict exists $figures hv_max_v] || ![dict exists $figures lv_max_v]} {
             lappend missing $label
         }
+        if {$key > 0 && [dict exists $figures hv_max_v] && ($worst eq "" || [dict get $figures hv_max_v] > [lindex $worst 1])} {
+            set worst [list $sample [dict get $figures hv_max_v]]
+        }
         lappend rows [list $key [format "| %s | %s | %s | %s | %s |" $sample \
             [format_value $figures lv_max_v %.3f] [worst_device $path $notes lv] \
             [format_value $figures hv_max_v %.3f] [worst_device $path $notes hv]]]
@@ -245,6 +253,9 @@ proc record_mismatch {folder doc} {
         "" "## Results" "" \
         "| Sample | Worst sg13_lv (V) | Where | Worst sg13_hv (V) | Where |" \
         "|---|---|---|---|---|" {*}$rows]
+    if {$worst ne ""} {
+        lappend lines "" [format "Over the samples the worst sg13_hv voltage is %.3f V, in sample %s." [lindex $worst 1] [lindex $worst 0]]
+    }
     if {[llength $missing] > 0} {
         lappend lines "" "These runs gave no figures: [join $missing {, }]. See \`build/stress_mismatch/sim.log\` and the run folders."
     }

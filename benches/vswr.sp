@@ -17,7 +17,7 @@ vmode mode_drive 0 pwl(0 {vdd} 200n {vdd} 201n 0 300n 0 301n {vdd})
 * 2:1 VSWR load at the reflection phase in degrees
 * The load is exact at f0 only: a series R with an L or a C, or R alone
 * where the reactance vanishes (0 and 180 degrees).
-.param phase=0
+.param phase=45
 .param gamma=1/3 radian=0.0174532925199433 twopi=6.28318530717959
 .param gamma_re='gamma*cos(phase*radian)' gamma_im='gamma*sin(phase*radian)'
 .param load_den='(1 - gamma_re)*(1 - gamma_re) + gamma_im*gamma_im'
