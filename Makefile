@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout picture plots python-packages typical test check signoff pending probe crossings model-corners vswr steps clean
+.PHONY: all netlists layout picture plots python-packages typical test check signoff pending probe crossings model-corners vswr steps stress-mismatch clean
 
 all: netlists layout
 
@@ -107,6 +107,15 @@ steps: netlists layout
 	tclsh benches/record.tcl stamp build/steps
 	-signoff sim $(CONFIG) steps --corner fast_cold -j 1 --out build/steps/runs > build/steps/sim.log 2>&1
 	tclsh benches/record.tcl steps build/steps doc/limiter_steps.md
+
+# stress at fast_cold without mismatch and over ten mismatch samples, two
+# runs at a time (about three hours of CPU), outside CI, into
+# doc/stress_mismatch.md; signoff sim exits 1 when a stress row misses
+stress-mismatch: netlists layout
+	rm -rf build/stress_mismatch
+	tclsh benches/record.tcl stamp build/stress_mismatch
+	-signoff sim $(CONFIG) stress --corner fast_cold --samples 10 -j 2 --out build/stress_mismatch/runs > build/stress_mismatch/sim.log 2>&1
+	tclsh benches/record.tcl mismatch build/stress_mismatch doc/stress_mismatch.md
 
 test: python-packages
 	tclsh tests/run.tcl

@@ -215,7 +215,9 @@ runs the `vswr` bench at fast_cold into a 2:1 VSWR load at eight phases and
 records the worst device voltages in `doc/load_mismatch.md`
 (`benches/record.tcl` writes it, about an hour of CPU). `make steps` records
 in `doc/limiter_steps.md` how CGH settles and rings after drive steps and
-after each EN and MODE edge at fast_cold.
+after each EN and MODE edge at fast_cold. `make stress-mismatch` runs the
+`stress` bench at fast_cold over ten mismatch samples and records the worst
+device voltages of each in `doc/stress_mismatch.md`.
 
 The project needs `signoff`, the sign-off command installed on the machine.
 It runs every bench at the locked corners and judges each figure against the
