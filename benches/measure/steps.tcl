@@ -194,12 +194,15 @@ wave::main steps {
         }
 
         # Ringing: the largest excursion past the final value, in the
-        # direction of the step, once the line has first reached it
+        # direction of the step, once the line has first reached it. A step
+        # that leaves the line within the band of where it was has no
+        # direction, so there every excursion counts.
         set direction [expr {$final >= $initial ? 1.0 : -1.0}]
+        set level [expr {abs($final - $initial) <= $band}]
         set ring 0.0
-        set crossed 0
+        set crossed $level
         for {set i $first} {$i <= $last} {incr i} {
-            set beyond [expr {$direction * ([lindex $line $i] - $final)}]
+            set beyond [expr {$level ? abs([lindex $line $i] - $final) : $direction * ([lindex $line $i] - $final)}]
             if {$beyond >= 0} {
                 set crossed 1
             }

@@ -133,6 +133,22 @@ test steps-2.4 {a step still moving in its final window} -setup {
         [string match "*note: drive_up at 80.00 ns*still outside the band in the final window*" $output]
 } -result {0 1 1}
 
+test steps-2.5 {a step back to the same level rings either way} -setup {
+    # HP to LP leaves cgh at 1.30 V after a 25 mV dip at 5 ns and a 10 mV
+    # bump at 20 ns, so it leaves the band for the last time at
+    # 5 + 15 * 5/35 = 7.14 ns. LP to HP is the mirror image.
+    synth::steps [file join $folder level.txt] {
+        {1 1 12 80 12.5 {1.30}}
+        {1 0 12 80 5 {1.30 25 5 10 20 30}}
+        {1 1 12 80 12.5 {1.30 -25 5 -10 20 30}}
+    }
+} -body {
+    lassign [synth::run steps $folder --vdd 1.5 level.txt] status output
+    list $status [synth::near [synth::figure $output hp_to_lp_ring_mv] 25.0 0.5] \
+        [synth::near [synth::figure $output lp_to_hp_ring_mv] 25.0 0.5] \
+        [synth::near [synth::figure $output hp_to_lp_settle_ns] 7.14 0.05]
+} -result {0 ok ok ok}
+
 # Broken inputs
 
 test steps-3.1 {missing file} -body {
