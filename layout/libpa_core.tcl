@@ -576,9 +576,9 @@ set bias_lower_a {
     MDREF sg13_hv_nmos 4    0.45 1 {IREF ENB VSS}
     MCLG  sg13_hv_nmos 20   0.45 1 {XLG VDD DLG}
     MGP   sg13_hv_nmos 4    0.45 1 {CGH ENB VSS}
-    MGS   sg13_hv_nmos 15.8 2.0  2 {CGN PTN VSS}
-    MGD   sg13_hv_nmos 2    1.0  1 {CGN CGN VSS}
-    MGO   sg13_hv_nmos 2    1.0  16 {CGH CGN VSS}
+    MGS   sg13_hv_nmos 15.8 4.0  4 {CGN PTN VSS}
+    MGD   sg13_hv_nmos 4    2.0  1 {CGN CGN VSS}
+    MGO   sg13_hv_nmos 4    2.0  16 {CGH CGN VSS}
 }
 set bias_lower_b {
     MRLG  sg13_lv_nmos 12   0.13 1 {DLG GLG VSS}
@@ -650,7 +650,7 @@ set bias_groups_lower {
     mos   MN  {sg13_hv_nmos VSS dACCAd}
           {d {16 1 1 {VSS VSS VSS}} A {16 1 1 {LD LD VSS}} C {16 1 1 {LZ LD VSS}}}
     mos   MT  {sg13_hv_nmos VSS dQTGQd}
-          {d {4 2 1 {VSS VSS VSS}} Q {4 2 1 {QRE PTN VSS}} T {4 2 1 {PTN PTN VSS}} G {4 2 1 {LG PTN VSS}}}
+          {d {8 4 1 {VSS VSS VSS}} Q {8 4 1 {QRE PTN VSS}} T {8 4 1 {PTN PTN VSS}} G {8 4 1 {LG PTN VSS}}}
     mos   MSU {sg13_hv_pmos VDD U}            {U {0.5 20 1 {PTS VSS VDD}}}
     npn   QR  {a}                             {a {VDD VDD QRE}}
     chain RFA {0.5 19.25 2}                   {VDD LF}
@@ -661,7 +661,7 @@ set bias_groups_lower {
 # from the centre line, the LG resistors, the block's channel tracks bottom
 # up, the followers and what sits above its channel
 set sense_tap_plate 3.5
-set sense_plate 7
+set sense_plate 6.4
 set sense_spine_clearance 4.77
 set sense_resistor {0.5 38.5}
 set sense_nets {VDD LF LG VSS LH LHM PTN}
@@ -670,7 +670,7 @@ set sense_follower_nets {m {VDD LF LHM} p {VDD LSP LH} n {VDD LSN LH}}
 set sense_follower_sides {west {LSP VDD LF} east {LSN VSS LH LHM LF}}
 set sense_groups_upper {
     mos   MNH {sg13_hv_nmos VSS dHMd}
-          {d {4 2 1 {VSS VSS VSS}} H {4 2 1 {LH PTN VSS}} M {4 2 1 {LHM PTN VSS}}}
+          {d {8 4 1 {VSS VSS VSS}} H {8 4 1 {LH PTN VSS}} M {8 4 1 {LHM PTN VSS}}}
     plate CHH 10                              {LH VSS}
     plate CHM 10                              {LHM VSS}
 }

@@ -379,26 +379,26 @@ C {sg13g2_pr/rppd.sym} 300 1800 0 0 {name=RGSB w=1e-6 l=57.5e-6 model=rppd body=
 C {devices/lab_pin.sym} 300 1770 0 0 {name=l197 lab=CGM}
 C {devices/lab_pin.sym} 300 1830 0 0 {name=l198 lab=CGN}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 1820 0 0 {name=MGS l=2u w=31.6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1820 0 0 {name=MGS l=4u w=63.2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 1790 0 1 {name=l183 lab=CGN}
 C {devices/lab_pin.sym} 580 1820 0 0 {name=l184 lab=PTN}
 C {devices/lab_pin.sym} 620 1850 0 1 {name=l185 lab=VSS}
 C {devices/lab_pin.sym} 620 1820 0 1 {name=l186 lab=VSS}
 T {7.9 PTAT units, 27 uA at -20 C, so the knee is a resistor ratio times VT} 660 1780 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 1820 0 0 {name=MGD l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1820 0 0 {name=MGD l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 1790 0 1 {name=l187 lab=CGN}
 C {devices/lab_pin.sym} 880 1820 0 0 {name=l188 lab=CGN}
 C {devices/lab_pin.sym} 920 1850 0 1 {name=l189 lab=VSS}
 C {devices/lab_pin.sym} 920 1820 0 1 {name=l190 lab=VSS}
 T {takes the excess} 960 1780 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1820 0 0 {name=MGO l=1u w=32u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1820 0 0 {name=MGO l=2u w=64u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1790 0 1 {name=l191 lab=CGH}
 C {devices/lab_pin.sym} 1180 1820 0 0 {name=l192 lab=CGN}
 C {devices/lab_pin.sym} 1220 1850 0 1 {name=l193 lab=VSS}
 C {devices/lab_pin.sym} 1220 1820 0 1 {name=l194 lab=VSS}
-T {16 fingers of MGD. 16 RGX is 2.2 times the sense resistance, so CGH falls slowly as VDD rises past the knee (1.26 V at 1.65 V, ff).} 1260 1780 0 0 0.2 0.2 {}
+T {16 fingers of MGD. 16 RGX is 3.9 times the sense resistance, so CGH falls as VDD rises past the knee (1.26 V at 1.65 V, ff, -20 C).} 1260 1780 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rppd.sym} 1500 1700 0 0 {name=RGX w=1e-6 l=28e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1500 1670 0 0 {name=l195 lab=CGT}
@@ -520,12 +520,12 @@ C {devices/lab_pin.sym} 920 2510 0 1 {name=l360 lab=VDD}
 C {devices/lab_pin.sym} 920 2540 0 1 {name=l361 lab=VDD}
 T {PTAT copy} 940 2500 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2540 0 0 {name=MNT l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2540 0 0 {name=MNT l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 2510 0 1 {name=l362 lab=PTN}
 C {devices/lab_pin.sym} 1180 2540 0 0 {name=l363 lab=PTN}
 C {devices/lab_pin.sym} 1220 2570 0 1 {name=l364 lab=VSS}
 C {devices/lab_pin.sym} 1220 2540 0 1 {name=l365 lab=VSS}
-T {NMOS mirror diode} 1240 2500 0 0 0.2 0.2 {}
+T {NMOS mirror diode, 32 um2 of gate for 1% matching} 1240 2500 0 0 0.2 0.2 {}
 
 T {Divider bias, a VBE fraction and a PTAT drop below VDD} 0 2640 0 0 0.3 0.3 {}
 
@@ -536,7 +536,7 @@ C {devices/lab_pin.sym} 20 2760 0 1 {name=l368 lab=QRE}
 C {devices/lab_pin.sym} 20 2730 0 1 {name=l369 lab=VSS}
 T {VBE reference, biased in every state} 40 2690 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 2730 0 0 {name=MNQ l=2u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 2730 0 0 {name=MNQ l=4u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 2700 0 1 {name=l370 lab=QRE}
 C {devices/lab_pin.sym} 280 2730 0 0 {name=l371 lab=PTN}
 C {devices/lab_pin.sym} 320 2760 0 1 {name=l372 lab=VSS}
@@ -552,7 +552,7 @@ C {sg13g2_pr/rppd.sym} 900 2730 0 0 {name=RGB w=1e-6 l=182.4e-6 model=rppd body=
 C {devices/lab_pin.sym} 900 2700 0 0 {name=l376 lab=LG}
 C {devices/lab_pin.sym} 900 2760 0 0 {name=l377 lab=QRE}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2730 0 0 {name=MNG l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2730 0 0 {name=MNG l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 2700 0 1 {name=l378 lab=LG}
 C {devices/lab_pin.sym} 1180 2730 0 0 {name=l379 lab=PTN}
 C {devices/lab_pin.sym} 1220 2760 0 1 {name=l380 lab=VSS}
@@ -591,10 +591,10 @@ C {devices/lab_pin.sym} 0 3080 0 0 {name=l394 lab=LPP}
 C {devices/lab_pin.sym} 0 3140 0 0 {name=l395 lab=LSP}
 T {21 fF from the tap, 17 fF in series on it} 40 3070 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} 300 3110 0 0 {name=CSP2 w=7e-6 l=7e-6 model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 300 3110 0 0 {name=CSP2 w=6.4e-6 l=6.4e-6 model=cap_cmim spiceprefix=X m=1}
 C {devices/lab_pin.sym} 300 3080 0 0 {name=l396 lab=LSP}
 C {devices/lab_pin.sym} 300 3140 0 0 {name=l397 lab=VSS}
-T {80 fF, with the wiring 0.2 of the tap swing} 340 3070 0 0 0.2 0.2 {}
+T {62 fF, with the 15 fF of extracted wiring and base 0.2 of the tap swing} 340 3070 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rppd.sym} 600 3110 0 0 {name=RSP w=0.5e-6 l=38.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 3080 0 0 {name=l398 lab=LG}
@@ -606,7 +606,7 @@ C {devices/lab_pin.sym} 900 3080 0 0 {name=l400 lab=LPN}
 C {devices/lab_pin.sym} 900 3140 0 0 {name=l401 lab=LSN}
 T {as CSP1} 940 3070 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} 1200 3110 0 0 {name=CSN2 w=7e-6 l=7e-6 model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 1200 3110 0 0 {name=CSN2 w=6.4e-6 l=6.4e-6 model=cap_cmim spiceprefix=X m=1}
 C {devices/lab_pin.sym} 1200 3080 0 0 {name=l402 lab=LSN}
 C {devices/lab_pin.sym} 1200 3140 0 0 {name=l403 lab=VSS}
 T {as CSP2} 1240 3070 0 0 0.2 0.2 {}
@@ -655,14 +655,14 @@ C {devices/lab_pin.sym} 1500 3400 0 0 {name=l424 lab=LHM}
 C {devices/lab_pin.sym} 1500 3460 0 0 {name=l425 lab=VSS}
 T {matches CHH} 1540 3390 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 3560 0 0 {name=MNH l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3560 0 0 {name=MNH l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 3530 0 1 {name=l426 lab=LH}
 C {devices/lab_pin.sym} -20 3560 0 0 {name=l427 lab=PTN}
 C {devices/lab_pin.sym} 20 3590 0 1 {name=l428 lab=VSS}
 C {devices/lab_pin.sym} 20 3560 0 1 {name=l429 lab=VSS}
 T {bleed, one PTAT unit} 40 3520 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 3560 0 0 {name=MNM l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 3560 0 0 {name=MNM l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 3530 0 1 {name=l430 lab=LHM}
 C {devices/lab_pin.sym} 280 3560 0 0 {name=l431 lab=PTN}
 C {devices/lab_pin.sym} 320 3590 0 1 {name=l432 lab=VSS}
