@@ -576,7 +576,7 @@ set bias_lower_a {
     MDREF sg13_hv_nmos 4    0.45 1 {IREF ENB VSS}
     MCLG  sg13_hv_nmos 20   0.45 1 {XLG VDD DLG}
     MGP   sg13_hv_nmos 4    0.45 1 {CGH ENB VSS}
-    MGS   sg13_hv_nmos 15.8 4.0  4 {CGN PTN VSS}
+    MGS   sg13_hv_nmos 15.3 4.0  4 {CGN PTN VSS}
     MGD   sg13_hv_nmos 4    2.0  1 {CGN CGN VSS}
     MGO   sg13_hv_nmos 4    2.0  16 {CGH CGN VSS}
 }

@@ -379,12 +379,12 @@ C {sg13g2_pr/rppd.sym} 300 1800 0 0 {name=RGSB w=1e-6 l=57.5e-6 model=rppd body=
 C {devices/lab_pin.sym} 300 1770 0 0 {name=l197 lab=CGM}
 C {devices/lab_pin.sym} 300 1830 0 0 {name=l198 lab=CGN}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 1820 0 0 {name=MGS l=4u w=63.2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1820 0 0 {name=MGS l=4u w=61.2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 1790 0 1 {name=l183 lab=CGN}
 C {devices/lab_pin.sym} 580 1820 0 0 {name=l184 lab=PTN}
 C {devices/lab_pin.sym} 620 1850 0 1 {name=l185 lab=VSS}
 C {devices/lab_pin.sym} 620 1820 0 1 {name=l186 lab=VSS}
-T {7.9 PTAT units, 27 uA at -20 C, so the knee is a resistor ratio times VT} 660 1780 0 0 0.2 0.2 {}
+T {7.65 PTAT units, 27 uA at -20 C, so the knee is a resistor ratio times VT plus the VGS of MGD} 660 1780 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 1820 0 0 {name=MGD l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 1790 0 1 {name=l187 lab=CGN}
