@@ -545,7 +545,7 @@ foreach net $rail_nets {
 # track or an empty one (-) between it and the next. Nets in braces share
 # one track and must not overlap along it.
 set bias_nets {VSS VDD CGH IREF EN MODE ENB ENA MODEB MODEA PH PL XHG XLG GHD GLD
-    {DHG PTE LZ LR} GHG DLG GLG {DHD LT QRE} {DLD LD PTS LF} PTX PTB PTN LG LH LHM
+    {DHG PTE LZ LR} GHG DLG GLG {DHD LT QRE} {DLD LD LF} PTX PTS PTB PTN LG LH LHM
     CGN CGM CGT GHP_P - VBDH GHP_N - GLP_P - VBDL GLP_N}
 
 # name type w_finger l nf {D G S}
@@ -641,17 +641,19 @@ set bias_groups_over_pmos {
     pair  MC  {sg13_lv_pmos 25 1 dABBAd}      {LT LZ LHM LD LH}
     chain RGA {1 25.2 8}                      {VDD LG}
     chain RGB {1 22.8 8}                      {LG QRE}
-    mos   MS  {sg13_hv_nmos VSS SKPR}
-          {S {10 0.45 1 {PTS PTB VSS}} K {1 1 1 {PTX PTS VSS}} P {10 0.45 1 {VDD VDD LR}} R {8 1 1 {LR IREF VSS}}}
+    mos   MS  {sg13_hv_nmos VSS PR}
+          {P {10 0.45 1 {VDD VDD LR}} R {8 1 1 {LR IREF VSS}}}
 }
 set bias_groups_lower {
     mos   MX  {sg13_hv_nmos VSS dXDXd}
           {d {10 0.45 1 {VSS VSS VSS}} X {10 0.45 5 {CGH LZ VSS}} D {4 0.45 1 {LZ LZ VSS}}}
     mos   MN  {sg13_hv_nmos VSS dACCAd}
           {d {16 1 1 {VSS VSS VSS}} A {16 1 1 {LD LD VSS}} C {16 1 1 {LZ LD VSS}}}
-    mos   MT  {sg13_hv_nmos VSS dQTGQd}
-          {d {8 4 1 {VSS VSS VSS}} Q {8 4 1 {QRE PTN VSS}} T {8 4 1 {PTN PTN VSS}} G {8 4 1 {LG PTN VSS}}}
-    mos   MSU {sg13_hv_pmos VDD U}            {U {0.5 20 1 {PTS VSS VDD}}}
+    mos   MT  {sg13_hv_nmos VSS dQTGQdS}
+          {d {8 4 1 {VSS VSS VSS}} Q {8 4 1 {QRE PTN VSS}} T {8 4 1 {PTN PTN VSS}} G {8 4 1 {LG PTN VSS}}
+           S {0.8 32 1 {PTS VDD VSS}}}
+    mos   MSU {sg13_hv_pmos VDD PPK}
+          {P {8 2 1 {PTS PTX VDD}} K {1 1 1 {PTB PTS VDD}}}
     npn   QR  {a}                             {a {VDD VDD QRE}}
     chain RFA {0.5 19.25 2}                   {VDD LF}
     chain RFB {0.5 19.25 8}                   {LF LR}

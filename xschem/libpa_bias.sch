@@ -492,26 +492,26 @@ C {devices/lab_pin.sym} 1500 2380 0 0 {name=l344 lab=PTE}
 C {devices/lab_pin.sym} 1500 2440 0 0 {name=l345 lab=VSS}
 T {13.4 kOhm, 3.9 uA at 27 C} 1540 2370 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2540 0 0 {name=MSU l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2540 0 0 {name=MSP l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 2570 0 1 {name=l346 lab=PTS}
-C {devices/lab_pin.sym} -20 2540 0 0 {name=l347 lab=VSS}
+C {devices/lab_pin.sym} -20 2540 0 0 {name=l347 lab=PTX}
 C {devices/lab_pin.sym} 20 2510 0 1 {name=l348 lab=VDD}
 C {devices/lab_pin.sym} 20 2540 0 1 {name=l349 lab=VDD}
-T {weak pull-up, 0.1 uA} 40 2500 0 0 0.2 0.2 {}
+T {two PTAT units, which lift PTS to VDD once the cell runs} 40 2500 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 2540 0 0 {name=MSD l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 2540 0 0 {name=MSD l=32u w=0.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 2510 0 1 {name=l350 lab=PTS}
-C {devices/lab_pin.sym} 280 2540 0 0 {name=l351 lab=PTB}
+C {devices/lab_pin.sym} 280 2540 0 0 {name=l351 lab=VDD}
 C {devices/lab_pin.sym} 320 2570 0 1 {name=l352 lab=VSS}
 C {devices/lab_pin.sym} 320 2540 0 1 {name=l353 lab=VSS}
-T {holds PTS low once PTB is a VBE up} 340 2500 0 0 0.2 0.2 {}
+T {weak pull-down, under 2.5 uA} 340 2500 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 2540 0 0 {name=MSK l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 620 2510 0 1 {name=l354 lab=PTX}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 2540 0 0 {name=MSK l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 620 2570 0 1 {name=l354 lab=PTB}
 C {devices/lab_pin.sym} 580 2540 0 0 {name=l355 lab=PTS}
-C {devices/lab_pin.sym} 620 2570 0 1 {name=l356 lab=VSS}
-C {devices/lab_pin.sym} 620 2540 0 1 {name=l357 lab=VSS}
-T {start-up kick while the cell is off} 640 2500 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 2510 0 1 {name=l356 lab=VDD}
+C {devices/lab_pin.sym} 620 2540 0 1 {name=l357 lab=VDD}
+T {Kicks PTB while PTS is low. Sensing the current rather than PTB keeps it kicking until the cell is fully on, because at -20 C and ff a gate on PTB let the cell rest at a few nA.} 640 2500 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 2540 0 0 {name=MPT3 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 2570 0 1 {name=l358 lab=PTN}
