@@ -641,6 +641,7 @@ set bias_groups_over_pmos {
     pair  MC  {sg13_lv_pmos 25 1 dABBAd}      {LT LZ LHM LD LH}
     chain RGA {1 25.2 8}                      {VDD LG}
     chain RGB {1 22.8 8}                      {LG QRE}
+    plate CGB 14                              {LG VSS}
     mos   MS  {sg13_hv_nmos VSS PR}
           {P {10 0.45 1 {VDD VDD LR}} R {8 1 1 {LR IREF VSS}}}
 }
@@ -657,6 +658,7 @@ set bias_groups_lower {
     npn   QR  {a}                             {a {VDD VDD QRE}}
     chain RFA {0.5 19.25 2}                   {VDD LF}
     chain RFB {0.5 19.25 8}                   {LF LR}
+    plate CFB 14                              {LF VSS}
 }
 
 # Sense block over the LP taps: plate sizes, the divider plates' distance

@@ -52,7 +52,7 @@ Kbs2 Lbn Ls 0.571027
 
 
 * The kit's cap_cmim is 1.5 fF/um2 plus 40 aF/um of edge with 55 mohm in series,
-* so a 34.7 um square is 1.812 pF and a 17.0 um square is 0.436 pF at 2.44 GHz.
+* so a 34.7 um square is 1.812 pF and a 16.7 um square is 0.421 pF at 2.44 GHz.
 * Both are single plates well inside the 75 um x 75 um limit.
 
 .subckt libpa_tank HPP HPN LPP LPN CT OUT VSS
@@ -63,11 +63,11 @@ Xxfmr HPP HPN LPP LPN CT OUT VSS libpa_xfmr
 * with the LP taps still above 370 ohm
 Xc2 OUT VSS cap_cmim w=34.7u l=34.7u m=1
 
-* 0.436 pF: HP tap resonance at 2.44 GHz on top of 0.49 pF per HP tap and
+* 0.421 pF: HP tap resonance at 2.44 GHz on top of 0.49 pF per HP tap and
 * 0.164 pF per LP tap to VSS (cascode drains, wires and the limiter's sense
 * plates, as the quiescent bench prints them on the extracted core at typical). To retune, take 50 fF off
 * for every extra 0.1 pF on each HP tap, and about 92 fF for every extra 0.05 pF
 * on each LP tap.
-Xchp HPP HPN cap_cmim w=17.0u l=17.0u m=1
+Xchp HPP HPN cap_cmim w=16.7u l=16.7u m=1
 
 .ends libpa_tank

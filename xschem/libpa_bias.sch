@@ -726,3 +726,14 @@ C {devices/lab_pin.sym} 320 3910 0 1 {name=l464 lab=VSS}
 C {devices/lab_pin.sym} 320 3880 0 1 {name=l465 lab=VSS}
 T {25 times MND, up to 1 mA to move the 13.5 pF of CGH} 340 3840 0 0 0.2 0.2 {}
 
+T {Reference bypass} 0 4300 0 0 0.3 0.3 {}
+
+C {sg13g2_pr/cap_cmim.sym} 0 4420 0 0 {name=CFB w=14e-6 l=14e-6 model=cap_cmim spiceprefix=X m=1}
+C {devices/lab_pin.sym} 0 4390 0 0 {name=l600 lab=LF}
+C {devices/lab_pin.sym} 0 4450 0 0 {name=l601 lab=VSS}
+T {0.3 pF. LF runs beside the sense nets, and without it QMA and QMB rectified the carrier picked up there, so the reference rose with the swing.} 40 4380 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cmim.sym} 300 4420 0 0 {name=CGB w=14e-6 l=14e-6 model=cap_cmim spiceprefix=X m=1}
+C {devices/lab_pin.sym} 300 4390 0 0 {name=l602 lab=LG}
+C {devices/lab_pin.sym} 300 4450 0 0 {name=l603 lab=VSS}
+T {0.3 pF, for the same reason on the bias of the tap dividers} 340 4380 0 0 0.2 0.2 {}
