@@ -545,7 +545,7 @@ foreach net $rail_nets {
 # track or an empty one (-) between it and the next. Nets in braces share
 # one track and must not overlap along it.
 set bias_nets {VSS VDD CGH IREF EN MODE ENB ENA MODEB MODEA PH PL XHG XLG GHD GLD
-    {DHG PTE LZ LR} GHG DLG GLG {DHD LT QRE} {DLD LD LF} PTX PTS PTB PTN LG LH LHM
+    {DHG PTE LZ LR} GHG DLG GLG {DHD LT QRE} {DLD LD LF} PTX PTS PTB LG LH PTN LHM
     CGN CGM CGT GHP_P - VBDH GHP_N - GLP_P - VBDL GLP_N}
 
 # name type w_finger l nf {D G S}
@@ -668,7 +668,7 @@ set sense_tap_plate 3.5
 set sense_plate 6.4
 set sense_spine_clearance 4.77
 set sense_resistor {0.5 38.5}
-set sense_nets {VDD LF LG VSS LH LHM PTN}
+set sense_nets {VDD LH LF VSS LHM LG PTN}
 set sense_followers {dddd dmnd dpmd dddd}
 set sense_follower_nets {m {VDD LF LHM} p {VDD LSP LH} n {VDD LSN LH}}
 set sense_follower_sides {west {LSP VDD LF} east {LSN VSS LH LHM LF}}
