@@ -659,6 +659,7 @@ set bias_groups_lower {
     chain RFA {0.5 19.25 2}                   {VDD LF}
     chain RFB {0.5 19.25 8}                   {LF LR}
     plate CFB 14                              {LF VSS}
+    plate CHX 18                              {LHM VSS}
 }
 
 # Sense block over the LP taps: plate sizes, the divider plates' distance
@@ -675,7 +676,7 @@ set sense_follower_sides {west {LSP VDD LF} east {LSN VSS LH LHM LF}}
 set sense_groups_upper {
     mos   MNH {sg13_hv_nmos VSS dHMd}
           {d {8 4 1 {VSS VSS VSS}} H {8 4 1 {LH PTN VSS}} M {8 4 1 {LHM PTN VSS}}}
-    plate CHH 10                              {LH VSS}
+    plate CHH 7                               {LH VSS}
     plate CHM 10                              {LHM VSS}
 }
 

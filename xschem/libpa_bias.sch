@@ -645,15 +645,15 @@ C {devices/lab_pin.sym} 880 3430 0 0 {name=l419 lab=LF}
 C {devices/lab_pin.sym} 920 3460 0 1 {name=l420 lab=LHM}
 C {devices/lab_pin.sym} 920 3430 0 1 {name=l421 lab=VSS}
 
-C {sg13g2_pr/cap_cmim.sym} 1200 3430 0 0 {name=CHH w=10e-6 l=10e-6 model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 1200 3430 0 0 {name=CHH w=7e-6 l=7e-6 model=cap_cmim spiceprefix=X m=1}
 C {devices/lab_pin.sym} 1200 3400 0 0 {name=l422 lab=LH}
 C {devices/lab_pin.sym} 1200 3460 0 0 {name=l423 lab=VSS}
-T {150 fF, 5 mV ripple at 4 uA} 1240 3390 0 0 0.2 0.2 {}
+T {75 fF, so that LH falls 45 mV/ns when the swing drops, with 9 mV of ripple} 1240 3390 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 1500 3430 0 0 {name=CHM w=10e-6 l=10e-6 model=cap_cmim spiceprefix=X m=1}
 C {devices/lab_pin.sym} 1500 3400 0 0 {name=l424 lab=LHM}
 C {devices/lab_pin.sym} 1500 3460 0 0 {name=l425 lab=VSS}
-T {matches CHH} 1540 3390 0 0 0.2 0.2 {}
+T {LHM is a DC reference, held by CHX as well} 1540 3390 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 3560 0 0 {name=MNH l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 3530 0 1 {name=l426 lab=LH}
@@ -737,3 +737,8 @@ C {sg13g2_pr/cap_cmim.sym} 300 4420 0 0 {name=CGB w=14e-6 l=14e-6 model=cap_cmim
 C {devices/lab_pin.sym} 300 4390 0 0 {name=l602 lab=LG}
 C {devices/lab_pin.sym} 300 4450 0 0 {name=l603 lab=VSS}
 T {0.3 pF, for the same reason on the bias of the tap dividers} 340 4380 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cmim.sym} 600 4420 0 0 {name=CHX w=18e-6 l=18e-6 model=cap_cmim spiceprefix=X m=1}
+C {devices/lab_pin.sym} 600 4390 0 0 {name=l604 lab=LHM}
+C {devices/lab_pin.sym} 600 4450 0 0 {name=l605 lab=VSS}
+T {0.5 pF. The 21 fF that LHM shares with LH and the 16 fF with LT kicked the reference up as the swing rose, and its follower only pulls up, so it held the kick and delayed the trip by 15 ns.} 640 4380 0 0 0.2 0.2 {}
