@@ -10,8 +10,10 @@ ren en_drive en 1k
 rmode mode_drive mode 1k
 
 * LP taps swung in antiphase about the supply, the amplitude rising from
-* 1.7 V to 2.5 V over 160 ns, through 10 ohm each
-.param f0=2.44e9 a0=1.7 a1=2.5 tramp=160n
+* 1.8 V to 2.4 V over 120 ns (5 mV/ns), through 10 ohm each; the start
+* holds the off LP cascode near 2.6 V, below every trip seen over the
+* mismatch samples, and the end near 3.1 V, above them (fast_cold)
+.param f0=2.44e9 a0=1.8 a1=2.4 tramp=120n
 blpp lpp_drive 0 v = 'vdd + (a0 + (a1 - a0)*min(time, tramp)/tramp)*sin(2*pi*f0*time)'
 blpn lpn_drive 0 v = 'vdd - (a0 + (a1 - a0)*min(time, tramp)/tramp)*sin(2*pi*f0*time)'
 rlpp lpp_drive lpp 10
@@ -30,7 +32,7 @@ set num_threads=1
 * The core is simulated as extracted, where the inner net x1/n is x1_n.
 save v(lpp) v(lpn) v(xcore.cgh) v(xcore.xlp_csp) v(xcore.xlp_csn)
 let tstep = 1/(40*2.44e9)
-tran $&tstep 180n 0 $&tstep
+tran $&tstep 125n 0 $&tstep
 
 * the limiter acts where CGH has fallen 50 mV below its value at the start
 let unset = -1e30

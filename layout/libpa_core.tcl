@@ -638,7 +638,7 @@ set bias_groups_upper {
            2 {8 2 1 {PTX PTX VDD}} 3 {8 2 1 {PTN PTX VDD}} E {4 0.4 1 {LTE ENB VDD}}}
 }
 set bias_groups_over_pmos {
-    pair  MC  {sg13_lv_pmos 25 1 dABBAd}      {LT LZ LHM LD LH}
+    pair  MC  {sg13_lv_pmos 10 0.5 dABBAd}    {LT LZ LHM LD LH}
     chain RGA {1 25.2 8}                      {VDD LG}
     chain RGB {1 22.8 8}                      {LG QRE}
     plate CGB 14                              {LG VSS}

@@ -685,14 +685,14 @@ C {devices/lab_pin.sym} 320 3720 0 1 {name=l440 lab=LTE}
 C {devices/lab_pin.sym} 320 3750 0 1 {name=l441 lab=VDD}
 T {16 PTAT units, 62 uA at 27 C} 340 3710 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 3750 0 0 {name=MCA l=1u w=100u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 3750 0 0 {name=MCA l=0.5u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 3780 0 1 {name=l442 lab=LZ}
 C {devices/lab_pin.sym} 580 3750 0 0 {name=l443 lab=LHM}
 C {devices/lab_pin.sym} 620 3720 0 1 {name=l444 lab=LT}
 C {devices/lab_pin.sym} 620 3750 0 1 {name=l445 lab=LT}
 T {thin oxide for the low input level, in its own well on LT so that no terminal pair sees more than 1.6 V} 640 3710 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 3750 0 0 {name=MCB l=1u w=100u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 3750 0 0 {name=MCB l=0.5u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 3780 0 1 {name=l446 lab=LD}
 C {devices/lab_pin.sym} 880 3750 0 0 {name=l447 lab=LH}
 C {devices/lab_pin.sym} 920 3720 0 1 {name=l448 lab=LT}
