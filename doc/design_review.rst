@@ -374,3 +374,145 @@ L5 was found in the first whole run of the drawn change.
        sits at VDD through MGE, now separates CGN from GHP_P, and the CGH
        rail runs between VSS and VDD.
      - ``lp_sweep`` at every corner (own row ``offgate_lp_mode``).
+
+Review of the drawn core and of the CGH plan
+--------------------------------------------
+
+The drawn core was read again as netlists, layout script and results, with
+its whole CI run repeated on a clean clone and ``hp_sweep`` rerun on copies
+of its extracted run folders (E1 to E9). The plan for the HP cascode gate
+line at both ends of the supply was then read against the specification
+and the built design, with cases worked by hand (G1 to G5). Each line below
+names the test or run that now covers the finding, or says why it is still
+open. An open finding is listed in ``signoff/pending`` where it leaves a row
+unmet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - E1
+     - The out-of-reach claim for HP at 1.35 V rests on the schematic,
+       whose multi-finger CG has seven times the drawn gate resistance. On
+       the extracted core CGH above VDD lifts P1dB at slow_hot past 10 dBm.
+     - serious
+     - Open. The CGH boost that lifts CGH above VDD at 1.35 V is not built
+       yet; the limiter below is the part it relies on at 1.65 V. Until it
+       is, ``hp_p1db``, ``hp_de_10dbm`` and ``function_modes`` stay in
+       ``signoff/pending`` with the extracted figures.
+     - ``hp_sweep`` at both slow corners, once the boost is built.
+   * - E2
+     - The off LP cascode passes its 3.0 V rating at legal cases: 3.16 V at
+       ff with wcs resistors, an estimated 3.03 V with mirror mismatch at
+       fast_cold, over 3.0 V into a 2:1 VSWR load at some phases at
+       fast_cold. The knee of CGH was the reference current through an rppd.
+     - serious
+     - The CGH limiter in ``libpa_bias`` compares the peak of the LP taps
+       with a replica of the off LP cascode node plus an offset made from an
+       npn13G2 VBE, a PTAT current and an rppd ratio, and sinks CGH when
+       the peak passes it. The knee now comes from the PTAT current. The
+       attempts and figures are in the design failure notes ("Off LP
+       cascode held by the CGH limiter").
+     - ``stress`` at fast_cold and slow_cold, ``limiter`` over ten mismatch
+       samples (own row ``limiter_trip``), ``vswr`` at its worst phase
+       (own row ``vswr_hv``, pending); ``make crossings``, ``make vswr`` and
+       ``make stress-mismatch`` outside CI.
+   * - E3
+     - The chain has little gain (5.4 dB in HP and -8.1 dB in LP at
+       typical), so LP needs about +3.6 dBm available for 0 dBm out.
+     - serious
+     - Open. The gain, PAE and drive tables of the datasheet are later
+       work; so is more gain.
+     - None yet.
+   * - E4
+     - The P and N halves of the drawn pairs differ (149.8 fF on HPP against
+       134.1 fF on HPN), and only HPP's capacitance is printed.
+     - minor
+     - Open. Mirrored halves, both taps printed and the CG bypass joined at
+       both ends are later work.
+     - ``quiescent`` prints HPP only for now.
+   * - E5
+     - The sweeps read unsettled levels: 24 periods a level against about
+       120 periods of HP gate line settling.
+     - minor
+     - Open. The model bench holds settled levels (design failure notes,
+       "Staircase levels shorter than the bias settling"); the locked
+       sweeps do not yet.
+     - None yet.
+   * - E6
+     - The disabled part draws the whole 50 uA reference from VDD.
+     - minor
+     - Open. The datasheet gives the disabled VDD current with the
+       reference included; opening the reference path on EN is later work.
+       The limiter's PTAT cell stays biased when disabled, so that its
+       npn13G2 devices never rest at zero current.
+     - ``quiescent`` at every corner (own row ``iq_off``).
+   * - E7
+     - The supplies are ideal: no decoupling on VDDPA and no package.
+     - minor
+     - Open. A bench with bond-wire inductance and on-chip decoupling is
+       later work.
+     - None yet.
+   * - E8
+     - P1dB is read against the gain at -21 dBm, below the peak of the
+       class-AB expansion.
+     - minor
+     - Open. The datasheet is to give it against both references.
+     - None yet.
+   * - E9
+     - The review found that the pending row ``tool_probe_names`` holds.
+     - minor
+     - Kept as written; ``make probe`` serves the schematic.
+     - ``signoff/pending``.
+   * - G1
+     - A boost driven by the swing is on at 10 dBm at every supply, which
+       costs 1.3 to 1.6 points of drain efficiency.
+     - serious
+     - Open, with the boost (E1). The limiter adds nothing to CGH below its
+       threshold.
+     - ``hp_sweep`` at typical and fast_cold with CGH printed, once the
+       boost is built.
+   * - G2
+     - A limiter referenced to VDD holds the wrong voltage, since the off LP
+       cascode node sits 0.75 V below VDD at fast_cold and 0.95 V at ss,
+       1.65 V and -20 C.
+     - serious
+     - The threshold sits on MRP, an sg13_hv NMOS at the LP CG's length
+       with its gate and drain at VDD, whose source follows the off LP
+       cascode node over process and temperature.
+     - Own rows ``hv_stress_slow_cold`` and ``lv_stress_slow_cold``;
+       ``stress`` at ss_cold_high (ss, 1.65 V, -20 C) in ``make
+       crossings``.
+   * - G3
+     - A threshold of diode-connected MOS moves about 0.6 V from ff to ss,
+       the same way as the node.
+     - serious
+     - The offset above the replica is k VBE of the npn13G2 QR plus a PTAT
+       drop, set by the rppd ratio RGA/RGB, so it moves with neither the
+       MOS threshold nor the resistor corner.
+     - ``stress`` at fast_cold and slow_cold in CI, and at ff_wcs_cold and
+       ss_cold_high in ``make crossings``; ``limiter`` at fast_cold.
+   * - G4
+     - A DC rectifier into CGH conducts from the taps when CGH is at 0 V,
+       0.4 to 0.5 mA from VDDPA when disabled.
+     - serious
+     - No rectifier feeds CGH. The limiter senses the taps through MIM
+       dividers and only sinks CGH; the boost is to be AC-coupled. The row
+       on the disabled VDDPA current stands now, so that the boost meets
+       it.
+     - Own row ``vddpa_off`` (at most 1 uA) in ``quiescent`` at every
+       corner.
+   * - G5
+     - Eight VSWR phases and ten limiter samples as whole stress runs would
+       add 70 to 200 CPU-minutes to CI.
+     - serious
+     - Both are make targets with recorded results (``make vswr``, ``make
+       stress-mismatch``, ``make steps``). CI runs the worst phase on the
+       ``vswr`` bench and the threshold's mismatch on the short
+       ``limiter`` bench.
+     - The CI time, printed by ``.ci/run``.

@@ -629,8 +629,8 @@ set bias_resistors {
 # and over the PMOS well, and reach the channel past them. A row that runs
 # out of room pushes the rest of the core along.
 set bias_groups_over_caps {
-    npn   QT  {ddddd dbbbd dbabd dbbbd ddddd} {a {PTB PTB VSS} b {PTX PTB PTE}}
-    chain RPT {1 25.75 2}                     {PTE VSS}
+    npn   QT  {dddddd dbbbbd dbbbbd dbaabd dbbbbd dbbbbd dbbbbd dbaabd dbbbbd dbbbbd dddddd} {a {PTB PTB VSS} b {PTX PTB PTE}}
+    chain RPT {1 51.5 1}                      {PTE VSS}
 }
 set bias_groups_upper {
     mos   MPT {sg13_hv_pmos VDD dMM123MMdE}
@@ -814,6 +814,7 @@ proc metal_free {net layer x1 y1 x2 y2} {
         lassign $box other olayer ox1 oy1 ox2 oy2
         if {$other ne $net && $olayer eq $layer && $x1 < $ox2 + 0.21 && $ox1 < $x2 + 0.21
                 && $y1 < $oy2 + 0.21 && $oy1 < $y2 + 0.21} {
+            set ::metal_met $box
             return 0
         }
     }
@@ -822,7 +823,7 @@ proc metal_free {net layer x1 y1 x2 y2} {
 
 proc metal_box {net layer x1 y1 x2 y2} {
     if {![metal_free $net $layer $x1 $y1 $x2 $y2]} {
-        error "$layer of $net at [format {%.2f %.2f} $x1 $y1] meets another net"
+        error "$layer of $net at [format {%.2f %.2f} $x1 $y1] meets $::metal_met"
     }
     lappend ::metal_boxes [list $net $layer $x1 $y1 $x2 $y2]
     rect $layer $x1 $y1 $x2 $y2
@@ -1619,7 +1620,7 @@ proc draw_bias {x0 y_top y_top_b} {
     # loop compensation caps above side A, groups over them
     bias_cap [expr {$x_a + 10.0}] [expr {$y_upper + 4.0}] 18 XHG
     bias_cap [expr {$x_a + 40.0}] [expr {$y_upper + 4.0}] 18 XLG
-    set x_caps [bias_groups $::bias_groups_over_caps [expr {$x_a + 1.0}] [expr {$y_upper + 25.0}] upper]
+    set x_caps [bias_groups $::bias_groups_over_caps [expr {$x_a + 2.0}] [expr {$y_upper + 25.0}] upper]
     if {$x_caps > $x_a + 60.0} {
         error "the groups over the caps reach the upper groups"
     }

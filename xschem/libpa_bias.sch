@@ -415,7 +415,7 @@ T {empties the 13.5 pF of CG gates and bypass in about 20 ns} 1860 1780 0 0 0.2 
 T {HP cascode gate limiter} 0 2000 0 0 0.3 0.3 {}
 
 T {The limiter holds the drain-source voltage of the off LP cascode, the outer-tap peak less the off LP cascode node, near 2.8 V. Each tap reaches a peak follower through a capacitive divider, and a matched follower sits on a replica of the cascode node plus a fraction of its gate drive. When the peak follower rises above the matched one, the LV PMOS pair steers its tail into MND and MGX sinks CGH through RGX. The divider bias LG sits a VBE fraction and a PTAT drop below VDD, so the trip point stays flat over process, temperature and the resistor corners.} 0 2030 0 0 0.2 0.2 {}
-T {PTAT current, VT ln 8 over RPT} 0 2190 0 0 0.3 0.3 {}
+T {PTAT current, VT ln 8 over RPT, from 4 against 32 units} 0 2190 0 0 0.3 0.3 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2280 0 0 {name=MPT2 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 2310 0 1 {name=l300 lab=PTX}
@@ -431,57 +431,57 @@ C {devices/lab_pin.sym} 320 2250 0 1 {name=l306 lab=VDD}
 C {devices/lab_pin.sym} 320 2280 0 1 {name=l307 lab=VDD}
 T {matches MPT2} 340 2240 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/npn13G2.sym} 600 2280 0 0 {name=QT1 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 600 2280 0 0 {name=QT1 model=npn13G2 spiceprefix=X Nx=4}
 C {devices/lab_pin.sym} 620 2250 0 1 {name=l308 lab=PTB}
 C {devices/lab_pin.sym} 580 2280 0 0 {name=l309 lab=PTB}
 C {devices/lab_pin.sym} 620 2310 0 1 {name=l310 lab=VSS}
 C {devices/lab_pin.sym} 620 2280 0 1 {name=l311 lab=VSS}
-T {centre of the 3x3 group} 640 2240 0 0 0.2 0.2 {}
+T {four units in two pairs about the centre of the 4x9 group, drawn apart: one npn13G2 has 10% area mismatch, which gave the PTAT current 5% sigma with a single unit} 640 2240 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/npn13G2.sym} 900 2280 0 0 {name=QT2A model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 900 2280 0 0 {name=QT2A model=npn13G2 spiceprefix=X Nx=4}
 C {devices/lab_pin.sym} 920 2250 0 1 {name=l312 lab=PTX}
 C {devices/lab_pin.sym} 880 2280 0 0 {name=l313 lab=PTB}
 C {devices/lab_pin.sym} 920 2310 0 1 {name=l314 lab=PTE}
 C {devices/lab_pin.sym} 920 2280 0 1 {name=l315 lab=VSS}
-T {eight around QT1} 940 2240 0 0 0.2 0.2 {}
+T {each four units, 32 around QT1} 940 2240 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/npn13G2.sym} 1200 2280 0 0 {name=QT2B model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1200 2280 0 0 {name=QT2B model=npn13G2 spiceprefix=X Nx=4}
 C {devices/lab_pin.sym} 1220 2250 0 1 {name=l316 lab=PTX}
 C {devices/lab_pin.sym} 1180 2280 0 0 {name=l317 lab=PTB}
 C {devices/lab_pin.sym} 1220 2310 0 1 {name=l318 lab=PTE}
 C {devices/lab_pin.sym} 1220 2280 0 1 {name=l319 lab=VSS}
 
-C {sg13g2_pr/npn13G2.sym} 1500 2280 0 0 {name=QT2C model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1500 2280 0 0 {name=QT2C model=npn13G2 spiceprefix=X Nx=4}
 C {devices/lab_pin.sym} 1520 2250 0 1 {name=l320 lab=PTX}
 C {devices/lab_pin.sym} 1480 2280 0 0 {name=l321 lab=PTB}
 C {devices/lab_pin.sym} 1520 2310 0 1 {name=l322 lab=PTE}
 C {devices/lab_pin.sym} 1520 2280 0 1 {name=l323 lab=VSS}
 
-C {sg13g2_pr/npn13G2.sym} 0 2410 0 0 {name=QT2D model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 0 2410 0 0 {name=QT2D model=npn13G2 spiceprefix=X Nx=4}
 C {devices/lab_pin.sym} 20 2380 0 1 {name=l324 lab=PTX}
 C {devices/lab_pin.sym} -20 2410 0 0 {name=l325 lab=PTB}
 C {devices/lab_pin.sym} 20 2440 0 1 {name=l326 lab=PTE}
 C {devices/lab_pin.sym} 20 2410 0 1 {name=l327 lab=VSS}
 
-C {sg13g2_pr/npn13G2.sym} 300 2410 0 0 {name=QT2E model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 300 2410 0 0 {name=QT2E model=npn13G2 spiceprefix=X Nx=4}
 C {devices/lab_pin.sym} 320 2380 0 1 {name=l328 lab=PTX}
 C {devices/lab_pin.sym} 280 2410 0 0 {name=l329 lab=PTB}
 C {devices/lab_pin.sym} 320 2440 0 1 {name=l330 lab=PTE}
 C {devices/lab_pin.sym} 320 2410 0 1 {name=l331 lab=VSS}
 
-C {sg13g2_pr/npn13G2.sym} 600 2410 0 0 {name=QT2F model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 600 2410 0 0 {name=QT2F model=npn13G2 spiceprefix=X Nx=4}
 C {devices/lab_pin.sym} 620 2380 0 1 {name=l332 lab=PTX}
 C {devices/lab_pin.sym} 580 2410 0 0 {name=l333 lab=PTB}
 C {devices/lab_pin.sym} 620 2440 0 1 {name=l334 lab=PTE}
 C {devices/lab_pin.sym} 620 2410 0 1 {name=l335 lab=VSS}
 
-C {sg13g2_pr/npn13G2.sym} 900 2410 0 0 {name=QT2G model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 900 2410 0 0 {name=QT2G model=npn13G2 spiceprefix=X Nx=4}
 C {devices/lab_pin.sym} 920 2380 0 1 {name=l336 lab=PTX}
 C {devices/lab_pin.sym} 880 2410 0 0 {name=l337 lab=PTB}
 C {devices/lab_pin.sym} 920 2440 0 1 {name=l338 lab=PTE}
 C {devices/lab_pin.sym} 920 2410 0 1 {name=l339 lab=VSS}
 
-C {sg13g2_pr/npn13G2.sym} 1200 2410 0 0 {name=QT2H model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1200 2410 0 0 {name=QT2H model=npn13G2 spiceprefix=X Nx=4}
 C {devices/lab_pin.sym} 1220 2380 0 1 {name=l340 lab=PTX}
 C {devices/lab_pin.sym} 1180 2410 0 0 {name=l341 lab=PTB}
 C {devices/lab_pin.sym} 1220 2440 0 1 {name=l342 lab=PTE}

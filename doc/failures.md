@@ -395,3 +395,54 @@ staircase. With levels of 128 and 48 periods, the LP levels read within
 0.02 dB of their value 32 periods earlier, and the model's P1dB agreed
 with the fine sweep to 0.08 dB (`signoff sim signoff/libpa.toml model
 --corner typical`, scratch run `build/model_dev/run3`).
+
+## Off LP cascode held by the CGH limiter
+
+The knee of the HP cascode gate line (CGH) came from the reference current
+through an rppd, so it moved with the resistor corner, the process and
+mismatch, and the off LP cascode passed its 3.0 V rating at legal cases
+(design review, E2). The limiter in `libpa_bias` now senses the peaks of
+the LP taps through MIM dividers and npn13G2 followers, compares them with
+a replica of the off LP cascode node (MRP) plus an offset from an npn13G2
+VBE and a PTAT drop, and sinks CGH through MGX when the peak passes it.
+The knee stays as a feed-forward limit ahead of it, made from the PTAT
+current instead of the reference. Each attempt below was a scratch run of
+`signoff sim signoff/libpa.toml BENCH --corner CORNER` on the extracted
+core unless it says otherwise.
+
+| Attempt | Change | Figure | Run |
+|---|---|---|---|
+| 1 | Limiter alone, the knee removed: CGH fed from VDD through RGX and sunk by the comparator | off LP CG 3.427 V at the step from +6 to +9 dBm available, which comes in 0.2 ns; the loop cannot pull the 21.6 pF of CG gates and bypass down before the peak | `stress` fast_cold, before the limiter was drawn |
+| 2 | A larger current ratio from the comparator into CGH | CGH rang at about 28 MHz after the drive steps; the sink is now MND 4 um into MGX 100 um (25:1) | `limiter` bench at fast_cold, before the limiter was drawn |
+| 3 | Comparator load MNA/MNC 4/2 um | at slow_cold the tail ran out of headroom and CGH fell to 0.59 V with the limiter still off; the load is now 32/1 um | DC operating point of the bias at slow_cold, schematic |
+| 4 | Tap sense plates CSP1/CSP2 5.3 and 10.4 um | the plates on the LP taps moved the HP tap reactance to -12.6 ohm; the plates are now 3.5 and 6.4 um and the capacitor across the HP taps 16.7 um | `quiescent` typical |
+| 5 | Knee and offset mirrors at 8/2 um PTAT units | over ten mismatch samples the trip ran from 2.88 to 3.06 V and the knee put CGH between 1.09 and 1.35 V; the units are now 8/4 um, MGD/MGO at 2 um length and MGS in four fingers | `limiter` fast_cold, ten samples |
+| 6 | Start-up device gated from PTB | the PTAT cell rested at a few nA at fast_cold, so the bias never steered (`core_steering` at -27.8 dB); the start-up now senses the PTAT current (MSP, MSD, MSK) | `quiescent` fast_cold |
+
+The knee is needed because the limiter is a feedback loop through the
+stage's envelope: attempt 1 shows that it cannot catch a drive step of
+0.2 ns alone. With the knee on the PTAT current, CGH sits at 1.26 V at
+fast_cold with no drive and at VDD at 1.35 V.
+
+### vswr_hv (off LP cascode into a 2:1 VSWR load at 45 degrees, fast_cold)
+
+Best figure: 3.384 V, against 3.0 V. The peak comes at 14.9 ns, while
+the drive rises from nothing to +12 dBm available in 20 ns at the start of
+the `vswr` bench; at 50 ohm the same onset gives 2.82 V in `stress`. As the
+tap peaks approach the threshold, the comparator's tail LT rises by about
+0.4 V and the gate capacitance of the pair kicks the reference LHM up by
+about 0.1 V; LHM's npn13G2 follower only pulls up, so the trip comes about
+15 ns late, within the onset.
+
+| Attempt | Change | Figure | Run |
+|---|---|---|---|
+| 0 | The knee alone (before the limiter) | 3.757 V | `make vswr`, recorded in `doc/load_mismatch.md` at e52e9cd |
+| 1 | The limiter as first drawn | 3.536 V | `vswr` fast_cold at 92ff606 |
+| 2 | LF and LG bypassed by 14 um plates | 3.537 V | `vswr` fast_cold at c0ebc8d |
+| 3 | LH and LHM kept off neighbouring tracks | 3.547 V | `vswr` fast_cold at dcfe350 |
+| 4 | LH hold plate 7 um for a faster release, 18 um more plate on LHM | 3.467 V | `vswr` fast_cold at 4fa682f |
+| 5 | Comparator pair 40/0.5 um in place of 100/1 um, a fifth of the gate capacitance | 3.384 V | `vswr` fast_cold at e9c08a3 |
+
+The row stays in `signoff/pending` with its best figure. A reference that
+can sink as well as source (a push-pull follower on LHM), or a drive that
+rises no faster than the limiter can follow, are the ways left open.
