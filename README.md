@@ -17,8 +17,8 @@ INN ─┴─ Cin ─┴─ LP section ── Clp ── LP CS gates            
                                                        secondary ─┬─ OUT (50 ohm)
 IREF, EN, MODE ── bias ── rppd ── CS gate lines                   C2
                            driver section gate lines             VSS
-HP CG gates on CGH (VDD up to a knee near 1.4 V), LP CG gates at VDD, both
-bypassed. Tuning cap_cmim across HPP-HPN.
+HP CG gates on CGH (VDD, pulled down at 1.65 V by a knee and the limiter),
+LP CG gates at VDD, both bypassed. Tuning cap_cmim across HPP-HPN.
 ```
 
 ## Results
@@ -163,25 +163,21 @@ drawing:
 | LP CS, per side | 8 x 13.75 |
 | LP CG, per side | 8 x 25 |
 | HP gate replica MRHG | 2 x 12.5 |
-| CG gate limit mirror MGO | 16 x 2 |
+| CG gate limit mirror MGO | 16 x 4 |
 | CG gate limit switch MGE | 8 x 10 |
-| CG gate limit knee sink MGS | 2 x 15.6 |
+| CG gate limit knee sink MGS | 4 x 15.3 |
 | CGH sink MGX | 10 x 10 |
-| Comparator pair MCA, MCB | 4 x 25 each |
+| Comparator pair MCA, MCB | 4 x 10 each |
 | Comparator tail MCT | 8 x 16 |
 | Comparator loads MNA, MNC | 2 x 16 each |
-| Reference sink MNQ | 2 x 4 |
+| Reference sink MNQ | 2 x 8 |
 | Every other bias device | 1 finger |
-
-MGS and MNQ are the exceptions to the rule above: the schematic gives each
-one finger (ng = 1) and LVS matches them because it merges parallel
-fingers.
 
 Magic writes no EXTBlock over the rppd bodies, so `layout/extblock.py` adds
 it to the GDS that sign-off reads.
 
 `signoff run signoff/libpa_core.toml` judges the drawn core alone: DRC with
-the kit's KLayout deck (0 errors), LVS (match), an area of 134,525 um2, the
+the kit's KLayout deck (0 errors), LVS (match), an area of 174,520 um2 (about 152,000 um2 before the PTAT array grew to 36 units), the
 row `core_steering` and the planted layout fault `cs_gate_other_side`,
 which LVS catches. Its bench `core` runs the core with its taps on the
 supply, its gate lines loaded by the driver's output coupling capacitors
@@ -214,7 +210,7 @@ the core along.
 |---|---|---|
 | `bias_groups_lower` | below the channel after side A | MGX and MND, MNA and MNC, the PTAT NMOS mirror, MSU, QR, RFA, RFB |
 | `bias_groups_upper` | above the channel after the compensation caps | the PTAT PMOS mirror (MPT1 to MPT3, MCT in two halves, MCE) |
-| `bias_groups_over_caps` | over the compensation caps | the PTAT npn13G2 array (QT1 in the centre of eight QT2), RPT |
+| `bias_groups_over_caps` | over the compensation caps | the PTAT npn13G2 array (four QT1 units in two pairs about the centre of 32 QT2 units, 4 by 9 inside a ring of dummies), RPT in one segment |
 | `bias_groups_over_pmos` | over the PMOS well and the short resistors | MCA and MCB, RGA, RGB, the start-up devices with MRP and MNR |
 
 The two higher rows reach the channel past what lies under them. The row

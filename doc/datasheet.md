@@ -65,10 +65,30 @@ below −30 dBm when disabling) within 279 ns at typical and 342 ns at the
 slowest corner, so a burst can start 500 ns after an edge. The device
 voltages stay inside their ratings through mode changes and disabling at the
 highest drive that the stress bench applies (3 dB beyond each mode's
-compression point, at fast_cold). That bench runs without mismatch. An
-estimate, not a simulation, puts the off LP CG device at about 3.03 V
-(3 sigma) at fast_cold once mismatch in the HP cascode gate limit is
-counted, against its 3.0 V rating.
+compression point, at fast_cold and at slow_cold).
+
+In HP mode the outer taps swing about twice as far as the HP taps, and
+the off LP cascode device, rated at 3.0 V, takes that swing less its
+source node, which sits a threshold below VDD. At 1.65 V the HP stage is
+strong enough to pass the rating, so the HP cascode gates sit on CGH, a
+line that the bias holds near VDD and pulls down in two ways. A knee, made
+from a PTAT current, lowers CGH as VDD rises, so that a sudden rise of the
+drive finds the stage already held back: with no drive the `limiter`
+bench reads CGH at 1.26 V at fast_cold (1.65 V) and 1.345 V at slow_cold
+(1.35 V). The CGH limiter then senses the peaks of the outer taps and
+compares them with a replica of the off LP cascode node plus an offset
+from a VBE and a PTAT drop. Once the off LP cascode voltage passes about
+2.75 V it sinks CGH, and the HP output stops rising. At 50 ohm it acts
+only near the top of the HP range: at typical it starts near +8 dBm
+available, and at slow_cold it stayed off up to +12 dBm available in
+the two `h2` samples probed. Into a mismatched load the HP taps see more than 100 ohm at some
+phases, the swing for a given current grows, and the limiter holds the
+outer taps down by lowering CGH, so the HP output compresses earlier at
+those phases. At the worst phase at fast_cold the limiter is late while
+the drive of the `vswr` bench rises from nothing to +12 dBm available in
+20 ns, and the off LP cascode reaches 3.38 V for about 15 ns before it
+catches up (the design failure notes, "vswr_hv"); a slower ramp of the
+drive has not been simulated.
 
 ## Results
 

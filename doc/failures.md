@@ -418,6 +418,7 @@ core unless it says otherwise.
 | 4 | Tap sense plates CSP1/CSP2 5.3 and 10.4 um | the plates on the LP taps moved the HP tap reactance to -12.6 ohm; the plates are now 3.5 and 6.4 um and the capacitor across the HP taps 16.7 um | `quiescent` typical |
 | 5 | Knee and offset mirrors at 8/2 um PTAT units | over ten mismatch samples the trip ran from 2.88 to 3.06 V and the knee put CGH between 1.09 and 1.35 V; the units are now 8/4 um, MGD/MGO at 2 um length and MGS in four fingers | `limiter` fast_cold, ten samples |
 | 6 | Start-up device gated from PTB | the PTAT cell rested at a few nA at fast_cold, so the bias never steered (`core_steering` at -27.8 dB); the start-up now senses the PTAT current (MSP, MSD, MSK) | `quiescent` fast_cold |
+| 7 | PTAT cell of one npn13G2 against eight | the kit gives each npn13G2 an area mismatch of 10% (one sigma), which gave the PTAT current about 5% sigma; over the ten samples the knee put CGH between 1.107 and 1.428 V at fast_cold, and at slow_cold one sample of `h2` had CGH 42 mV under VDD (1.308 V) and topped out at 9.60 dBm. The cell is now four units against 32 in a common centroid: CGH 1.190 to 1.361 V, trip 2.705 to 2.768 V | `limiter` fast_cold over ten samples in the whole sign-off run of a clean clone of e9c08a3, and the same bench at a04a7d6; `h2` slow_cold sample 1 rerun with CGH saved |
 
 The knee is needed because the limiter is a feedback loop through the
 stage's envelope: attempt 1 shows that it cannot catch a drive step of
@@ -428,7 +429,8 @@ fast_cold with no drive and at VDD at 1.35 V.
 
 Best figure: 3.384 V, against 3.0 V. The peak comes at 14.9 ns, while
 the drive rises from nothing to +12 dBm available in 20 ns at the start of
-the `vswr` bench; at 50 ohm the same onset gives 2.82 V in `stress`. As the
+the `vswr` bench; at 50 ohm `stress` gives 2.82 V over its whole run,
+whose drive rises in 0.2 ns steps from a settled level. As the
 tap peaks approach the threshold, the comparator's tail LT rises by about
 0.4 V and the gate capacitance of the pair kicks the reference LHM up by
 about 0.1 V; LHM's npn13G2 follower only pulls up, so the trip comes about
