@@ -197,7 +197,7 @@ proc record_steps {folder doc} {
         "" \
         "CGH carries a ripple at the carrier and its harmonics, so the measurement first averages it over each carrier period and reports the ripple apart, as the largest distance of CGH from that average over the last 20 ns of the state. For each step the mean over the last 20 ns of the state is the final value. The settling time runs from the step (where the pin or the drive crosses half way) until CGH stays within 20 mV of the final value. The ringing is the largest excursion past the final value, in the direction of the step, after CGH first reaches it. Where a step leaves CGH within 20 mV of where it was, as the mode edges do today, an excursion either way counts. A step that is still outside the band in the last 20 ns is marked as not settled. The output power over the last 20 ns shows which state was reached." \
         "" \
-        "The table comes from one \`signoff sim signoff/libpa.toml steps --corner fast_cold\` run of \`make steps\` on commit $commit, with the core extracted." \
+        "The table comes from one \`signoff sim benches/records.toml steps --corner fast_cold\` run of \`make steps\` on commit $commit, with the core extracted." \
         "" "## Results" "" \
         "| Step | At (ns) | Final CGH (V) | Settling (ns) | Ringing (mV) | Ripple (mV) | Output power (dBm) |" \
         "|---|---|---|---|---|---|---|" {*}$rows ""]

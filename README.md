@@ -26,56 +26,64 @@ LP CG gates at VDD, both bypassed. Tuning cap_cmim across HPP-HPN.
 Every row below runs on the drawn core, extracted with its wiring
 capacitance, with the driver, tank and top level as schematics. The
 figures come from the whole `signoff run signoff/libpa.toml` that
-`bash .ci/run` made on a fresh clone of commit ec6c9b8 (its report is
-`build/signoff/libpa/report.json`), which gave the same figures as the run
-of bee4b6e, since no circuit changed between them. A dash means that the
+`bash .ci/run` made on a fresh clone of commit 2ecf225 (its report is
+`build/signoff/libpa/report.json`); later commits change only documents,
+the pending list and the record script's wording. A dash means that the
 sweep never reached the level at which the row is read, and the sweep's
 top output is given instead.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|---|
-| HP P1dB (dBm) | ≥ 10 | 11.17 | 9.30 | – (top 8.37) | 11.67 | pending |
-| HP drain efficiency at 10 dBm (%) | ≥ 25 | 25.5 | 26.2 | – | 24.2 | pending |
-| Total supply at 10 dBm, HP (mW) | ≤ 80 | 77.3 | | | | met |
-| LP drain efficiency at 0 dBm (%) | ≥ 15 | 17.6 | 18.6 | 18.4 | 16.2 | met |
-| LP drain efficiency at −6 dBm (%, stretch) | ≥ 10 | 8.02 | | | | unmet |
-| LP / HP drain efficiency at 0 dBm | ≥ 2 | 2.47 (17.60% / 7.12%) | | | | met |
-| H2 at 10 dBm (dBc), worst of 10 mismatch samples | ≤ −30 | | −51.96 | | | met |
-| Rollett K, least from 0.5 to 8 GHz | ≥ 1 | 245 | 257 | 264 | 299 | met |
-| Largest \|Delta\| | ≤ 1 | 0.35 | 0.37 | 0.34 | 0.38 | met |
-| Largest sg13_lv voltage (V) | ≤ 1.6 | | | | 1.18 | met |
-| Largest sg13_hv voltage (V) | ≤ 3.0 | | | | 2.83 | met |
-| Margin of the states at +8 dBm drive (dB) | ≥ 0 | 1.54 | −0.14 | −2.02 | 2.20 | pending |
-| Settling after EN and MODE edges (ns) | ≤ 500 | 279 | 332 | 342 | 234 | met |
-| Model P1dB error (dB) | ≤ 0.5 | 0.077 | | | | met |
+| HP P1dB (dBm) | ≥ 10 | 12.01 | 9.28 | – (top 8.44) | 11.92 | pending |
+| HP drain efficiency at 10 dBm (%) | ≥ 25 | 25.9 | 26.4 | – | 24.3 | pending |
+| Total supply at 10 dBm, HP (mW) | ≤ 80 | 76.7 | | | | met |
+| LP drain efficiency at 0 dBm (%) | ≥ 15 | 17.7 | 18.8 | 18.6 | 16.2 | met |
+| LP drain efficiency at −6 dBm (%, stretch) | ≥ 10 | 8.05 | | | | unmet |
+| LP / HP drain efficiency at 0 dBm | ≥ 2 | 2.49 (17.67% / 7.08%) | | | | met |
+| H2 at 10 dBm (dBc), worst of 10 mismatch samples | ≤ −30 | | −51.83 over nine samples; sample 6 tops out at 9.97 dBm | | | pending |
+| Rollett K, least from 0.5 to 8 GHz | ≥ 1 | 235 | 252 | 259 | 293 | met |
+| Largest \|Delta\| | ≤ 1 | 0.35 | 0.36 | 0.34 | 0.37 | met |
+| Largest sg13_lv voltage (V) | ≤ 1.6 | | | | 1.17 | met |
+| Largest sg13_hv voltage (V) | ≤ 3.0 | | | | 2.81 | met |
+| Margin of the states at +8 dBm drive (dB) | ≥ 0 | 1.45 | −0.36 | −2.13 | 1.38 | pending |
+| Settling after EN and MODE edges (ns) | ≤ 500 | 266 | 411 | 407 | 285 | met |
+| Model P1dB error (dB) | ≤ 0.5 | @@MODEL@@ | | | | met |
 
 Our own rows, from the same runs:
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| HP tap resistance, tank alone (ohm) | 95 to 100 | 98.6 | | | |
-| LP tap resistance, tank alone (ohm) | 370 to 400 | 378.9 | | | |
-| Transformer efficiency, HP / LP (%) | ≥ 75 / ≥ 76 | 78.1 / 78.1 | 77.9 / 77.5 | 77.9 / 77.5 | 78.1 / 78.4 |
-| HP pair quiescent current (mA) | 4 to 8 | 5.90 | 5.53 | 5.61 | 6.03 |
-| LP pair quiescent current (mA) | ≤ 1 | 0.69 | 0.57 | 0.58 | 0.84 |
-| VDD current when disabled, reference included (uA) | ≤ 100 | 49.9 | 50.1 | 50.4 | 50.0 |
-| Capacitance on an HP tap (fF) | 440 to 540 | 489 | 496 | 496 | 479 |
-| Off LP gate swing at 10 dBm, HP mode (mV) | ≤ 50 | 40.7 | 28.0 | – | 42.7 |
-| Off HP gate swing at 0 dBm, LP mode (mV) | ≤ 50 | 21.4 | 21.3 | 40.7 | 15.3 |
-| VDD current in LP mode (mA) | ≥ 1.5 | 2.95 | 2.84 | 2.79 | 3.16 |
+| HP tap resistance, tank alone (ohm) | 95 to 100 | 98.4 | | | |
+| LP tap resistance, tank alone (ohm) | 370 to 400 | 380.6 | | | |
+| Transformer efficiency, HP / LP (%) | ≥ 75 / ≥ 76 | 78.2 / 78.2 | 78.0 / 77.7 | 78.0 / 77.7 | 78.2 / 78.5 |
+| HP pair quiescent current (mA) | 4 to 8 | 6.03 | 5.53 | 5.62 | 6.04 |
+| LP pair quiescent current (mA) | ≤ 1 | 0.69 | 0.57 | 0.57 | 0.84 |
+| VDD current when disabled, reference included (uA, stretch) | ≤ 100 | 84.6 | 75.9 | 87.1 | 83.4 |
+| VDDPA current when disabled (uA) | ≤ 1 | 0.089 | 0.082 | 0.192 | 0.066 |
+| Capacitance on an HP tap (fF) | 440 to 540 | 492 | 496 | 496 | 479 |
+| Off LP gate swing at 10 dBm, HP mode (mV) | ≤ 50 | 41.2 | 28.4 | – | 42.5 |
+| Off HP gate swing at 0 dBm, LP mode (mV) | ≤ 50 | 21.8 | 21.6 | 41.7 | 15.5 |
+| VDD current in LP mode (mA) | ≥ 1.5 | 3.01 | 2.90 | 2.88 | 3.20 |
+| Largest sg13_hv / sg13_lv voltage, `stress` (V) | ≤ 3.0 / ≤ 1.6 | | 2.35 / 1.17 | | |
+| Largest sg13_hv voltage, 2:1 VSWR at 45 degrees (V) | ≤ 3.0 | | | | 3.40 (pending) |
+| Limiter trip, off LP cascode voltage over ten mismatch samples (V) | 2.65 to 2.85 | | | | 2.705 to 2.772 |
 
 The corners are typical (tt, 1.5 V, 27 C), slow_cold (ss, 1.35 V, −20 C),
 slow_hot (ss, 1.35 V, 85 C) and fast_cold (ff, 1.65 V, −20 C), with the
-resistor and capacitor corners to match. Two rows are open in the design.
-HP output power at 1.35 V falls short at the slow corners, and HP drain
-efficiency at 10 dBm misses by 0.8 points at fast_cold. The drawn HP stage
+resistor and capacitor corners to match. HP output power at 1.35 V falls
+short at the slow corners, HP drain efficiency at 10 dBm misses at
+fast_cold, and at slow_cold one of the ten H2 mismatch samples tops out
+just under 10 dBm, so its H2 cannot be read there. All of these wait for
+a boost of CGH above VDD at 1.35 V, which is not built. The drawn HP stage
 is strong enough at 1.65 V to swing the outer taps past what the off LP
-cascode is rated for, so the HP CG gates sit on CGH, a line that follows
-VDD up to a knee near 1.4 V and then stays near 1.3 to 1.4 V. That holds
-the off LP CG at 2.83 V at fast_cold, and it costs the HP stage about
-1.3 dB of P1dB at typical against CG gates at VDD (12.51 dBm before). Its
-knee moves with the resistor corner and the process, which the design
-review and `doc/crossings.md` cover. `doc/failures.md` gives the attempts
+cascode is rated for, so the HP CG gates sit on CGH. A knee made from a
+PTAT current lowers CGH as VDD rises, and the CGH limiter senses the
+outer-tap peaks against a replica of the off LP cascode node plus an
+offset from an npn13G2 VBE, and sinks CGH once the off LP cascode voltage
+passes about 2.75 V. At 50 ohm that holds the off LP CG at 2.81 V at
+fast_cold and 2.35 V at slow_cold. Into a 2:1 VSWR load the worst phase
+still reaches 3.40 V at fast_cold while the drive rises from nothing in
+20 ns, which `signoff/pending` lists. `doc/failures.md` gives the attempts
 and the analysis, and `signoff/pending` lists every row that is not met.
 
 The same CI run gave the model row (0.0771 dB), as did the `model` run
@@ -96,19 +104,21 @@ the drawn core contacted to the other side's gate line (caught by LVS in
 
 ## Run time
 
-On the 8-core machine, `bash .ci/run` on a fresh clone of commit ec6c9b8
-with an empty HOME took 1321 s from the layout build to the last verdict
-(22 minutes with the package step), the `model` bench and the second
-circuit fault included, against 1654 s for bee4b6e before either was
-added. The `backoff` staircases were shortened in between (348 s of CPU
-to 159 s at typical). The extracted core costs about three
-times the schematic's CPU in every bench. The longest single runs are
-`stress` (about 15 minutes) and `sequence` (about 12 minutes at each
-corner), which signoff starts after the sweeps, H2 and stability, so they
-set the end of the run. The sequence runs at reltol = 3e-4, which moved its
-levels at typical by 0.02 dB against the 1e-4 of every other bench. The
-whole CI run took about 141 minutes of CPU, so we estimate about
-70 minutes for the same run on a 2-core machine.
+The CGH limiter about doubled the extracted core (397 devices and 1034
+wiring capacitors, against 252 and 481), which slows every bench, and CI
+now also runs `stress` at slow_cold, the `vswr` bench and ten `limiter`
+samples. CI no longer meets the specification's aim of 30 minutes, which
+`signoff/pending` lists. The CI run of the landed 4fa682f took 3144 s on
+the 8-core machine and failed because `stress` and `sequence` overran
+signoff's 30-minute limit for one run beside the others; those benches
+now allow 60 minutes. @@CITIME@@ signoff starts runs in the order of the
+rows, so `stress` and `sequence` start after the sweeps, H2 and
+stability and set the end of the run, and the own rows' benches come
+last. ngspice's KLU solver gave the same figures in about 0.55 of the
+time, but stopped runs of the core with the 36-unit PTAT array at their
+first step, so every configuration uses Sparse. The sequence runs at
+reltol = 3e-4, which moved its levels at typical by 0.02 dB against the
+1e-4 of every other bench.
 
 ## Blocks
 
@@ -324,9 +334,12 @@ runs the `vswr` bench at fast_cold into a 2:1 VSWR load at eight phases and
 records the worst device voltages in `doc/load_mismatch.md`
 (`benches/record.tcl` writes it, about an hour of CPU). `make steps` records
 in `doc/limiter_steps.md` how CGH settles and rings after drive steps and
-after each EN and MODE edge at fast_cold. `make stress-mismatch` runs the
+after each EN and MODE edge at fast_cold (the record is still that of the
+design before the limiter). `make stress-mismatch` runs the
 `stress` bench at fast_cold over ten mismatch samples and records the worst
-device voltages of each in `doc/stress_mismatch.md`.
+device voltages of each in `doc/stress_mismatch.md` (not yet run to the
+end on the present design; the design failure notes give the two runs
+made).
 
 The project needs `signoff`, the sign-off command installed on the machine.
 It runs every bench at the locked corners and judges each figure against the

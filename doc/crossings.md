@@ -28,60 +28,68 @@ the corner line that signoff wrote at the top of its deck.
 At each crossing we run `xfmr`, `quiescent`, `hp_sweep` and `lp_sweep`.
 The sweeps are the shortest benches that exercise the driver and both
 pairs. `stress` also runs at ss_cold_high, where the off LP cascode node
-sits lowest, and at ff_wcs_cold, where wcs resistors put the knee of the
-HP cascode gate limit (CGH) highest at 1.65 V.
+sits lowest, and at ff_wcs_cold, where wcs resistors put the old knee of
+the HP cascode gate line (CGH) highest at 1.65 V. These two are the cases
+in which the CGH limiter must hold the off LP cascode within 3.0 V.
 
 ## Design state
 
-The run was made on commit 1eeb65a, whose circuits and layout are those of
-the design as it stands (later commits change documents and shorten some
-benches). The sweeps and
-the stress bench reach +12 dBm available, and the stress bench enables HP
-and disables it again at that drive. The run took 2830 s with two
-simulations at a time, beside a whole `signoff run` for most of it.
+The run was made by `make crossings` on commit a04a7d6, the design with
+the CGH limiter and its PTAT array of 36 npn13G2, whose configurations
+then selected ngspice's KLU solver (the figures that KLU and Sparse both
+gave agree to five digits; a later commit returned to Sparse after KLU
+stopped some runs). It ran two simulations at a time beside a whole
+`signoff run` and other long runs. The stress run at ff_wcs_cold overran
+the 30-minute limit there, so it was rerun alone by `signoff sim
+benches/crossings.toml stress --corner ff_wcs_cold` with a 60-minute
+limit, on the same circuits with the Sparse solver. The figures of the
+design before the limiter (commit 1eeb65a) are given beside the new ones
+where they moved.
 
 ## Results
 
 A dash means that the sweep's measurement stopped because the output never
 reached the level at which the row is read. A row that the specification
 or our own list sets at one corner is marked so, and its figure at a
-crossing is for information.
+crossing is for information. A miss is in bold.
 
 ### Power sweeps, HP mode
 
 | Figure | Row | ff_hot_low | ss_cold_high | ss_bcs_cold | ss_bcs_hot | ff_wcs_cold |
 |---|---|---|---|---|---|---|
-| P1dB (dBm) | ≥ 10 | **– (top 9.64)** | 12.70 | **9.50** | – (top 8.31) | 13.33 |
-| Drain efficiency at 10 dBm (%) | ≥ 25 | – | **23.01** | 28.74 | – | **22.51** |
-| Total supply at 10 dBm (mW) | ≤ 80, typical | – | 88.3 | 72.1 | – | 90.3 |
-| Lowest off-LP drain at 10 dBm (V) | ≥ −0.3 | – | 0.244 | −0.116 | – | 0.205 |
-| Off LP gate swing at 10 dBm (mV) | ≤ 50 | – | 30.2 | 34.8 | – | 41.2 |
-| Off LP pair conduction at 10 dBm (%) | ≤ 5 | – | 0.031 | 0.078 | – | 0.005 |
-| HP CS drain at P1dB (V) | ≥ 0.2, slow_cold, stretch | – | 0.077 | 0.062 | – | 0.093 |
+| P1dB (dBm) | ≥ 10 | 10.24 (top 9.64 before) | 10.88 (12.70) | **9.73** (9.50) | – (top 8.97; 8.31) | 10.42 (13.33) |
+| Drain efficiency at 10 dBm (%) | ≥ 25 | 28.26 | **22.57** (23.01) | 28.99 | – | **21.79** (22.51) |
+| Total supply at 10 dBm (mW) | ≤ 80, typical | 66.9 | 89.5 | 71.6 | – | 92.2 |
+| Lowest off-LP drain at 10 dBm (V) | ≥ −0.3 | −0.187 | 0.257 | −0.140 | – | 0.214 |
+| Off LP gate swing at 10 dBm (mV) | ≤ 50 | 48.4 | 28.9 | 34.9 | – | 38.8 |
+| Off LP pair conduction at 10 dBm (%) | ≤ 5 | 0.010 | 0.029 | 0.070 | – | 0.006 |
+| HP CS drain at P1dB (V) | ≥ 0.2, slow_cold, stretch | 0.099 | 0.065 | 0.062 | – | 0.070 |
 
 ### Power sweeps, LP mode
 
 | Figure | Row | ff_hot_low | ss_cold_high | ss_bcs_cold | ss_bcs_hot | ff_wcs_cold |
 |---|---|---|---|---|---|---|
-| Drain efficiency at 0 dBm (%) | ≥ 15 | 19.64 | 15.42 | 19.62 | 19.40 | 15.45 |
-| Drain efficiency at −6 dBm (%) | ≥ 10, typical, stretch | 8.84 | 7.07 | 9.18 | 8.88 | 7.03 |
-| Off HP gate swing at 0 dBm (mV) | ≤ 50 | 28.7 | 17.6 | 20.0 | 34.1 | 16.0 |
-| Off HP pair conduction at 0 dBm (%) | ≤ 5 | 0.24 | 0.14 | 0.11 | 0.09 | 0.14 |
+| Drain efficiency at 0 dBm (%) | ≥ 15 | 19.64 | 15.56 | 19.64 | 19.43 | @@LPDE@@ |
+| Drain efficiency at −6 dBm (%) | ≥ 10, typical, stretch | 8.86 | 7.13 | 9.18 | 8.91 | @@LPM6@@ |
+| Off HP gate swing at 0 dBm (mV) | ≤ 50 | 29.4 | 17.9 | 20.4 | 35.0 | @@LPOG@@ |
+| Off HP pair conduction at 0 dBm (%) | ≤ 5 | 0.25 | 0.13 | 0.10 | 0.09 | @@LPOP@@ |
 
 ### Quiescent state
 
 | Figure | Row | ff_hot_low | ss_cold_high | ss_bcs_cold | ss_bcs_hot | ff_wcs_cold |
 |---|---|---|---|---|---|---|
-| HP pair quiescent current (mA) | 4 to 8 | 5.91 | 6.00 | 5.53 | 5.58 | 6.20 |
-| LP pair quiescent current (mA) | ≤ 1 | 0.740 | 0.662 | 0.608 | 0.633 | 0.796 |
-| VDD current in LP mode (mA) | ≥ 1.5 | 2.93 | 2.97 | 2.91 | 2.89 | 3.06 |
-| VDD current when disabled (uA) | ≤ 100 | 49.9 | 50.0 | 49.9 | 49.9 | 50.0 |
-| Capacitance on an HP tap (fF) | 440 to 540 | 489 | 490 | 495 | 495 | 484 |
-| Capacitance on an LP tap (fF) | 110 to 190 | 148 | 148 | 149 | 149 | 147 |
-| HP tank efficiency, devices on the tank (%) | | 77.9 | 77.8 | 78.0 | 77.9 | 77.8 |
+| HP pair quiescent current (mA) | 4 to 8 | 6.13 | 5.86 | 5.55 | 5.64 | 5.97 |
+| LP pair quiescent current (mA) | ≤ 1 | 0.741 | 0.661 | 0.607 | 0.632 | 0.795 |
+| VDD current in LP mode (mA) | ≥ 1.5 | 3.01 | 3.04 | 2.98 | 2.98 | 3.13 |
+| VDD current when disabled (uA) | ≤ 100, stretch | 95.2 | 77.1 | 81.3 | 94.6 | 77.8 |
+| VDDPA current when disabled (uA) | ≤ 1 | 0.875 | 0.068 | 0.069 | 0.128 | 0.070 |
+| Capacitance on an HP tap (fF) | 440 to 540 | 492 | 487 | 496 | 496 | 478 |
+| Capacitance on an LP tap (fF) | 110 to 190 | 162 | 165 | 163 | 163 | 164 |
+| HP tank efficiency, devices on the tank (%) | | 77.9 | 77.8 | 78.0 | 78.0 | 77.8 |
 
-Every copy in the quiescent bench passed its operating-point check at every
-crossing.
+The disabled VDD current includes the 50 uA reference and the limiter's
+PTAT cell, which stays biased when disabled. Every copy in the quiescent
+bench passed its operating-point check at every crossing.
 
 ### Transformer and stress
 
@@ -90,40 +98,40 @@ crossings agree, and so do the two wcs crossings.
 
 | Figure | Row | bcs (ff_hot_low, ss_bcs_cold, ss_bcs_hot) | wcs (ss_cold_high, ff_wcs_cold) |
 |---|---|---|---|
-| HP tap resistance (ohm) | 95 to 100, typical | 100.64 | 91.24 |
-| LP tap resistance (ohm) | 370 to 400, typical | 386.7 | 350.7 |
-| Transformer efficiency, HP (%) | ≥ 75 | 78.07 | 77.93 |
-| Transformer efficiency, LP (%) | ≥ 76 | 78.37 | 77.50 |
+| HP tap resistance (ohm) | 95 to 100, typical | 99.79 | 91.84 |
+| LP tap resistance (ohm) | 370 to 400, typical | 386.4 | 355.3 |
+| Transformer efficiency, HP (%) | ≥ 75 | 78.18 | 78.01 |
+| Transformer efficiency, LP (%) | ≥ 76 | 78.45 | 77.71 |
 | Known answer (%) | 76.6 to 77.1 | 76.88 | 76.88 |
 
 | Figure | Row | ss_cold_high | ff_wcs_cold |
 |---|---|---|---|
-| Worst sg13_lv device (V) | ≤ 1.6 | 1.349 | 1.443 |
-| Worst sg13_hv device (V) | ≤ 3.0 | 2.991 | **3.156** |
+| Worst sg13_lv device (V) | ≤ 1.6 | 1.253 (1.349) | @@FWLV@@ (1.443) |
+| Worst sg13_hv device (V) | ≤ 3.0 | 2.639 (2.991) | @@FWHV@@ (3.156) |
 
 ## Misses
 
 These cases miss a row that holds at every corner, or repeat a miss of the
 locked corners. None is mended here.
 
-- Off LP cascode over its rating with wcs resistors at 1.65 V. `stress` at
-  ff_wcs_cold gives 3.156 V, where fast_cold (bcs resistors) gives 2.83 V
-  and ss_cold_high 2.99 V. The knee of CGH is set by the reference current
-  through an rppd, so wcs resistors raise it and let the fast HP stage
-  swing further. A limit that the resistor corner does not move needs an
-  on-chip voltage reference, which is not built (design review, L1).
-- HP output at 1.35 V at the fast process and at bcs resistors. ff_hot_low
-  tops out at 9.64 dBm and ss_bcs_cold gives P1dB = 9.50 dBm, where they
-  gave 10.41 and 10.00 dBm with the CG gates at VDD. With bcs resistors
-  the knee of CGH falls near or below 1.35 V, so the CG gates lose some of
-  their drive (design review, L2). At ss_bcs_hot the sweep tops out at
-  8.31 dBm, as slow_hot does, so `hp_p1db` and every row read at 10 dBm
-  output are not measured there.
-- HP drain efficiency at 10 dBm at 1.65 V. ss_cold_high gives 23.01% and
-  ff_wcs_cold 22.51%, against 25%, as fast_cold gives 24.2%. With wcs
-  capacitors the tank is tuned low and the HP taps show about 91 ohm.
-  Total supply at 10 dBm is 88.3 and 90.3 mW there, over the 80 mW that
-  the specification sets at typical only.
+- HP output at 1.35 V at the slow process. ss_bcs_cold gives P1dB =
+  9.73 dBm (9.50 dBm before the limiter), and at ss_bcs_hot the sweep tops
+  out at 8.97 dBm, as slow_hot does, so `hp_p1db` and every row read at
+  10 dBm output are not measured there. Both wait for the boost of CGH
+  above VDD at 1.35 V, as the locked slow corners do.
+- HP drain efficiency at 10 dBm at 1.65 V. ss_cold_high gives 22.57% and
+  ff_wcs_cold 21.79%, against 25%, as fast_cold gives 24.2%. With wcs
+  capacitors the tank is tuned low and the HP taps show about 91 ohm, and
+  at 1.65 V the knee holds CGH down. Total supply at 10 dBm is 89.5 and
+  92.2 mW there, over the 80 mW that the specification sets at typical
+  only.
+
+The knee on the PTAT current lowers CGH at 1.65 V at every process, so
+P1dB at ss_cold_high and ff_wcs_cold fell from 12.70 and 13.33 dBm to
+10.88 and 10.42 dBm, still above 10 dBm; at 1.35 V the crossings gained
+(ff_hot_low now reaches 10 dBm and ss_bcs_cold rose by 0.23 dB), since
+the old knee, set by the reference current through an rppd, reached
+below 1.35 V with bcs resistors.
 
 The stretch rows (`lp_de_m6dbm`, `cs_vds_peak`) are unmet here as at the
 locked corners. The tap-resistance windows of the transformer bench are
@@ -131,4 +139,5 @@ held at typical only, because the capacitor corners move the tank's
 resonance by about 4%, so their values above are not misses.
 
 `make crossings` exits 1 when a run gives no figures, after writing the
-table. Today that is the HP sweep at ff_hot_low and at ss_bcs_hot.
+table. In this run that is the HP sweep at ss_bcs_hot and the stress run at
+ff_wcs_cold that overran its limit.

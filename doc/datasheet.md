@@ -33,9 +33,9 @@ winding Q of 10) and the top level are schematics.
 
 | EN | MODE | State | Quiescent current at typical |
 |---|---|---|---|
-| 0 | x | Disabled: the CS gate lines and the HP cascode gates are pulled to 0 V | 49.9 uA from VDD, the reference included |
-| 1 | 1 | HP: the HP driver section and the HP pair are on, class AB | 5.90 mA in the HP pair |
-| 1 | 0 | LP: the LP driver section and the LP pair are on, near class B | 0.69 mA in the LP pair, 2.95 mA from VDD |
+| 0 | x | Disabled: the CS gate lines and the HP cascode gates are pulled to 0 V | 84.6 uA from VDD, the reference and the limiter's PTAT cell included; 0.089 uA from VDDPA |
+| 1 | 1 | HP: the HP driver section and the HP pair are on, class AB | 6.03 mA in the HP pair |
+| 1 | 0 | LP: the LP driver section and the LP pair are on, near class B | 0.69 mA in the LP pair, 3.01 mA from VDD |
 
 ## Using Libpa
 
@@ -44,8 +44,9 @@ apart because VDDPA feeds only the centre tap, so its current gives the
 output stage's DC power, and drain efficiency is the fundamental power in the
 50 ohm load over that power. VDD carries the driver, the bias and the
 reference. A 50 uA reference current must flow into IREF, from VDD in our
-benches. It is drawn in every state, and makes up nearly all of the disabled
-current.
+benches. It is drawn in every state, and with the PTAT cell of the CGH
+limiter, which stays biased so that its npn13G2 devices never rest at zero
+current, it makes up nearly all of the disabled current.
 
 The drive comes from a 100 ohm differential source across INP and INN, and
 input power is quoted as the power available from that source. OUT drives a
@@ -56,13 +57,14 @@ The benches run at 2.44 GHz. In the plotted runs at typical, HP reaches
 LP reaches 0 dBm at about +3.6 dBm available. LP gives the higher drain
 efficiency at every output that it reaches there, up to 6.5 dBm at +12 dBm
 available, and HP serves the outputs above that up to its compression point.
-At 0 dBm, LP runs at 17.6% drain efficiency against 7.12% in HP mode.
+At 0 dBm, LP runs at 17.67% drain efficiency against 7.08% in HP mode
+(`backoff` in the CI run of 2ecf225).
 
 EN and MODE are CMOS inputs at the VDD levels, and the benches drive them
 through 1 kOhm with 1 ns edges. The mode can be changed under drive. After
 an EN or MODE edge the output stays within 0.5 dB of its final level (or
-below −30 dBm when disabling) within 279 ns at typical and 342 ns at the
-slowest corner, so a burst can start 500 ns after an edge. The device
+below −30 dBm when disabling) within 266 ns at typical and 411 ns at the
+slowest corner (slow_cold, CI run of 2ecf225), so a burst can start 500 ns after an edge. The device
 voltages stay inside their ratings through mode changes and disabling at the
 highest drive that the stress bench applies (3 dB beyond each mode's
 compression point, at fast_cold and at slow_cold).
@@ -94,9 +96,7 @@ drive has not been simulated.
 
 The figures are those of the README's Results section, from the whole
 `signoff run signoff/libpa.toml` that `bash .ci/run` made on a fresh clone
-of commit ec6c9b8, the same figures as the run of bee4b6e, since no circuit
-changed between them. The model row of that run (0.0771 dB) equals the
-`model` run of `make plots` described under "Behavioural model". Every row
+of commit 2ecf225. Every row
 ran on the extracted core, with the driver,
 transformer and top level as schematics, and the bench column names the
 bench of that run. The corners are typical (tt, 1.5 V, 27 C), slow_cold (ss,
@@ -108,24 +108,29 @@ corner or more and is listed as open in `signoff/pending`.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_cold | Source | Bench | Status |
 |---|---|---|---|---|---|---|---|---|
-| HP P1dB (dBm) | ≥ 10 | 11.17 | 9.30 | – (top 8.37) | 11.67 | extracted core | hp_sweep | pending |
-| HP drain efficiency at 10 dBm (%) | ≥ 25 | 25.5 | 26.2 | – | 24.2 | extracted core | hp_sweep | pending |
-| Total supply at 10 dBm, HP (mW) | ≤ 80 | 77.3 | | | | extracted core | hp_sweep | met |
-| LP drain efficiency at 0 dBm (%) | ≥ 15 | 17.6 | 18.6 | 18.4 | 16.2 | extracted core | lp_sweep | met |
-| LP drain efficiency at −6 dBm (%, stretch) | ≥ 10 | 8.02 | | | | extracted core | lp_sweep | unmet |
-| LP / HP drain efficiency at 0 dBm | ≥ 2 | 2.47 | | | | extracted core | backoff | met |
-| H2 at 10 dBm, worst of 10 mismatch samples (dBc) | ≤ −30 | | −51.96 | | | extracted core | h2 | met |
-| Least Rollett K, 0.5 to 8 GHz | ≥ 1 | 245 | 257 | 264 | 299 | extracted core | stability | met |
-| Largest \|Delta\|, 0.5 to 8 GHz | ≤ 1 | 0.35 | 0.37 | 0.34 | 0.38 | extracted core | stability | met |
-| Largest sg13_lv voltage (V) | ≤ 1.6 | | | | 1.18 | extracted core | stress | met |
-| Largest sg13_hv voltage (V) | ≤ 3.0 | | | | 2.83 | extracted core | stress | met |
-| Margin of the states at +8 dBm drive (dB) | ≥ 0 | 1.54 | −0.14 | −2.02 | 2.20 | extracted core | sequence | pending |
-| Settling after EN and MODE edges (ns) | ≤ 500 | 279 | 332 | 342 | 234 | extracted core | sequence | met |
-| Model P1dB error (dB) | ≤ 0.5 | 0.077 | | | | model against extracted core | model | met |
+| HP P1dB (dBm) | ≥ 10 | 12.01 | 9.28 | – (top 8.44) | 11.92 | extracted core | hp_sweep | pending |
+| HP drain efficiency at 10 dBm (%) | ≥ 25 | 25.9 | 26.4 | – | 24.3 | extracted core | hp_sweep | pending |
+| Total supply at 10 dBm, HP (mW) | ≤ 80 | 76.7 | | | | extracted core | hp_sweep | met |
+| LP drain efficiency at 0 dBm (%) | ≥ 15 | 17.7 | 18.8 | 18.6 | 16.2 | extracted core | lp_sweep | met |
+| LP drain efficiency at −6 dBm (%, stretch) | ≥ 10 | 8.05 | | | | extracted core | lp_sweep | unmet |
+| LP / HP drain efficiency at 0 dBm | ≥ 2 | 2.49 | | | | extracted core | backoff | met |
+| H2 at 10 dBm, worst of 10 mismatch samples (dBc) | ≤ −30 | | −51.83 (nine samples; sample 6 tops out at 9.97 dBm) | | | extracted core | h2 | pending |
+| Least Rollett K, 0.5 to 8 GHz | ≥ 1 | 235 | 252 | 259 | 293 | extracted core | stability | met |
+| Largest \|Delta\|, 0.5 to 8 GHz | ≤ 1 | 0.35 | 0.36 | 0.34 | 0.37 | extracted core | stability | met |
+| Largest sg13_lv voltage (V) | ≤ 1.6 | | 1.17 | | 1.17 | extracted core | stress | met |
+| Largest sg13_hv voltage (V) | ≤ 3.0 | | 2.35 | | 2.81 | extracted core | stress | met |
+| Largest sg13_hv voltage, 2:1 VSWR load at 45 degrees (V) | ≤ 3.0 | | | | 3.40 | extracted core | vswr | pending |
+| Margin of the states at +8 dBm drive (dB) | ≥ 0 | 1.45 | −0.36 | −2.13 | 1.38 | extracted core | sequence | pending |
+| Settling after EN and MODE edges (ns) | ≤ 500 | 266 | 411 | 407 | 285 | extracted core | sequence | met |
+| Model P1dB error (dB) | ≤ 0.5 | @@MODEL@@ | | | | model against extracted core | model | met |
 
-HP output at 1.35 V falls short at both slow corners, and HP drain
-efficiency at 10 dBm misses by 0.8 points at fast_cold. The Design failures
-notes give the attempts behind both. The specification holds the settling
+HP output at 1.35 V falls short at both slow corners, which also keeps
+one H2 mismatch sample at slow_cold just under 10 dBm, and HP drain
+efficiency at 10 dBm misses by 0.7 points at fast_cold; all wait for a
+boost of CGH above VDD at 1.35 V, which is not built. The stress rows at
+slow_cold are our own, and the 2:1 VSWR row is our own at the worst of the
+eight phases of `doc/load_mismatch.md`. The design failure notes give the
+attempts and the analysis. The specification holds the settling
 time at typical, and the other corners come from our own row on the same
 bench. The transformer model has no winding or substrate capacitance, so the
 second harmonic reaches the load only through the imbalance of the mismatch
@@ -139,9 +144,10 @@ couple through.
 Output power and drain efficiency against available input power at typical,
 HP and LP mode, on the extracted core, from the `levels.txt` tables of the
 hp_sweep and lp_sweep runs of `make plots` on commit 138c159 (run folders
-`build/plots/hp_sweep` and `build/plots/lp_sweep`). These runs give the
-typical figures of the table (P1dB of 11.17 dBm, 17.6% LP drain efficiency
-at 0 dBm). Each level of these staircases is read 16 periods after its
+`build/plots/hp_sweep` and `build/plots/lp_sweep`). These runs were made on the design before the
+CGH limiter and gave P1dB of 11.17 dBm and 17.6% LP drain efficiency at
+0 dBm, where the table now gives 12.01 dBm and 17.7%; the plots have not
+been redrawn since. Each level of these staircases is read 16 periods after its
 step, before the gate lines have settled, so near compression they read
 the output about 0.65 dB low in LP mode and 0.14 dB low in HP mode against
 a carrier held at one level (the design failure notes, "Staircase levels
@@ -152,7 +158,8 @@ shorter than the bias settling").
 Rollett K and |Delta| from 0.5 to 8 GHz at quiescent bias and typical, HP
 and LP mode, on the extracted core, from the `kdelta.txt` table of the
 stability run of `make plots` (`build/plots/stability`), which gives the
-least K of 245 and the largest |Delta| of 0.35 of the table.
+least K of 245 and the largest |Delta| of 0.35 on the design before the
+CGH limiter (the table now gives 235 and 0.35).
 
 ![The drawn core](libpa_core.png)
 

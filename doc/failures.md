@@ -420,6 +420,12 @@ core unless it says otherwise.
 | 6 | Start-up device gated from PTB | the PTAT cell rested at a few nA at fast_cold, so the bias never steered (`core_steering` at -27.8 dB); the start-up now senses the PTAT current (MSP, MSD, MSK) | `quiescent` fast_cold |
 | 7 | PTAT cell of one npn13G2 against eight | the kit gives each npn13G2 an area mismatch of 10% (one sigma), which gave the PTAT current about 5% sigma; over the ten samples the knee put CGH between 1.107 and 1.428 V at fast_cold, and at slow_cold one sample of `h2` had CGH 42 mV under VDD (1.308 V) and topped out at 9.60 dBm. The cell is now four units against 32 in a common centroid: CGH 1.190 to 1.361 V, trip 2.705 to 2.768 V | `limiter` fast_cold over ten samples in the whole sign-off run of a clean clone of e9c08a3, and the same bench at a04a7d6; `h2` slow_cold sample 1 rerun with CGH saved |
 
+`make stress-mismatch` was started on a04a7d6 and stopped after two of
+its eleven runs, to give the machine to the whole sign-off run: `stress`
+at fast_cold gave 2.809 V without mismatch and 2.857 V in sample 1,
+against the budget of 2.85 V at fast_cold at 50 ohm. The other samples
+were not run, so the stress over the limiter's mismatch is still open.
+
 The knee is needed because the limiter is a feedback loop through the
 stage's envelope: attempt 1 shows that it cannot catch a drive step of
 0.2 ns alone. With the knee on the PTAT current, CGH sits at 1.26 V at
