@@ -69,10 +69,10 @@ crossing is for information. A miss is in bold.
 
 | Figure | Row | ff_hot_low | ss_cold_high | ss_bcs_cold | ss_bcs_hot | ff_wcs_cold |
 |---|---|---|---|---|---|---|
-| Drain efficiency at 0 dBm (%) | ≥ 15 | 19.64 | 15.56 | 19.64 | 19.43 | @@LPDE@@ |
-| Drain efficiency at −6 dBm (%) | ≥ 10, typical, stretch | 8.86 | 7.13 | 9.18 | 8.91 | @@LPM6@@ |
-| Off HP gate swing at 0 dBm (mV) | ≤ 50 | 29.4 | 17.9 | 20.4 | 35.0 | @@LPOG@@ |
-| Off HP pair conduction at 0 dBm (%) | ≤ 5 | 0.25 | 0.13 | 0.10 | 0.09 | @@LPOP@@ |
+| Drain efficiency at 0 dBm (%) | ≥ 15 | 19.64 | 15.56 | 19.64 | 19.43 | 15.59 |
+| Drain efficiency at −6 dBm (%) | ≥ 10, typical, stretch | 8.86 | 7.13 | 9.18 | 8.91 | 7.09 |
+| Off HP gate swing at 0 dBm (mV) | ≤ 50 | 29.4 | 17.9 | 20.4 | 35.0 | 16.2 |
+| Off HP pair conduction at 0 dBm (%) | ≤ 5 | 0.25 | 0.13 | 0.10 | 0.09 | 0.13 |
 
 ### Quiescent state
 
@@ -106,8 +106,8 @@ crossings agree, and so do the two wcs crossings.
 
 | Figure | Row | ss_cold_high | ff_wcs_cold |
 |---|---|---|---|
-| Worst sg13_lv device (V) | ≤ 1.6 | 1.253 (1.349) | @@FWLV@@ (1.443) |
-| Worst sg13_hv device (V) | ≤ 3.0 | 2.639 (2.991) | @@FWHV@@ (3.156) |
+| Worst sg13_lv device (V) | ≤ 1.6 | 1.253 (1.349) | 1.433 (1.443) |
+| Worst sg13_hv device (V) | ≤ 3.0 | 2.639 (2.991) | 2.490 (3.156) |
 
 ## Misses
 
@@ -125,6 +125,10 @@ locked corners. None is mended here.
   at 1.65 V the knee holds CGH down. Total supply at 10 dBm is 89.5 and
   92.2 mW there, over the 80 mW that the specification sets at typical
   only.
+
+With the limiter, both 1.65 V crossings hold the off LP cascode well
+inside its rating: 2.639 V at ss_cold_high and 2.490 V at ff_wcs_cold,
+where the old knee let 2.991 and 3.156 V through.
 
 The knee on the PTAT current lowers CGH at 1.65 V at every process, so
 P1dB at ss_cold_high and ff_wcs_cold fell from 12.70 and 13.33 dBm to

@@ -451,6 +451,10 @@ about 0.1 V; LHM's npn13G2 follower only pulls up, so the trip comes about
 | 4 | LH hold plate 7 um for a faster release, 18 um more plate on LHM | 3.467 V | `vswr` fast_cold at 4fa682f |
 | 5 | Comparator pair 40/0.5 um in place of 100/1 um, a fifth of the gate capacitance | 3.384 V | `vswr` fast_cold at e9c08a3 |
 
-The row stays in `signoff/pending` with its best figure. A reference that
+With the PTAT array of 36 units (attempt 7 above) the CI run of 2ecf225
+gives 3.402 V, and `make vswr` on the same commit gives 3.268 V at 0
+degrees and 3.090 V at 90 degrees, each at the drive onset, against
+3.546 V and 3.536 V with the knee alone (`doc/load_mismatch.md`). The row
+stays in `signoff/pending` with its best figure. A reference that
 can sink as well as source (a push-pull follower on LHM), or a drive that
 rises no faster than the limiter can follow, are the ways left open.
