@@ -1617,7 +1617,8 @@ proc draw_bias {x0 y_top y_top_b} {
     rail_drop GLP_N [expr {$x + 4.0}]
     set x_end [expr {$x + 6.0}]
 
-    # loop compensation caps above side A, groups over them
+    # loop compensation caps above side A, groups over them, 2 um in so
+    # that the PTAT array's emitter column clears the VSS column of XLG
     bias_cap [expr {$x_a + 10.0}] [expr {$y_upper + 4.0}] 18 XHG
     bias_cap [expr {$x_a + 40.0}] [expr {$y_upper + 4.0}] 18 XLG
     set x_caps [bias_groups $::bias_groups_over_caps [expr {$x_a + 2.0}] [expr {$y_upper + 25.0}] upper]
