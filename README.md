@@ -27,8 +27,12 @@ Every row below runs on the drawn core, extracted with its wiring
 capacitance, with the driver, tank and top level as schematics. The
 figures come from the whole `signoff run signoff/libpa.toml` that
 `bash .ci/run` made on a fresh clone of commit 2ecf225 (its report is
-`build/signoff/libpa/report.json`); later commits change only documents,
-the pending list and the record script's wording. A dash means that the
+`build/signoff/libpa/report.json`). That run failed only because the
+`model` bench overran its time limit, so the model row has no figure
+here. Later commits allow that bench 60 minutes and change documents, the
+pending list, comments and the record script's wording; the run of
+b803ebc gave the same figures for every bench that had finished when this
+was written. A dash means that the
 sweep never reached the level at which the row is read, and the sweep's
 top output is given instead.
 
@@ -47,7 +51,7 @@ top output is given instead.
 | Largest sg13_hv voltage (V) | ≤ 3.0 | | | | 2.81 | met |
 | Margin of the states at +8 dBm drive (dB) | ≥ 0 | 1.45 | −0.36 | −2.13 | 1.38 | pending |
 | Settling after EN and MODE edges (ns) | ≤ 500 | 266 | 411 | 407 | 285 | met |
-| Model P1dB error (dB) | ≤ 0.5 | @@MODEL@@ | | | | met |
+| Model P1dB error (dB) | ≤ 0.5 | – (run overran its limit) | | | | not measured |
 
 Our own rows, from the same runs:
 
@@ -111,7 +115,11 @@ samples. CI no longer meets the specification's aim of 30 minutes, which
 `signoff/pending` lists. The CI run of the landed 4fa682f took 3144 s on
 the 8-core machine and failed because `stress` and `sequence` overran
 signoff's 30-minute limit for one run beside the others; those benches
-now allow 60 minutes. @@CITIME@@ signoff starts runs in the order of the
+now allow 60 minutes. The whole CI run of 2ecf225, made beside `make vswr`, `make crossings`
+and `make steps`, spent 5730 s in its spec check and failed only because
+the `model` bench overran the same limit, which is now 60 minutes too; a
+run of the same circuits on b803ebc was still going when this was
+written, so no CI time of the present design is recorded. signoff starts runs in the order of the
 rows, so `stress` and `sequence` start after the sweeps, H2 and
 stability and set the end of the run, and the own rows' benches come
 last. ngspice's KLU solver gave the same figures in about 0.55 of the

@@ -96,7 +96,8 @@ drive has not been simulated.
 
 The figures are those of the README's Results section, from the whole
 `signoff run signoff/libpa.toml` that `bash .ci/run` made on a fresh clone
-of commit 2ecf225. Every row
+of commit 2ecf225, whose `model` bench overran its time limit (see the
+README's Run time). Every row
 ran on the extracted core, with the driver,
 transformer and top level as schematics, and the bench column names the
 bench of that run. The corners are typical (tt, 1.5 V, 27 C), slow_cold (ss,
@@ -122,7 +123,7 @@ corner or more and is listed as open in `signoff/pending`.
 | Largest sg13_hv voltage, 2:1 VSWR load at 45 degrees (V) | ≤ 3.0 | | | | 3.40 | extracted core | vswr | pending |
 | Margin of the states at +8 dBm drive (dB) | ≥ 0 | 1.45 | −0.36 | −2.13 | 1.38 | extracted core | sequence | pending |
 | Settling after EN and MODE edges (ns) | ≤ 500 | 266 | 411 | 407 | 285 | extracted core | sequence | met |
-| Model P1dB error (dB) | ≤ 0.5 | @@MODEL@@ | | | | model against extracted core | model | met |
+| Model P1dB error (dB) | ≤ 0.5 | – (run overran its limit) | | | | model against extracted core | model | not measured |
 
 HP output at 1.35 V falls short at both slow corners, which also keeps
 one H2 mismatch sample at slow_cold just under 10 dBm, and HP drain
