@@ -28,8 +28,8 @@ capacitance, with the driver, tank and top level as schematics. The
 figures come from the whole `signoff run signoff/libpa.toml` that
 `bash .ci/run` made on a fresh clone of commit 2ecf225 (its report is
 `build/signoff/libpa/report.json`). That run failed only because the
-`model` bench overran its time limit, so the model row has no figure
-here. Later commits allow that bench 60 minutes and change documents, the
+`model` bench overran its time limit, so the model row comes from the
+run of b803ebc. Later commits allow that bench 60 minutes and change documents, the
 pending list, comments and the record script's wording; the run of
 b803ebc gave the same figures for every bench that had finished when this
 was written. A dash means that the
@@ -51,7 +51,7 @@ top output is given instead.
 | Largest sg13_hv voltage (V) | ≤ 3.0 | | | | 2.81 | met |
 | Margin of the states at +8 dBm drive (dB) | ≥ 0 | 1.45 | −0.36 | −2.13 | 1.38 | pending |
 | Settling after EN and MODE edges (ns) | ≤ 500 | 266 | 411 | 407 | 285 | met |
-| Model P1dB error (dB) | ≤ 0.5 | – (run overran its limit) | | | | not measured |
+| Model P1dB error (dB) | ≤ 0.5 | 0.0724 (run of b803ebc) | | | | met |
 
 Our own rows, from the same runs:
 
@@ -90,11 +90,12 @@ still reaches 3.40 V at fast_cold while the drive rises from nothing in
 20 ns, which `signoff/pending` lists. `doc/failures.md` gives the attempts
 and the analysis, and `signoff/pending` lists every row that is not met.
 
-The same CI run gave the model row (0.0771 dB), as did the `model` run
-of `make plots` on commit 138c159 (`build/plots/model`). The
-complex-envelope model, fitted to the extracted core at typical, gives P1dB of 11.27 dBm (HP) and 6.01 dBm (LP) against
-11.26 and 5.93 dBm from an independent transistor sweep, and an average
-drain efficiency of 19.9% over -6 to 10 dBm output with the better mode
+The `model` bench of the CI run of b803ebc, with the same circuits,
+gives the model row (0.0724 dB). The complex-envelope model, fitted to
+the extracted core at typical, gives P1dB of 11.48 dBm (HP) and 5.96 dBm
+(LP) against 11.43 and 5.89 dBm from an independent transistor sweep, and
+an average drain efficiency of 20.05% over -6 to 10 dBm output with the
+better mode
 at each power. The [datasheet](doc/datasheet.md) gives the model, its
 plots and the pins, states and use of Libpa.
 

@@ -97,7 +97,8 @@ drive has not been simulated.
 The figures are those of the README's Results section, from the whole
 `signoff run signoff/libpa.toml` that `bash .ci/run` made on a fresh clone
 of commit 2ecf225, whose `model` bench overran its time limit (see the
-README's Run time). Every row
+README's Run time); the model row comes from the run of b803ebc, with the
+same circuits. Every row
 ran on the extracted core, with the driver,
 transformer and top level as schematics, and the bench column names the
 bench of that run. The corners are typical (tt, 1.5 V, 27 C), slow_cold (ss,
@@ -123,7 +124,7 @@ corner or more and is listed as open in `signoff/pending`.
 | Largest sg13_hv voltage, 2:1 VSWR load at 45 degrees (V) | ≤ 3.0 | | | | 3.40 | extracted core | vswr | pending |
 | Margin of the states at +8 dBm drive (dB) | ≥ 0 | 1.45 | −0.36 | −2.13 | 1.38 | extracted core | sequence | pending |
 | Settling after EN and MODE edges (ns) | ≤ 500 | 266 | 411 | 407 | 285 | extracted core | sequence | met |
-| Model P1dB error (dB) | ≤ 0.5 | – (run overran its limit) | | | | model against extracted core | model | not measured |
+| Model P1dB error (dB) | ≤ 0.5 | 0.0724 (run of b803ebc) | | | | model against extracted core | model | met |
 
 HP output at 1.35 V falls short at both slow corners, which also keeps
 one H2 mismatch sample at slow_cold just under 10 dBm, and HP drain
@@ -208,6 +209,11 @@ lag given above.
 Results of `signoff sim signoff/libpa.toml model --corner typical`, the
 model run of `make plots` on commit 138c159 (`build/plots/model`), at typical, fitted to and
 compared with the extracted core:
+
+The table below is of the design before the CGH limiter. The `model` bench
+of the CI run of b803ebc, on the present design, gives P1dB of 11.48 dBm
+(HP) and 5.96 dBm (LP) against 11.43 and 5.89 dBm from the transistors,
+an error of 0.0724 dB, and an average drain efficiency of 20.05%.
 
 | Figure | HP | LP |
 |---|---|---|
