@@ -31,8 +31,7 @@ figures come from the whole `signoff run signoff/libpa.toml` that
 `model` bench overran its time limit, so the model row comes from the
 run of b803ebc. Later commits allow that bench 60 minutes and change documents, the
 pending list, comments and the record script's wording; the run of
-b803ebc gave the same figures for every bench that had finished when this
-was written. A dash means that the
+b803ebc gave the same figures. A dash means that the
 sweep never reached the level at which the row is read, and the sweep's
 top output is given instead.
 
@@ -118,9 +117,11 @@ the 8-core machine and failed because `stress` and `sequence` overran
 signoff's 30-minute limit for one run beside the others; those benches
 now allow 60 minutes. The whole CI run of 2ecf225, made beside `make vswr`, `make crossings`
 and `make steps`, spent 5730 s in its spec check and failed only because
-the `model` bench overran the same limit, which is now 60 minutes too; a
-run of the same circuits on b803ebc was still going when this was
-written, so no CI time of the present design is recorded. signoff starts runs in the order of the
+the `model` bench overran the same limit, which is now 60 minutes too.
+`bash .ci/run` on a fresh clone of b803ebc, with the same circuits,
+passed in 3748 s (verdict OPEN for libpa, every failing row pending, and
+PASS for libpa_core), for its first minutes beside the end of other long
+runs. signoff starts runs in the order of the
 rows, so `stress` and `sequence` start after the sweeps, H2 and
 stability and set the end of the run, and the own rows' benches come
 last. ngspice's KLU solver gave the same figures in about 0.55 of the
