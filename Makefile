@@ -7,6 +7,10 @@ CELLS := libpa_driver libpa_core
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
+# ngspice runs at a time in the record targets (one thread each); a stress
+# run holds about 8 GB by its end, since it keeps every node voltage, and
+# four at a time ran out of the 23 GB of the 8-core machine
+RECORD_JOBS ?= 2
 
 .PHONY: all netlists layout picture plots python-packages typical test check signoff pending probe crossings model-corners vswr steps stress-mismatch clean
 
@@ -90,14 +94,14 @@ probe: netlists
 	    node_low_v=min:csp@p1db node_high_v=max:csp@p1db node_excess_ma=1000*mean:excess@p1db \
 	    > probe.figures && cat probe.figures
 
-# 2:1 VSWR load at eight phases at fast_cold, two runs at a time, outside CI,
+# 2:1 VSWR load at eight phases at fast_cold, RECORD_JOBS runs at a time, outside CI,
 # into doc/load_mismatch.md; signoff sim exits 1 when the vswr row misses,
 # and the record fails on a run with no figures
 VSWR_PHASES := 0,45,90,135,180,225,270,315
 vswr: netlists layout
 	rm -rf build/vswr
 	tclsh benches/record.tcl stamp build/vswr
-	-signoff sim $(CONFIG) vswr --corner fast_cold --at phase=$(VSWR_PHASES) -j 2 --out build/vswr/runs > build/vswr/sim.log 2>&1
+	-signoff sim $(CONFIG) vswr --corner fast_cold --at phase=$(VSWR_PHASES) -j $(RECORD_JOBS) --out build/vswr/runs > build/vswr/sim.log 2>&1
 	tclsh benches/record.tcl vswr build/vswr doc/load_mismatch.md
 
 # CGH after drive steps and EN and MODE edges at fast_cold, outside CI, into
@@ -108,13 +112,13 @@ steps: netlists layout
 	-signoff sim benches/records.toml steps --corner fast_cold -j 1 --out build/steps/runs > build/steps/sim.log 2>&1
 	tclsh benches/record.tcl steps build/steps doc/limiter_steps.md
 
-# stress at fast_cold without mismatch and over ten mismatch samples, two
-# runs at a time (about three hours of CPU), outside CI, into
+# stress at fast_cold without mismatch and over ten mismatch samples,
+# RECORD_JOBS runs at a time (about four hours of CPU), outside CI, into
 # doc/stress_mismatch.md; signoff sim exits 1 when a stress row misses
 stress-mismatch: netlists layout
 	rm -rf build/stress_mismatch
 	tclsh benches/record.tcl stamp build/stress_mismatch
-	-signoff sim $(CONFIG) stress --corner fast_cold --samples 10 -j 2 --out build/stress_mismatch/runs > build/stress_mismatch/sim.log 2>&1
+	-signoff sim $(CONFIG) stress --corner fast_cold --samples 10 -j $(RECORD_JOBS) --out build/stress_mismatch/runs > build/stress_mismatch/sim.log 2>&1
 	tclsh benches/record.tcl mismatch build/stress_mismatch doc/stress_mismatch.md
 
 test: python-packages

@@ -74,6 +74,13 @@ proc worst_device {run notes kind} {
     return "–"
 }
 
+# A run whose measurement signoff never started (it writes post.log.cmd
+# for each one that it starts) but which has figures in post.log was run
+# again outside signoff, in its own folder.
+proc rerun_outside {run} {
+    expr {[file exists [file join $run post.log]] && ![file exists [file join $run post.log.cmd]]}
+}
+
 proc format_value {figures name format} {
     if {![dict exists $figures $name]} {
         return "–"
@@ -217,10 +224,20 @@ proc record_steps {folder doc} {
 
 # Stress over mismatch
 
+proc rerun_sentence {again} {
+    if {[llength $again] == 0} {
+        return ""
+    }
+    set names [lmap item [lsort -integer -index 0 $again] {lindex $item 1}]
+    lassign [expr {[llength $names] == 1 ? {Sample was} : {Samples were}}] kind verb
+    return " $kind [join $names {, }] got no measurement in that run and $verb run again outside signoff, each in its own run folder: ngspice on the same run.sp, then the stress measurement."
+}
+
 proc record_mismatch {folder doc} {
     lassign [header $folder stress-mismatch] comment blank commit
     set rows {}
     set missing {}
+    set again {}
     set worst {}
     foreach run [runs_of $folder stress] {
         lassign $run path label
@@ -236,6 +253,8 @@ proc record_mismatch {folder doc} {
         set notes [notes_of $path]
         if {![dict exists $figures hv_max_v] || ![dict exists $figures lv_max_v]} {
             lappend missing $label
+        } elseif {[rerun_outside $path]} {
+            lappend again [list $key $sample]
         }
         if {$key > 0 && [dict exists $figures hv_max_v] && ($worst eq "" || [dict get $figures hv_max_v] > [lindex $worst 1])} {
             set worst [list $sample [dict get $figures hv_max_v]]
@@ -249,7 +268,7 @@ proc record_mismatch {folder doc} {
     set lines [list $comment "" "# Device voltages over mismatch" "" \
         "The CGH limiter compares the outer-tap peak with a replica of the off LP cascode node, so the mismatch of its devices moves the worst sg13_hv voltage. \`make stress-mismatch\` runs the \`stress\` testbench at fast_cold once without mismatch (sample none) and for ten mismatch samples with fixed seeds, and records the worst sg13_lv and sg13_hv voltage of each run. The ratings are 1.6 V for sg13_lv and 3.0 V for sg13_hv devices." \
         "" \
-        "The table comes from one \`signoff sim signoff/libpa.toml stress --corner fast_cold --samples 10\` run of \`make stress-mismatch\` on commit $commit, with the core extracted." \
+        "The table comes from one \`signoff sim signoff/libpa.toml stress --corner fast_cold --samples 10\` run of \`make stress-mismatch\` on commit $commit, with the core extracted.[rerun_sentence $again]" \
         "" "## Results" "" \
         "| Sample | Worst sg13_lv (V) | Where | Worst sg13_hv (V) | Where |" \
         "|---|---|---|---|---|" {*}$rows]

@@ -26,12 +26,11 @@ LP CG gates at VDD, both bypassed. Tuning cap_cmim across HPP-HPN.
 Every row below runs on the drawn core, extracted with its wiring
 capacitance, with the driver, tank and top level as schematics. The
 figures come from the whole `signoff run signoff/libpa.toml` that
-`bash .ci/run` made on a fresh clone of commit 2ecf225 (its report is
-`build/signoff/libpa/report.json`). That run failed only because the
-`model` bench overran its time limit, so the model row comes from the
-run of b803ebc. Later commits allow that bench 60 minutes and change documents, the
-pending list, comments and the record script's wording; the run of
-b803ebc gave the same figures. A dash means that the
+`bash .ci/run` made on a fresh clone of commit 429724d (its report is
+`build/signoff/libpa/report.json`), with the same circuits and figures as
+the runs of 2ecf225 and b803ebc that earlier notes name. Later commits
+change documents, the pending list, a comment in `benches/records.toml`
+and the test of the record script only. A dash means that the
 sweep never reached the level at which the row is read, and the sweep's
 top output is given instead.
 
@@ -50,7 +49,7 @@ top output is given instead.
 | Largest sg13_hv voltage (V) | ≤ 3.0 | | | | 2.81 | met |
 | Margin of the states at +8 dBm drive (dB) | ≥ 0 | 1.45 | −0.36 | −2.13 | 1.38 | pending |
 | Settling after EN and MODE edges (ns) | ≤ 500 | 266 | 411 | 407 | 285 | met |
-| Model P1dB error (dB) | ≤ 0.5 | 0.0724 (run of b803ebc) | | | | met |
+| Model P1dB error (dB) | ≤ 0.5 | 0.0724 | | | | met |
 
 Our own rows, from the same runs:
 
@@ -84,13 +83,15 @@ PTAT current lowers CGH as VDD rises, and the CGH limiter senses the
 outer-tap peaks against a replica of the off LP cascode node plus an
 offset from an npn13G2 VBE, and sinks CGH once the off LP cascode voltage
 passes about 2.75 V. At 50 ohm that holds the off LP CG at 2.81 V at
-fast_cold and 2.35 V at slow_cold. Into a 2:1 VSWR load the worst phase
+fast_cold and 2.35 V at slow_cold, and at 2.46 to 2.96 V at fast_cold
+over ten mismatch samples (extracted core, `make stress-mismatch` on 167acc9), over the
+own 2.85 V budget in four of them. Into a 2:1 VSWR load the worst phase
 still reaches 3.40 V at fast_cold while the drive rises from nothing in
 20 ns, which `signoff/pending` lists. `doc/failures.md` gives the attempts
 and the analysis, and `signoff/pending` lists every row that is not met.
 
-The `model` bench of the CI run of b803ebc, with the same circuits,
-gives the model row (0.0724 dB). The complex-envelope model, fitted to
+The `model` bench of the CI run of 429724d gives the model row
+(0.0724 dB). The complex-envelope model, fitted to
 the extracted core at typical, gives P1dB of 11.48 dBm (HP) and 5.96 dBm
 (LP) against 11.43 and 5.89 dBm from an independent transistor sweep, and
 an average drain efficiency of 20.05% over -6 to 10 dBm output with the
@@ -121,7 +122,11 @@ the `model` bench overran the same limit, which is now 60 minutes too.
 `bash .ci/run` on a fresh clone of b803ebc, with the same circuits,
 passed in 3748 s (verdict OPEN for libpa, every failing row pending, and
 PASS for libpa_core), for its first minutes beside the end of other long
-runs. signoff starts runs in the order of the
+runs. The CI run on landing 6f23097 took 3281 s, and `bash .ci/run` on a
+fresh clone of 429724d passed in 4470 s beside `make steps`, one more
+ngspice run for the whole time (the spec check 3989 s, the faults 412 s).
+The design failure notes ("CI over its 30-minute aim") give the CPU of
+each bench. signoff starts runs in the order of the
 rows, so `stress` and `sequence` start after the sweeps, H2 and
 stability and set the end of the run, and the own rows' benches come
 last. ngspice's KLU solver gave the same figures in about 0.55 of the
@@ -309,15 +314,18 @@ band runs beside a sense net. The bleeds (MNH and MNM, with dummies) and
 the hold plates (CHH and CHM) sit above the block's own small channel
 (`sense_nets`), which joins the main tracks at the channel's east end.
 
-The extraction gives these wiring capacitances. On the LP taps only the
-part that the block adds is listed.
+The extraction in the `.ci/run` of b803ebc, whose layout is that of the
+present main, gives these wiring capacitances, summed over every extracted
+capacitor on the net (`cells.spice` of a run folder). The LP tap row is
+older: it is the part that the block adds over the pair alone, from the
+extraction at 2f76a2b, before the PTAT array grew.
 
 | Net | Wiring (fF) |
 |---|---|
-| LPP, LPN | 1.2 each, over the pair alone |
-| LSP | 11.0 |
-| LSN | 11.8 |
-| CGH | 107 (71 before the limiter) |
+| LPP, LPN | 1.2 each, over the pair alone (2f76a2b) |
+| LSP | 8.8 |
+| LSN | 9.5 |
+| CGH | 113.5 (71 before the limiter) |
 
 ## Using it
 
@@ -347,9 +355,9 @@ in `doc/limiter_steps.md` how CGH settles and rings after drive steps and
 after each EN and MODE edge at fast_cold (the record is still that of the
 design before the limiter). `make stress-mismatch` runs the
 `stress` bench at fast_cold over ten mismatch samples and records the worst
-device voltages of each in `doc/stress_mismatch.md` (not yet run to the
-end on the present design; the design failure notes give the two runs
-made).
+device voltages of each in `doc/stress_mismatch.md` (about four hours of
+CPU; each run holds about 8 GB by its end, so `RECORD_JOBS` stays at 2 on a
+machine with 23 GB).
 
 The project needs `signoff`, the sign-off command installed on the machine.
 It runs every bench at the locked corners and judges each figure against the

@@ -83,12 +83,18 @@ from a VBE and a PTAT drop. Once the off LP cascode voltage passes about
 2.75 V it sinks CGH, and the HP output stops rising. At 50 ohm it acts
 only near the top of the HP range: at typical it starts near +8 dBm
 available, and at slow_cold it stayed off up to +12 dBm available in
-the two `h2` samples probed. Into a mismatched load the HP taps see more than 100 ohm at some
+the two `h2` samples probed. The mismatch of the limiter's own devices
+moves the knee, so at fast_cold and 50 ohm the off LP cascode peaks at
+2.46 to 2.96 V over ten samples (2.81 V without mismatch; extracted core,
+`make stress-mismatch` on 167acc9): within its 3.0 V rating, but over the 2.85 V
+budget in four of them. Into a mismatched load the HP taps see more than 100 ohm at some
 phases, the swing for a given current grows, and the limiter holds the
 outer taps down by lowering CGH, so the HP output compresses earlier at
 those phases. At the worst phase at fast_cold the limiter is late while
 the drive of the `vswr` bench rises from nothing to +12 dBm available in
-20 ns, and the off LP cascode reaches 3.38 V for about 15 ns before it
+20 ns, and the off LP cascode reaches 3.40 V at 45 degrees, the worst of
+the eight phases of `make vswr` on 167acc9 (3.27 V at 0, 3.09 V at 90 and
+2.89 V at 315 degrees, at most 2.70 V at the others), for about 15 ns before it
 catches up (the design failure notes, "vswr_hv"); a slower ramp of the
 drive has not been simulated.
 
@@ -96,9 +102,8 @@ drive has not been simulated.
 
 The figures are those of the README's Results section, from the whole
 `signoff run signoff/libpa.toml` that `bash .ci/run` made on a fresh clone
-of commit 2ecf225, whose `model` bench overran its time limit (see the
-README's Run time); the model row comes from the run of b803ebc, with the
-same circuits. Every row
+of commit 429724d, which gave the same figures as the earlier runs of
+2ecf225 and b803ebc, on the same circuits. Every row
 ran on the extracted core, with the driver,
 transformer and top level as schematics, and the bench column names the
 bench of that run. The corners are typical (tt, 1.5 V, 27 C), slow_cold (ss,
@@ -124,7 +129,7 @@ corner or more and is listed as open in `signoff/pending`.
 | Largest sg13_hv voltage, 2:1 VSWR load at 45 degrees (V) | ≤ 3.0 | | | | 3.40 | extracted core | vswr | pending |
 | Margin of the states at +8 dBm drive (dB) | ≥ 0 | 1.45 | −0.36 | −2.13 | 1.38 | extracted core | sequence | pending |
 | Settling after EN and MODE edges (ns) | ≤ 500 | 266 | 411 | 407 | 285 | extracted core | sequence | met |
-| Model P1dB error (dB) | ≤ 0.5 | 0.0724 (run of b803ebc) | | | | model against extracted core | model | met |
+| Model P1dB error (dB) | ≤ 0.5 | 0.0724 | | | | model against extracted core | model | met |
 
 HP output at 1.35 V falls short at both slow corners, which also keeps
 one H2 mismatch sample at slow_cold just under 10 dBm, and HP drain
@@ -211,7 +216,7 @@ model run of `make plots` on commit 138c159 (`build/plots/model`), at typical, f
 compared with the extracted core:
 
 The table below is of the design before the CGH limiter. The `model` bench
-of the CI run of b803ebc, on the present design, gives P1dB of 11.48 dBm
+of the CI run of 429724d, on the present design, gives P1dB of 11.48 dBm
 (HP) and 5.96 dBm (LP) against 11.43 and 5.89 dBm from the transistors,
 an error of 0.0724 dB, and an average drain efficiency of 20.05%.
 

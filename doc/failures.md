@@ -420,11 +420,25 @@ core unless it says otherwise.
 | 6 | Start-up device gated from PTB | the PTAT cell rested at a few nA at fast_cold, so the bias never steered (`core_steering` at -27.8 dB); the start-up now senses the PTAT current (MSP, MSD, MSK) | `quiescent` fast_cold |
 | 7 | PTAT cell of one npn13G2 against eight | the kit gives each npn13G2 an area mismatch of 10% (one sigma), which gave the PTAT current about 5% sigma; over the ten samples the knee put CGH between 1.107 and 1.428 V at fast_cold, and at slow_cold one sample of `h2` had CGH 42 mV under VDD (1.308 V) and topped out at 9.60 dBm. The cell is now four units against 32 in a common centroid: CGH 1.190 to 1.361 V, trip 2.705 to 2.768 V | `limiter` fast_cold over ten samples in the whole sign-off run of a clean clone of e9c08a3, and the same bench at a04a7d6; `h2` slow_cold sample 1 rerun with CGH saved |
 
-`make stress-mismatch` was started on a04a7d6 and stopped after two of
-its eleven runs, to give the machine to the whole sign-off run: `stress`
-at fast_cold gave 2.809 V without mismatch and 2.857 V in sample 1,
-against the budget of 2.85 V at fast_cold at 50 ohm. The other samples
-were not run, so the stress over the limiter's mismatch is still open.
+`make stress-mismatch` on 167acc9 (`doc/stress_mismatch.md`) gives
+2.809 V without mismatch and 2.464 to 2.959 V over the ten samples,
+against the budget of 2.85 V at fast_cold at 50 ohm: samples 1, 2, 3 and 7
+exceed it (2.857, 2.855, 2.872 and 2.959 V), and every sample stays within
+the 3.0 V rating. Four stress runs at a time ran out of memory (each holds
+about 8 GB by its end), so samples 1, 2 and 5 were run again in their
+folders, as the record says. The peaks come between 84 and 105 ns, at
+the two top drive levels and the HP to LP edge after them; samples 1, 2
+and 3 peak at 90.3 ns, in the first carrier periods after the drive steps
+to the top level in 0.2 ns, which the loop cannot follow (attempt 1). So
+the level that CGH holds there sets the peak, and in the samples read it
+is the knee's: from the raw files of samples 9, 8 and 5, CGH sits at
+1.188, 1.214 and 1.225 V from 80 to 90 ns, does not fall after the step,
+and the peaks are 2.578, 2.673 and 2.742 V, about 4.4 V of peak per volt
+of CGH. The raw files of the other samples were not kept, so their CGH was
+not read. The trip itself spreads only from 2.705 to 2.772 V (`limiter_trip`).
+A knee with less spread over mismatch (or lower at 1.65 V, where HP P1dB
+has 1.9 dB of margin at fast_cold) would close the budget; it is not built,
+and the row `stress_mismatch` stays in `signoff/pending`.
 
 The knee is needed because the limiter is a feedback loop through the
 stage's envelope: attempt 1 shows that it cannot catch a drive step of
@@ -452,9 +466,37 @@ about 0.1 V; LHM's npn13G2 follower only pulls up, so the trip comes about
 | 5 | Comparator pair 40/0.5 um in place of 100/1 um, a fifth of the gate capacitance | 3.384 V | `vswr` fast_cold at e9c08a3 |
 
 With the PTAT array of 36 units (attempt 7 above) the CI run of 2ecf225
-gives 3.402 V, and `make vswr` on the same commit gives 3.268 V at 0
-degrees and 3.090 V at 90 degrees, each at the drive onset, against
-3.546 V and 3.536 V with the knee alone (`doc/load_mismatch.md`). The row
+gives 3.402 V, and `make vswr` on 167acc9, the same circuit, gives
+3.268 V at 0 degrees, 3.090 V at 90 and 2.887 V at 315, each at the
+drive onset, against 3.546 V and 3.536 V at 0 and 90 with the knee alone,
+and at most 2.70 V at the other four phases (`doc/load_mismatch.md`). The row
 stays in `signoff/pending` with its best figure. A reference that
 can sink as well as source (a push-pull follower on LHM), or a drive that
 rises no faster than the limiter can follow, are the ways left open.
+
+## CI over its 30-minute aim
+
+Cause: the CGH limiter about doubled the extracted core (397 devices and
+1034 wiring capacitors, against 252 and 481; 83 npn13G2, 42 of them
+shorted dummies around the PTAT array and the limiter's followers), so
+every bench takes about twice its CPU, and CI gained the `stress` bench at
+slow_cold, the `vswr` bench and ten `limiter` samples. Before the limiter
+the whole CI took 152 CPU-minutes and 23.6 minutes on 8 cores. In the
+`.ci/run` of b803ebc (3748 s) the runs of the spec check, summed from
+their folders' file times, took about 398 CPU-minutes: `sequence` 99 at
+four corners, `h2` 64 over ten samples, `stress` 50 at two corners,
+`hp_sweep` 46, `limiter` 42 over ten samples, `lp_sweep` 39, `quiescent`
+19, `model` 17, `vswr` 15 and `backoff` 7. The CI run on landing 6f23097
+took 3281 s.
+
+| Attempt | Change | Figure | Run |
+|---|---|---|---|
+| 1 | `sequence` at reltol = 3e-4 in place of 1e-4 (kept) | levels at typical moved by 0.02 dB, settling by 1 ns; about a quarter of that bench's time saved | `sequence` typical, before the limiter |
+| 2 | ngspice's KLU solver in place of Sparse (dropped) | the same figures in about 0.55 of the time, but five of the eight `vswr` runs and the core bench's operating point stopped at their first step (timestep too small) once the PTAT array had 36 units | `hp_sweep` and `quiescent` typical, `make vswr` and the core check at a04a7d6 |
+| 3 | The 42 shorted dummy npn13G2 taken out of a copy of the extracted netlist (a measurement, not a change of the design) | `quiescent` at typical in 189 s against 209 s with the same figures; with the dummies that run prints a NaN from the self-heating model and singular-matrix warnings with gmin stepping, and without them neither. The same NaN message is in 33 of the 49 run logs of that CI run and the singular-matrix warning in 10 (not traced to the dummies run by run) | copy of the `quiescent` typical run folder of the `.ci/run` of b803ebc, one thread each |
+
+Halving the CPU needs a smaller core or shorter benches. The PTAT array
+cannot use fewer, larger npn13G2: the kit gives every npn13G2 the same
+10% area mismatch whatever its emitter count, so four units against 32
+is what holds the knee and the trip (attempt 7 of the limiter, above). The
+row `ci_time` stays in `signoff/pending`.

@@ -4,7 +4,7 @@
 
 A body-worn antenna detunes against the body, so Libpa must keep every device within its rating into a 2:1 VSWR load at any phase. The `vswr` testbench drives the amplifier from the 100 ohm source at +12 dBm available, the top level of both power sweeps, into a load with |Γ| = 1/3 at the given reflection phase. The load is a series R with an L or a C that gives Z = 50 (1 + Γ) / (1 − Γ) at 2.44 GHz. HP is held until its peaks have settled, the HP to LP edge follows at 200 ns and the LP to HP edge at 300 ns, and the run ends 60 ns later. The stress measurement reads the largest terminal voltage pair of every MOS instance over the whole run, as the `stress` testbench does.
 
-The table comes from one `signoff sim signoff/libpa.toml vswr --corner fast_cold --at phase=0,45,...,315` run of `make vswr` on commit 2ecf225, with the core extracted. The ratings are 1.6 V for sg13_lv and 3.0 V for sg13_hv devices. A device is named by its instance in the extracted core (or the driver) and the terminal pair that is worst, with the time of the peak.
+The table comes from one `signoff sim signoff/libpa.toml vswr --corner fast_cold --at phase=0,45,...,315` run of `make vswr` on commit 167acc9, with the core extracted. The ratings are 1.6 V for sg13_lv and 3.0 V for sg13_hv devices. A device is named by its instance in the extracted core (or the driver) and the terminal pair that is worst, with the time of the peak.
 
 ## Results
 
@@ -16,11 +16,9 @@ The table comes from one `signoff sim signoff/libpa.toml vswr --corner fast_cold
 | 135 | 28.1 + j14.9 | 1.168 | x72 vgs (glp_p to xlp_csp) at 4.312 ns | 2.698 | x56 vds (lpp to xlp_csp) at 209.995 ns |
 | 180 | 25.0 + j0.0 | 1.174 | x72 vgs (glp_p to xlp_csp) at 5.139 ns | 2.351 | xdriver.xmlp vgd (xdriver.gate_lp_p to xdriver.drain_lp_p) at 359.741 ns |
 | 225 | 28.1 − j14.9 | 1.181 | x72 vgs (glp_p to xlp_csp) at 5.150 ns | 2.357 | xdriver.xmln vgd (xdriver.gate_lp_n to xdriver.drain_lp_n) at 204.205 ns |
-| 270 | 40.0 − j30.0 | – | – | – | – |
-| 315 | 69.5 − j36.8 | – | – | – | – |
+| 270 | 40.0 − j30.0 | 1.183 | x72 vds (0 to xlp_csp) at 4.333 ns | 2.601 | x56 vds (lpp to xlp_csp) at 73.967 ns |
+| 315 | 69.5 − j36.8 | 1.182 | x72 vds (0 to xlp_csp) at 3.514 ns | 2.887 | x17 vds (xlp_csn to lpn) at 19.675 ns |
 
 The worst phase for the sg13_hv devices is 45 degrees, at 3.402 V.
 
 CI runs the same testbench at the phase set in its deck, now 45 degrees, and holds its sg13_hv figure to 3.0 V in the own row `vswr_hv`.
-
-These runs gave no figures: phase 270.0, phase 315.0. See `build/vswr/sim.log` and the run folders.
