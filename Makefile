@@ -104,12 +104,16 @@ vswr: netlists layout
 	-signoff sim $(CONFIG) vswr --corner fast_cold --at phase=$(VSWR_PHASES) -j $(RECORD_JOBS) --out build/vswr/runs > build/vswr/sim.log 2>&1
 	tclsh benches/record.tcl vswr build/vswr doc/load_mismatch.md
 
-# CGH after drive steps and EN and MODE edges at fast_cold, outside CI, into
-# doc/limiter_steps.md, which records a run that failed as well
+# CGH after drive steps and EN and MODE edges at fast_cold, one run for each
+# step, STEPS_JOBS runs at a time (each keeps five vectors, so memory is no
+# limit), outside CI, into doc/limiter_steps.md, which records a run that
+# failed as well
+STEPS_JOBS ?= 6
+STEP_EVENTS := 1,2,3,4,5,6
 steps: netlists layout
 	rm -rf build/steps
 	tclsh benches/record.tcl stamp build/steps
-	-signoff sim benches/records.toml steps --corner fast_cold -j 1 --out build/steps/runs > build/steps/sim.log 2>&1
+	-signoff sim benches/records.toml steps --corner fast_cold --at event=$(STEP_EVENTS) -j $(STEPS_JOBS) --out build/steps/runs > build/steps/sim.log 2>&1
 	tclsh benches/record.tcl steps build/steps doc/limiter_steps.md
 
 # stress at fast_cold without mismatch and over ten mismatch samples,
