@@ -162,61 +162,101 @@ proc record_vswr {folder doc} {
 
 proc record_steps {folder doc} {
     lassign [header $folder steps] comment blank commit
-    set runs [runs_of $folder steps]
-    if {[llength $runs] != 1} {
-        error "expected one run of steps, found [llength $runs]"
-    }
-    set path [lindex $runs 0 0]
-    set figures [figures_of $path]
+    # the deck's event numbers, in order
     set order {drive_up hp_to_lp lp_to_hp hp_to_off off_to_hp drive_down}
     set titles {
         drive_up "Drive +8 to +12 dBm, HP" hp_to_lp "HP to LP" lp_to_hp "LP to HP"
         hp_to_off "HP to disabled" off_to_hp "Disabled to HP" drive_down "Drive +12 to +8 dBm, HP"
     }
+    # Figures, times, levels before the step and unsettled marks of every
+    # run, each run holding one step
+    set figures {}
     set times {}
+    set before {}
     set unsettled {}
-    foreach note [notes_of $path] {
-        regexp {^note: (\w+) at (\S+) ns} $note -> name time
-        dict set times $name $time
-        if {[string match "*still outside the band*" $note]} {
-            dict set unsettled $name 1
+    set foreign {}
+    foreach run [runs_of $folder steps] {
+        lassign $run path label
+        set events [regexp -all -inline -line {^\.param event=(\S+)\s*$} [read_file [file join $path run.sp]]]
+        if {[llength $events] == 0} {
+            error "run $label names no event in its run.sp"
+        }
+        set event [lindex $events end]
+        if {![string is double -strict $event] || $event != int($event) || $event < 1 || $event > [llength $order]} {
+            error "run $label has event $event, which is not one of 1 to [llength $order]"
+        }
+        set expected [lindex $order [expr {int($event) - 1}]]
+        foreach {key value} [figures_of $path] {
+            if {[string match ${expected}_* $key]} {
+                dict set figures $key $value
+            }
+        }
+        foreach note [notes_of $path] {
+            if {![regexp {^note: (\w+) at (\S+) ns, cgh from (\S+) V} $note -> name time initial]} {
+                continue
+            }
+            if {$name ne $expected} {
+                lappend foreign "$name in the run of $expected"
+                continue
+            }
+            dict set times $name $time
+            dict set before $name $initial
+            if {[string match "*still outside the band*" $note]} {
+                dict set unsettled $name 1
+            }
         }
     }
+    if {[llength $foreign] > 0} {
+        error "steps found where none was set: [join $foreign {, }]"
+    }
+
     set rows {}
     set missing {}
+    set slowest {}
+    set largest {}
     foreach name $order {
-        if {![dict exists $figures ${name}_settle_ns]} {
+        if {![dict exists $figures ${name}_settle_ns] || ![dict exists $figures ${name}_ring_mv]} {
             lappend missing $name
+        } else {
+            set settle [dict get $figures ${name}_settle_ns]
+            set ring [dict get $figures ${name}_ring_mv]
+            if {$slowest eq "" || $settle > [lindex $slowest 1]} {
+                set slowest [list $name $settle]
+            }
+            if {$largest eq "" || $ring > [lindex $largest 1]} {
+                set largest [list $name $ring]
+            }
         }
         set settle [format_value $figures ${name}_settle_ns %.1f]
         if {[dict exists $unsettled $name]} {
             append settle " (not settled)"
         }
-        lappend rows [format "| %s | %s | %s | %s | %s | %s | %s |" [dict get $titles $name] \
-            [expr {[dict exists $times $name] ? [dict get $times $name] : "–"}] \
+        # if, not expr, which would print 1.310 as 1.31
+        set at [if {[dict exists $times $name]} {dict get $times $name} else {string cat "–"}]
+        lappend rows [format "| %s | %s | %s | %s | %s | %s | %s | %s |" [dict get $titles $name] \
+            $at [format_value $before $name %.3f] \
             [format_value $figures ${name}_final_v %.3f] $settle \
             [format_value $figures ${name}_ring_mv %.1f] [format_value $figures ${name}_ripple_mv %.1f] \
             [format_value $figures ${name}_pout_dbm %.2f]]
     }
 
     set lines [list $comment "" "# Step responses of the HP cascode gate line" "" \
-        "CGH, the gate line of the HP cascode devices, must settle after every change of drive and state without sustained ringing, within the 500 ns of the settling row. The \`steps\` testbench starts in HP mode at the nominal +8 dBm available, steps the drive to +12 dBm, the top level of the power sweeps, and then goes through HP to LP, LP to HP, HP to disabled and disabled to HP at that drive before it steps the drive back to +8 dBm. Every state holds long enough to show a settling time of 500 ns. The drive steps take 1 ns and the EN and MODE pins change in 1 ns through their 1 kOhm source resistance." \
+        "CGH, the gate line of the HP cascode devices, must settle after every change of drive and state without sustained ringing, within the 500 ns of the settling row. The \`steps\` testbench takes one step a run: the drive from the nominal +8 dBm available to +12 dBm, the top level of the power sweeps, in HP mode; HP to LP, LP to HP, HP to disabled and disabled to HP at +12 dBm; and the drive from +12 back to +8 dBm. Each run holds the state before the step for 520 ns from power-up and the state after it for 520 ns, long enough to show a settling time of 500 ns. The drive steps take 1 ns and the EN and MODE pins change in 1 ns through their 1 kOhm source resistance." \
         "" \
-        "CGH carries a ripple at the carrier and its harmonics, so the measurement first averages it over each carrier period and reports the ripple apart, as the largest distance of CGH from that average over the last 20 ns of the state. For each step the mean over the last 20 ns of the state is the final value. The settling time runs from the step (where the pin or the drive crosses half way) until CGH stays within 20 mV of the final value. The ringing is the largest excursion past the final value, in the direction of the step, after CGH first reaches it. Where a step leaves CGH within 20 mV of where it was, as the mode edges do today, an excursion either way counts. A step that is still outside the band in the last 20 ns is marked as not settled. The output power over the last 20 ns shows which state was reached." \
+        "CGH carries a ripple at the carrier and its harmonics, so the measurement first averages it over each carrier period and reports the ripple apart, as the largest distance of CGH from that average over the last 20 ns of the state. For each step the mean over the last 20 ns before it is the level before, and the mean over the last 20 ns of the state after it is the final value. The settling time runs from the step (where the pin or the drive crosses half way) until CGH stays within 20 mV of the final value. The ringing is the largest excursion past the final value, in the direction of the step, after CGH first reaches it. Where a step leaves CGH within 20 mV of where it was, an excursion either way counts. A step that is still outside the band in the last 20 ns is marked as not settled. The output power over the last 20 ns shows which state was reached." \
         "" \
-        "The table comes from one \`signoff sim benches/records.toml steps --corner fast_cold\` run of \`make steps\` on commit $commit, with the core extracted." \
+        "The table comes from one \`signoff sim benches/records.toml steps --corner fast_cold --at event=1,...,6\` run of \`make steps\` on commit $commit, with the core extracted." \
         "" "## Results" "" \
-        "| Step | At (ns) | Final CGH (V) | Settling (ns) | Ringing (mV) | Ripple (mV) | Output power (dBm) |" \
-        "|---|---|---|---|---|---|---|" {*}$rows ""]
-    if {[dict exists $figures unsettled_steps] && [dict get $figures unsettled_steps] > 0} {
-        lappend lines [format "%d steps did not settle within their state, and the largest ringing is %.1f mV." \
-            [dict get $figures unsettled_steps] [dict get $figures ring_mv]]
-    } elseif {[dict exists $figures settle_ns]} {
-        lappend lines [format "The slowest step settles in %.1f ns and the largest ringing is %.1f mV." \
-            [dict get $figures settle_ns] [dict get $figures ring_mv]]
+        "| Step | At (ns) | CGH before (V) | Final CGH (V) | Settling (ns) | Ringing (mV) | Ripple (mV) | Output power (dBm) |" \
+        "|---|---|---|---|---|---|---|---|" {*}$rows ""]
+    if {[dict size $unsettled] > 0} {
+        lappend lines [format "%d steps did not settle within their state." [dict size $unsettled]]
+    } elseif {$slowest ne ""} {
+        lappend lines [format "The slowest step is %s, which settles in %.1f ns, and the largest ringing is %.1f mV, after %s." \
+            [dict get $titles [lindex $slowest 0]] [lindex $slowest 1] [lindex $largest 1] [dict get $titles [lindex $largest 0]]]
     }
     if {[llength $missing] > 0} {
-        lappend lines "" "These steps gave no figures: [join $missing {, }]. See \`build/steps/sim.log\` and the run folder."
+        lappend lines "" "These steps gave no figures: [join $missing {, }]. See \`build/steps/sim.log\` and the run folders."
     }
     write_doc $doc $lines
     return [llength $missing]

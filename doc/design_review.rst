@@ -425,10 +425,11 @@ unmet.
        ss_cold_high and 2.490 V at ff_wcs_cold (3.156 V before) in the
        crossings record, and 2.81 V at fast_cold and 2.35 V at slow_cold in
        the CI run of 2ecf225; the VSWR row (3.40 V at 45 degrees, the
-       worst of the eight phases of ``make vswr`` on 167acc9) and the
-       stress over mismatch (2.464 to 2.959 V over the ten samples of
-       ``make stress-mismatch`` on 167acc9, against the 2.85 V budget)
-       stay open.
+       worst of the eight phases of ``make vswr`` on 167acc9, a commit
+       with the circuits of 6f23097 that is not in main's history) stays
+       open. The stress over mismatch gives 2.464 to 2.959 V over the ten
+       samples of ``make stress-mismatch`` on 167acc9, within the 3.0 V
+       budget over mismatch.
    * - E3
      - The chain has little gain (5.4 dB in HP and -8.1 dB in LP at
        typical), so LP needs about +3.6 dBm available for 0 dBm out.

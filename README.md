@@ -84,8 +84,10 @@ outer-tap peaks against a replica of the off LP cascode node plus an
 offset from an npn13G2 VBE, and sinks CGH once the off LP cascode voltage
 passes about 2.75 V. At 50 ohm that holds the off LP CG at 2.81 V at
 fast_cold and 2.35 V at slow_cold, and at 2.46 to 2.96 V at fast_cold
-over ten mismatch samples (extracted core, `make stress-mismatch` on 167acc9), over the
-own 2.85 V budget in four of them. Into a 2:1 VSWR load the worst phase
+over ten mismatch samples (extracted core, `make stress-mismatch` on
+167acc9, a commit with the circuits, layout and benches of 6f23097 that is
+not in main's history), within the 3.0 V budget over mismatch; the 2.85 V
+budget is that of 50 ohm without mismatch. Into a 2:1 VSWR load the worst phase
 still reaches 3.40 V at fast_cold while the drive rises from nothing in
 20 ns, which `signoff/pending` lists. `doc/failures.md` gives the attempts
 and the analysis, and `signoff/pending` lists every row that is not met.

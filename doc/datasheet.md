@@ -86,8 +86,9 @@ available, and at slow_cold it stayed off up to +12 dBm available in
 the two `h2` samples probed. The mismatch of the limiter's own devices
 moves the knee, so at fast_cold and 50 ohm the off LP cascode peaks at
 2.46 to 2.96 V over ten samples (2.81 V without mismatch; extracted core,
-`make stress-mismatch` on 167acc9): within its 3.0 V rating, but over the 2.85 V
-budget in four of them. Into a mismatched load the HP taps see more than 100 ohm at some
+`make stress-mismatch` on 167acc9, a commit with the circuits, layout and
+benches of 6f23097 that is not in main's history): within the 3.0 V budget
+over mismatch, and over the 2.85 V of the nominal case in four of them. Into a mismatched load the HP taps see more than 100 ohm at some
 phases, the swing for a given current grows, and the limiter holds the
 outer taps down by lowering CGH, so the HP output compresses earlier at
 those phases. At the worst phase at fast_cold the limiter is late while

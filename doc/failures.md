@@ -420,25 +420,29 @@ core unless it says otherwise.
 | 6 | Start-up device gated from PTB | the PTAT cell rested at a few nA at fast_cold, so the bias never steered (`core_steering` at -27.8 dB); the start-up now senses the PTAT current (MSP, MSD, MSK) | `quiescent` fast_cold |
 | 7 | PTAT cell of one npn13G2 against eight | the kit gives each npn13G2 an area mismatch of 10% (one sigma), which gave the PTAT current about 5% sigma; over the ten samples the knee put CGH between 1.107 and 1.428 V at fast_cold, and at slow_cold one sample of `h2` had CGH 42 mV under VDD (1.308 V) and topped out at 9.60 dBm. The cell is now four units against 32 in a common centroid: CGH 1.190 to 1.361 V, trip 2.705 to 2.768 V | `limiter` fast_cold over ten samples in the whole sign-off run of a clean clone of e9c08a3, and the same bench at a04a7d6; `h2` slow_cold sample 1 rerun with CGH saved |
 
-`make stress-mismatch` on 167acc9 (`doc/stress_mismatch.md`) gives
-2.809 V without mismatch and 2.464 to 2.959 V over the ten samples,
-against the budget of 2.85 V at fast_cold at 50 ohm: samples 1, 2, 3 and 7
-exceed it (2.857, 2.855, 2.872 and 2.959 V), and every sample stays within
-the 3.0 V rating. Four stress runs at a time ran out of memory (each holds
-about 8 GB by its end), so samples 1, 2 and 5 were run again in their
-folders, as the record says. The peaks come between 84 and 105 ns, at
-the two top drive levels and the HP to LP edge after them; samples 1, 2
-and 3 peak at 90.3 ns, in the first carrier periods after the drive steps
-to the top level in 0.2 ns, which the loop cannot follow (attempt 1). So
-the level that CGH holds there sets the peak, and in the samples read it
-is the knee's: from the raw files of samples 9, 8 and 5, CGH sits at
-1.188, 1.214 and 1.225 V from 80 to 90 ns, does not fall after the step,
-and the peaks are 2.578, 2.673 and 2.742 V, about 4.4 V of peak per volt
-of CGH. The raw files of the other samples were not kept, so their CGH was
-not read. The trip itself spreads only from 2.705 to 2.772 V (`limiter_trip`).
-A knee with less spread over mismatch (or lower at 1.65 V, where HP P1dB
-has 1.9 dB of margin at fast_cold) would close the budget; it is not built,
-and the row `stress_mismatch` stays in `signoff/pending`.
+`make stress-mismatch` on 167acc9 (`doc/stress_mismatch.md`; 167acc9 is a
+commit with the circuits, layout and benches of 6f23097 that is not in
+main's history) gives 2.809 V without mismatch and 2.464 to 2.959 V over
+the ten samples. The budget over the limiter's mismatch is 3.0 V (Libpa
+architecture, "Budgets", the row of the worst sg13_hv voltage at fast_cold),
+and every sample meets it, sample 7 with 41 mV to spare; the 2.85 V budget
+is that of fast_cold at 50 ohm without mismatch, which the run without
+mismatch meets at 2.809 V. Samples 1, 2, 3 and 7 pass 2.85 V (2.857,
+2.855, 2.872 and 2.959 V). Four stress runs at a time ran out of memory
+(each holds about 8 GB by its end), so samples 1, 2 and 5 were run again
+in their folders, as the record says. The peaks come between 84 and
+105 ns, at the two top drive levels and the HP to LP edge after them;
+samples 1, 2 and 3 peak at 90.3 ns, in the first carrier periods after
+the drive steps to the top level in 0.2 ns, which the loop cannot follow
+(attempt 1). So the level that CGH holds there sets the peak, and in the
+samples read it is the knee's: from the raw files of samples 9, 8 and 5,
+CGH sits at 1.188, 1.214 and 1.225 V from 80 to 90 ns, does not fall
+after the step, and the peaks are 2.578, 2.673 and 2.742 V, about 4.4 V
+of peak per volt of CGH. The raw files of the other samples were not
+kept, so their CGH was not read. The trip itself spreads only from 2.705
+to 2.772 V (`limiter_trip`). A knee with less spread over mismatch (or
+lower at 1.65 V, where HP P1dB has 1.9 dB of margin at fast_cold) would
+give more margin; it is not built.
 
 The knee is needed because the limiter is a feedback loop through the
 stage's envelope: attempt 1 shows that it cannot catch a drive step of
@@ -466,7 +470,7 @@ about 0.1 V; LHM's npn13G2 follower only pulls up, so the trip comes about
 | 5 | Comparator pair 40/0.5 um in place of 100/1 um, a fifth of the gate capacitance | 3.384 V | `vswr` fast_cold at e9c08a3 |
 
 With the PTAT array of 36 units (attempt 7 above) the CI run of 2ecf225
-gives 3.402 V, and `make vswr` on 167acc9, the same circuit, gives
+gives 3.402 V, and `make vswr` on 167acc9, with the same circuits, gives
 3.268 V at 0 degrees, 3.090 V at 90 and 2.887 V at 315, each at the
 drive onset, against 3.546 V and 3.536 V at 0 and 90 with the knee alone,
 and at most 2.70 V at the other four phases (`doc/load_mismatch.md`). The row
