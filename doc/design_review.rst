@@ -420,8 +420,11 @@ unmet.
        cascode held by the CGH limiter").
      - ``stress`` at fast_cold and slow_cold, ``limiter`` over ten mismatch
        samples (own row ``limiter_trip``), ``vswr`` at its worst phase
-       (own row ``vswr_hv``, pending); ``make crossings``, ``make vswr`` and
-       ``make stress-mismatch`` outside CI. ``stress`` gives 2.639 V at
+       (own row ``vswr_hv``, pending); ``make crossings``, ``make vswr``,
+       ``make stress-mismatch`` and ``make steps`` outside CI. The step
+       responses of ``make steps`` on 1403cd8 at fast_cold settle within
+       305.5 ns (disabled to HP at +12 dBm available) and ring by at most
+       16.5 mV. ``stress`` gives 2.639 V at
        ss_cold_high and 2.490 V at ff_wcs_cold (3.156 V before) in the
        crossings record, and 2.81 V at fast_cold and 2.35 V at slow_cold in
        the CI run of 2ecf225; the VSWR row (3.40 V at 45 degrees, the

@@ -354,8 +354,10 @@ runs the `vswr` bench at fast_cold into a 2:1 VSWR load at eight phases and
 records the worst device voltages in `doc/load_mismatch.md`
 (`benches/record.tcl` writes it, about an hour of CPU). `make steps` records
 in `doc/limiter_steps.md` how CGH settles and rings after drive steps and
-after each EN and MODE edge at fast_cold (the record is still that of the
-design before the limiter). `make stress-mismatch` runs the
+after each EN and MODE edge at fast_cold, one run for each of the six
+steps, six at a time (42 to 47 minutes each on 1403cd8): every step
+settles within 20 mV in at most 305.5 ns, after disabled to HP, and rings
+by at most 16.5 mV. `make stress-mismatch` runs the
 `stress` bench at fast_cold over ten mismatch samples and records the worst
 device voltages of each in `doc/stress_mismatch.md` (about four hours of
 CPU; each run holds about 8 GB by its end, so `RECORD_JOBS` stays at 2 on a

@@ -97,7 +97,12 @@ the drive of the `vswr` bench rises from nothing to +12 dBm available in
 the eight phases of `make vswr` on 167acc9 (3.27 V at 0, 3.09 V at 90 and
 2.89 V at 315 degrees, at most 2.70 V at the others), for about 15 ns before it
 catches up (the design failure notes, "vswr_hv"); a slower ramp of the
-drive has not been simulated.
+drive has not been simulated. The limiter is a loop through the stage's
+envelope, and it settles: after the drive steps between +8 and +12 dBm
+available and after each EN and MODE edge at +12 dBm at fast_cold, CGH
+comes within 20 mV of its final level in at most 305.5 ns (disabled to
+HP) and rings by at most 16.5 mV (`make steps` on 1403cd8,
+`doc/limiter_steps.md`).
 
 ## Results
 

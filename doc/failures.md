@@ -449,6 +449,21 @@ stage's envelope: attempt 1 shows that it cannot catch a drive step of
 0.2 ns alone. With the knee on the PTAT current, CGH sits at 1.26 V at
 fast_cold with no drive and at VDD at 1.35 V.
 
+The step responses of the loop (`doc/limiter_steps.md`) could not be
+recorded at first: the one `steps` run of seven states of 520 ns took over
+two hours of CPU on the extracted core with the limiter, and no run
+ended: one was stopped after 100 minutes on a04a7d6 beside the whole
+sign-off run, one after 112 minutes beside the other records, and a third,
+beside a whole CI run, had not ended after 140 CPU-minutes when the
+machine was shut down. Cause: the run was serial, and the core
+had about doubled. Fix: one step a run, each run holding the state before
+the step for 520 ns from power-up and the state after it for 520 ns, six
+runs side by side. `make steps` on 1403cd8 ran them in 42 to 47 minutes
+each at fast_cold: the drive step to +12 dBm lowers CGH from 1.202 to
+1.168 V in 6.8 ns, disabled to HP settles in 305.5 ns and LP to HP in
+218.4 ns, and the largest ringing is 16.5 mV, within the 500 ns of the
+settling row.
+
 ### vswr_hv (off LP cascode into a 2:1 VSWR load at 45 degrees, fast_cold)
 
 Best figure: 3.384 V, against 3.0 V. The peak comes at 14.9 ns, while

@@ -2,21 +2,21 @@
 
 # Step responses of the HP cascode gate line
 
-CGH, the gate line of the HP cascode devices, must settle after every change of drive and state without sustained ringing, within the 500 ns of the settling row. The `steps` testbench starts in HP mode at the nominal +8 dBm available, steps the drive to +12 dBm, the top level of the power sweeps, and then goes through HP to LP, LP to HP, HP to disabled and disabled to HP at that drive before it steps the drive back to +8 dBm. Every state holds long enough to show a settling time of 500 ns. The drive steps take 1 ns and the EN and MODE pins change in 1 ns through their 1 kOhm source resistance.
+CGH, the gate line of the HP cascode devices, must settle after every change of drive and state without sustained ringing, within the 500 ns of the settling row. The `steps` testbench takes one step a run: the drive from the nominal +8 dBm available to +12 dBm, the top level of the power sweeps, in HP mode; HP to LP, LP to HP, HP to disabled and disabled to HP at +12 dBm; and the drive from +12 back to +8 dBm. Each run holds the state before the step for 520 ns from power-up and the state after it for 520 ns, long enough to show a settling time of 500 ns. The drive steps take 1 ns and the EN and MODE pins change in 1 ns through their 1 kOhm source resistance.
 
-CGH carries a ripple at the carrier and its harmonics, so the measurement first averages it over each carrier period and reports the ripple apart, as the largest distance of CGH from that average over the last 20 ns of the state. For each step the mean over the last 20 ns of the state is the final value. The settling time runs from the step (where the pin or the drive crosses half way) until CGH stays within 20 mV of the final value. The ringing is the largest excursion past the final value, in the direction of the step, after CGH first reaches it. A step that is still outside the band in the last 20 ns is marked as not settled. The output power over the last 20 ns shows which state was reached.
+CGH carries a ripple at the carrier and its harmonics, so the measurement first averages it over each carrier period and reports the ripple apart, as the largest distance of CGH from that average over the last 20 ns of the state. For each step the mean over the last 20 ns before it is the level before, and the mean over the last 20 ns of the state after it is the final value. The settling time runs from the step (where the pin or the drive crosses half way) until CGH stays within 20 mV of the final value. The ringing is the largest excursion past the final value, in the direction of the step, after CGH first reaches it. Where a step leaves CGH within 20 mV of where it was, an excursion either way counts. A step that is still outside the band in the last 20 ns is marked as not settled. The output power over the last 20 ns shows which state was reached.
 
-The table comes from one `signoff sim signoff/libpa.toml steps --corner fast_cold` run of `make steps` on commit 895418e with uncommitted changes to Makefile, README.md, with the core extracted.
+The table comes from one `signoff sim benches/records.toml steps --corner fast_cold --at event=1,...,6` run of `make steps` on commit 1403cd8, with the core extracted.
 
 ## Results
 
-| Step | At (ns) | Final CGH (V) | Settling (ns) | Ringing (mV) | Ripple (mV) | Output power (dBm) |
-|---|---|---|---|---|---|---|
-| Drive +8 to +12 dBm, HP | 520.5 | 1.254 | 0.0 | 0.3 | 13.9 | 12.72 |
-| HP to LP | 1040.55 | 1.254 | 89.0 | 27.0 | 3.3 | 8.66 |
-| LP to HP | 1560.55 | 1.254 | 0.0 | 17.8 | 14.0 | 12.72 |
-| HP to disabled | 2080.55 | 0.000 | 40.0 | 0.1 | 0.3 | -51.89 |
-| Disabled to HP | 2600.55 | 1.254 | 194.6 | 0.0 | 14.0 | 12.72 |
-| Drive +12 to +8 dBm, HP | 3120.5 | 1.254 | 0.0 | 1.0 | 14.3 | 12.22 |
+| Step | At (ns) | CGH before (V) | Final CGH (V) | Settling (ns) | Ringing (mV) | Ripple (mV) | Output power (dBm) |
+|---|---|---|---|---|---|---|---|
+| Drive +8 to +12 dBm, HP | 520.50 | 1.202 | 1.168 | 6.8 | 6.1 | 7.7 | 11.28 |
+| HP to LP | 520.56 | 1.168 | 1.266 | 68.0 | 0.2 | 2.4 | 8.61 |
+| LP to HP | 520.55 | 1.266 | 1.167 | 218.4 | 12.4 | 7.8 | 11.26 |
+| HP to disabled | 520.56 | 1.168 | 0.000 | 39.0 | 0.1 | 0.2 | -51.97 |
+| Disabled to HP | 520.55 | 0.000 | 1.170 | 305.5 | 16.5 | 7.8 | 11.33 |
+| Drive +12 to +8 dBm, HP | 520.50 | 1.168 | 1.202 | 16.7 | 1.7 | 8.9 | 11.43 |
 
-The slowest step settles in 194.6 ns and the largest ringing is 27.0 mV.
+The slowest step is Disabled to HP, which settles in 305.5 ns, and the largest ringing is 16.5 mV, after Disabled to HP.
