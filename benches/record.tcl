@@ -231,8 +231,10 @@ proc record_steps {folder doc} {
         if {[dict exists $unsettled $name]} {
             append settle " (not settled)"
         }
-        # if, not expr, which would print 1.310 as 1.31
-        set at [if {[dict exists $times $name]} {dict get $times $name} else {string cat "–"}]
+        set at –
+        if {[dict exists $times $name]} {
+            set at [dict get $times $name]
+        }
         lappend rows [format "| %s | %s | %s | %s | %s | %s | %s | %s |" [dict get $titles $name] \
             $at [format_value $before $name %.3f] \
             [format_value $figures ${name}_final_v %.3f] $settle \
