@@ -45,6 +45,13 @@ proc figures_of {run} {
     return $figures
 }
 
+# The value of a deck parameter in a run's run.sp, "" when it has none:
+# signoff sets its own .param after the deck's, and the last one counts.
+proc run_param {run name} {
+    set found [regexp -all -inline -line "^\\.param $name=(\\S+)\\s*\$" [read_file [file join $run run.sp]]]
+    return [lindex $found end]
+}
+
 proc notes_of {run} {
     set path [file join $run post.log]
     if {![file exists $path]} {
@@ -113,13 +120,11 @@ proc record_vswr {folder doc} {
     set worst {}
     foreach run [runs_of $folder vswr] {
         lassign $run path label
-        # signoff sets the phase after the deck's own, and the last one counts
-        set phases [regexp -all -inline -line {^\.param phase=(\S+)\s*$} [read_file [file join $path run.sp]]]
-        if {[llength $phases] == 0} {
+        set phase [run_param $path phase]
+        if {$phase eq ""} {
             lappend missing $label
             continue
         }
-        set phase [lindex $phases end]
         set figures [figures_of $path]
         set notes [notes_of $path]
         if {![dict exists $figures hv_max_v] || ![dict exists $figures lv_max_v]} {
@@ -177,11 +182,10 @@ proc record_steps {folder doc} {
     set foreign {}
     foreach run [runs_of $folder steps] {
         lassign $run path label
-        set events [regexp -all -inline -line {^\.param event=(\S+)\s*$} [read_file [file join $path run.sp]]]
-        if {[llength $events] == 0} {
+        set event [run_param $path event]
+        if {$event eq ""} {
             error "run $label names no event in its run.sp"
         }
-        set event [lindex $events end]
         if {![string is double -strict $event] || $event != int($event) || $event < 1 || $event > [llength $order]} {
             error "run $label has event $event, which is not one of 1 to [llength $order]"
         }

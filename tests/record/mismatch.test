@@ -1,15 +1,10 @@
 # Tests of `record.tcl mismatch` (benches/record.tcl)
 # the scratch folder and its clean-up come from the measurement tests
 source [file join [file dirname [info script]] .. measure synth.tcl]
+source [file join [file dirname [info script]] folder.tcl]
 namespace import tcltest::test
 
 set script [file join $synth::root benches record.tcl]
-
-proc put {path text} {
-    set channel [open $path w]
-    puts $channel $text
-    close $channel
-}
 
 # A folder as make stress-mismatch leaves it: the design stamp and one run
 # folder for each entry of runs, {label hv_max_v post_by_signoff}; an empty
@@ -36,53 +31,38 @@ proc make_folder {runs} {
     return $folder
 }
 
-# Writes the record of folder, then removes the folder, and returns
-# {exit_status document_text}
-proc record {folder} {
-    set doc [file join $folder out.md]
-    set status [catch {exec tclsh $::script mismatch $folder $doc 2>@1} output]
-    set text ""
-    if {[file exists $doc]} {
-        set channel [open $doc]
-        set text [read $channel]
-        close $channel
-    }
-    file delete -force $folder
-    return [list $status $text]
-}
-
 # unequal worst values in both orders; the run without mismatch is higher
 # than every sample and must not be taken as their worst
 test mismatch-1.1 {worst sample, the larger value second} -body {
-    lassign [record [make_folder {{fast_cold 2.99 1} {fast_cold_sample_1 2.70 1} {fast_cold_sample_2 2.90 1}}]] status text
+    lassign [record mismatch [make_folder {{fast_cold 2.99 1} {fast_cold_sample_1 2.70 1} {fast_cold_sample_2 2.90 1}}]] status text
     list $status [regexp {worst sg13_hv voltage is 2\.900 V, in sample 2\.} $text]
 } -result {0 1}
 
 test mismatch-1.2 {worst sample, the larger value first} -body {
-    lassign [record [make_folder {{fast_cold 2.99 1} {fast_cold_sample_1 2.90 1} {fast_cold_sample_2 2.70 1}}]] status text
+    lassign [record mismatch [make_folder {{fast_cold 2.99 1} {fast_cold_sample_1 2.90 1} {fast_cold_sample_2 2.70 1}}]] status text
     list $status [regexp {worst sg13_hv voltage is 2\.900 V, in sample 1\.} $text]
 } -result {0 1}
 
 test mismatch-2.1 {runs measured outside signoff are named, the others not} -body {
-    lassign [record [make_folder {{fast_cold 2.8 1} {fast_cold_sample_1 2.85 0} {fast_cold_sample_2 2.70 1} {fast_cold_sample_10 2.75 0}}]] status text
+    lassign [record mismatch [make_folder {{fast_cold 2.8 1} {fast_cold_sample_1 2.85 0} {fast_cold_sample_2 2.70 1} {fast_cold_sample_10 2.75 0}}]] status text
     list $status [regexp {Samples 1, 10 got no measurement in that run and were run again outside signoff} $text] \
         [regexp {Sample 2 } $text]
 } -result {0 1 0}
 
 test mismatch-2.2 {every run measured by signoff: no such sentence} -body {
-    lassign [record [make_folder {{fast_cold 2.8 1} {fast_cold_sample_1 2.85 1}}]] status text
+    lassign [record mismatch [make_folder {{fast_cold 2.8 1} {fast_cold_sample_1 2.85 1}}]] status text
     regexp {run again outside signoff} $text
 } -result 0
 
 test mismatch-3.1 {a run without a measurement fails the record} -body {
-    lassign [record [make_folder {{fast_cold 2.8 1} {fast_cold_sample_1 {} 1}}]] status text
+    lassign [record mismatch [make_folder {{fast_cold 2.8 1} {fast_cold_sample_1 {} 1}}]] status text
     list $status [regexp {These runs gave no figures: fast_cold_sample_1\.} $text]
 } -result {1 1}
 
 test mismatch-3.2 {a folder without the design stamp fails} -body {
     set folder [make_folder {{fast_cold 2.8 1}}]
     file delete [file join $folder design]
-    lindex [record $folder] 0
+    lindex [record mismatch $folder] 0
 } -result 1
 
 synth::finish

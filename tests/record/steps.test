@@ -1,16 +1,11 @@
 # Tests of `record.tcl steps` (benches/record.tcl)
 # the scratch folder and its clean-up come from the measurement tests
 source [file join [file dirname [info script]] .. measure synth.tcl]
+source [file join [file dirname [info script]] folder.tcl]
 namespace import tcltest::test
 
 set script [file join $synth::root benches record.tcl]
 set names {drive_up hp_to_lp lp_to_hp hp_to_off off_to_hp drive_down}
-
-proc put {path text} {
-    set channel [open $path w]
-    puts $channel $text
-    close $channel
-}
 
 # A folder as make steps leaves it: the design stamp and one run folder for
 # each entry of runs, {event settle_ns ring_mv unsettled name}; name is the
@@ -41,77 +36,62 @@ proc make_folder {runs} {
     return $folder
 }
 
-# Writes the record of folder, then removes the folder, and returns
-# {exit_status document_text}
-proc record {folder} {
-    set doc [file join $folder out.md]
-    set status [catch {exec tclsh $::script steps $folder $doc 2>@1} output]
-    set text ""
-    if {[file exists $doc]} {
-        set channel [open $doc]
-        set text [read $channel]
-        close $channel
-    }
-    file delete -force $folder
-    return [list $status $text]
-}
-
 proc six {settles rings} {
     lmap event {1 2 3 4 5 6} settle $settles ring $rings {list $event $settle $ring 0}
 }
 
 test steps-1.1 {each run's step in its own row, the level before and after} -body {
-    lassign [record [make_folder [six {100 200 300 400 450 50} {1 2 3 4 5 6}]]] status text
+    lassign [record steps [make_folder [six {100 200 300 400 450 50} {1 2 3 4 5 6}]]] status text
     list $status [regexp {\| LP to HP \| 520\.50 \| 1\.330 \| 1\.230 \| 300\.0 \| 3\.0 \| 3\.5 \| 11\.50 \|} $text] \
         [regexp {\| Disabled to HP \| 520\.50 \| 1\.350 \| 1\.250 \| 450\.0 \| 5\.0 \|} $text]
 } -result {0 1 1}
 
 # unequal worst values in both orders
 test steps-2.1 {slowest and largest ringing, the larger value last} -body {
-    lassign [record [make_folder [six {10 20 30 40 50 60} {1 2 3 4 5 9}]]] status text
+    lassign [record steps [make_folder [six {10 20 30 40 50 60} {1 2 3 4 5 9}]]] status text
     list $status [regexp {slowest step is Drive \+12 to \+8 dBm, HP, which settles in 60\.0 ns, and the largest ringing is 9\.0 mV, after Drive \+12 to \+8 dBm, HP\.} $text]
 } -result {0 1}
 
 test steps-2.2 {slowest and largest ringing, the larger value first} -body {
-    lassign [record [make_folder [six {60 20 30 40 50 10} {9 2 3 4 5 1}]]] status text
+    lassign [record steps [make_folder [six {60 20 30 40 50 10} {9 2 3 4 5 1}]]] status text
     list $status [regexp {slowest step is Drive \+8 to \+12 dBm, HP, which settles in 60\.0 ns, and the largest ringing is 9\.0 mV, after Drive \+8 to \+12 dBm, HP\.} $text]
 } -result {0 1}
 
 test steps-2.3 {an unsettled step is counted and marked} -body {
     set runs [six {10 20 30 40 50 60} {1 2 3 4 5 6}]
     lset runs 2 3 1
-    lassign [record [make_folder $runs]] status text
+    lassign [record steps [make_folder $runs]] status text
     list $status [regexp {30\.0 \(not settled\)} $text] [regexp {1 steps did not settle} $text]
 } -result {0 1 1}
 
 test steps-3.1 {a run without a measurement fails the record} -body {
     set runs [six {10 20 30 40 50 60} {1 2 3 4 5 6}]
     lset runs 3 1 {}
-    lassign [record [make_folder $runs]] status text
+    lassign [record steps [make_folder $runs]] status text
     list $status [regexp {These steps gave no figures: hp_to_off\.} $text]
 } -result {1 1}
 
 test steps-3.2 {a missing run fails the record} -body {
-    lassign [record [make_folder [lrange [six {10 20 30 40 50 60} {1 2 3 4 5 6}] 0 4]]] status text
+    lassign [record steps [make_folder [lrange [six {10 20 30 40 50 60} {1 2 3 4 5 6}] 0 4]]] status text
     list $status [regexp {These steps gave no figures: drive_down\.} $text]
 } -result {1 1}
 
 test steps-3.3 {a run whose step is not its event's fails} -body {
     set runs [six {10 20 30 40 50 60} {1 2 3 4 5 6}]
     lset runs 1 4 lp_to_hp
-    lindex [record [make_folder $runs]] 0
+    lindex [record steps [make_folder $runs]] 0
 } -result 1
 
 test steps-3.4 {an event outside 1 to 6 fails} -body {
     set runs [six {10 20 30 40 50 60} {1 2 3 4 5 6}]
     lappend runs {7 10 1 0 drive_up}
-    lindex [record [make_folder $runs]] 0
+    lindex [record steps [make_folder $runs]] 0
 } -result 1
 
 test steps-3.5 {a folder without the design stamp fails} -body {
     set folder [make_folder [six {10 20 30 40 50 60} {1 2 3 4 5 6}]]
     file delete [file join $folder design]
-    lindex [record $folder] 0
+    lindex [record steps $folder] 0
 } -result 1
 
 synth::finish
