@@ -527,3 +527,10 @@ unmet.
        ``vswr`` bench and the threshold's mismatch on the short
        ``limiter`` bench.
      - The CI time, printed by ``.ci/run``.
+   * - D1
+     - Documents overstated HP: a pre-limiter drive for 10 dBm, a
+       pessimistic staircase, H2 on the extracted core only, efficiency
+       misses at 1.65 V left out.
+     - minor
+     - Each statement corrected with its run.
+     - None; documents only.

@@ -41,7 +41,7 @@ top output is given instead.
 | LP drain efficiency at 0 dBm (%) | ≥ 15 | 17.7 | 18.8 | 18.6 | 16.2 | met |
 | LP drain efficiency at −6 dBm (%, stretch) | ≥ 10 | 8.05 | | | | unmet |
 | LP / HP drain efficiency at 0 dBm | ≥ 2 | 2.49 (17.67% / 7.08%) | | | | met |
-| H2 at 10 dBm (dBc), worst of 10 mismatch samples | ≤ −30 | | −51.83 over nine samples; sample 6 tops out at 9.97 dBm | | | pending |
+| H2 at 10 dBm (dBc), worst of 10 mismatch samples | ≤ −30 | | −51.83 over nine samples; sample 6 tops out at 9.97 dBm; fails on the schematic, where no sample reaches 10 dBm (run below) | | | pending |
 | Rollett K, least from 0.5 to 8 GHz | ≥ 1 | 235 | 252 | 259 | 293 | met |
 | Largest \|Delta\| | ≤ 1 | 0.35 | 0.36 | 0.34 | 0.37 | met |
 | Largest sg13_lv voltage (V) | ≤ 1.6 | | | | 1.17 | met |
@@ -72,10 +72,22 @@ Our own rows, from the same runs:
 The corners are typical (tt, 1.5 V, 27 C), slow_cold (ss, 1.35 V, −20 C),
 slow_hot (ss, 1.35 V, 85 C) and fast_cold (ff, 1.65 V, −20 C), with the
 resistor and capacitor corners to match. HP output power at 1.35 V falls
-short at the slow corners, HP drain efficiency at 10 dBm misses at
-fast_cold, and at slow_cold one of the ten H2 mismatch samples tops out
-just under 10 dBm, so its H2 cannot be read there. All of these wait for
-a boost of CGH above VDD at 1.35 V, which is not built. The drawn HP stage
+short at the slow corners, and on the extracted core one of the ten H2
+mismatch samples at slow_cold tops out just under 10 dBm, so its H2 cannot
+be read there; these wait for a boost of CGH above VDD at 1.35 V, which is
+not built. On the schematic, the view that the specification names for the
+H2 row, HP reaches 10 dBm at slow_cold in none of the ten samples (tops of
+7.62 to 7.80 dBm with +12 dBm available, `signoff sim
+signoff/libpa.toml h2 --schematic --corner slow_cold` on 725a3f5), so the
+row fails there in every sample, because the kit's model gives the
+schematic's HP CG, one instance of w = 800 um with ng = 26, seven times
+the gate resistance of the 26 drawn fingers. HP drain efficiency at 10 dBm
+misses at fast_cold, and misses also at 1.65 V with slow transistors at
+−20 C (22.57%) and with fast transistors and wcs passives at −20 C
+(21.79%, both in `make crossings`, `doc/crossings.md`), and fails with
+fast transistors at 1.65 V and 85 C (23.61%, `signoff sim
+signoff/libpa.toml hp_sweep --corner fast_cold --at temp=85` on 725a3f5).
+The drawn HP stage
 is strong enough at 1.65 V to swing the outer taps past what the off LP
 cascode is rated for, so the HP CG gates sit on CGH. A knee made from a
 PTAT current lowers CGH as VDD rises, and the CGH limiter senses the

@@ -53,9 +53,11 @@ input power is quoted as the power available from that source. OUT drives a
 50 ohm load to VSS with no blocking capacitor, since the secondary already
 holds OUT at VSS and the tuning capacitor from OUT to VSS is part of Libpa.
 The benches run at 2.44 GHz. In the plotted runs at typical, HP reaches
-0 dBm output at about −6.2 dBm available and 10 dBm at about +3.6 dBm, and
-LP reaches 0 dBm at about +3.6 dBm available. LP gives the higher drain
-efficiency at every output that it reaches there, up to 6.5 dBm at +12 dBm
+0 dBm output at about −6.2 dBm available and LP reaches 0 dBm at about
++3.6 dBm available. HP reaches 10 dBm at about +2.6 dBm available,
+interpolated in the `levels.txt` table of `hp_sweep` at typical in the CI
+run that the Results name. In the plotted runs LP gives the higher drain
+efficiency at every output that it reaches, up to 6.5 dBm at +12 dBm
 available, and HP serves the outputs above that up to its compression point.
 At 0 dBm, LP runs at 17.67% drain efficiency against 7.08% in HP mode
 (`backoff` in the CI run of 2ecf225).
@@ -127,7 +129,7 @@ corner or more and is listed as open in `signoff/pending`.
 | LP drain efficiency at 0 dBm (%) | ≥ 15 | 17.7 | 18.8 | 18.6 | 16.2 | extracted core | lp_sweep | met |
 | LP drain efficiency at −6 dBm (%, stretch) | ≥ 10 | 8.05 | | | | extracted core | lp_sweep | unmet |
 | LP / HP drain efficiency at 0 dBm | ≥ 2 | 2.49 | | | | extracted core | backoff | met |
-| H2 at 10 dBm, worst of 10 mismatch samples (dBc) | ≤ −30 | | −51.83 (nine samples; sample 6 tops out at 9.97 dBm) | | | extracted core | h2 | pending |
+| H2 at 10 dBm, worst of 10 mismatch samples (dBc) | ≤ −30 | | −51.83 (nine samples; sample 6 tops out at 9.97 dBm); fails on the schematic, where no sample reaches 10 dBm (run below) | | | extracted core | h2 | pending |
 | Least Rollett K, 0.5 to 8 GHz | ≥ 1 | 235 | 252 | 259 | 293 | extracted core | stability | met |
 | Largest \|Delta\|, 0.5 to 8 GHz | ≤ 1 | 0.35 | 0.36 | 0.34 | 0.37 | extracted core | stability | met |
 | Largest sg13_lv voltage (V) | ≤ 1.6 | | 1.17 | | 1.17 | extracted core | stress | met |
@@ -138,9 +140,25 @@ corner or more and is listed as open in `signoff/pending`.
 | Model P1dB error (dB) | ≤ 0.5 | 0.0724 | | | | model against extracted core | model | met |
 
 HP output at 1.35 V falls short at both slow corners, which also keeps
-one H2 mismatch sample at slow_cold just under 10 dBm, and HP drain
-efficiency at 10 dBm misses by 0.7 points at fast_cold; all wait for a
-boost of CGH above VDD at 1.35 V, which is not built. The stress rows at
+one H2 mismatch sample at slow_cold just under 10 dBm on the extracted
+core; these wait for a boost of CGH above VDD at 1.35 V, which is not
+built. On the schematic, the view that the specification names for the H2
+row, HP reaches 10 dBm at slow_cold in none of the ten samples (tops of
+7.62 to 7.80 dBm with +12 dBm available, `signoff sim signoff/libpa.toml h2
+--schematic --corner slow_cold` on 725a3f5), so the row fails there in
+every sample, because the kit's model gives the schematic's HP CG, one
+instance of w = 800 um with ng = 26, seven times the gate resistance of
+the 26 drawn fingers. HP drain efficiency at 10 dBm misses by 0.7 points
+at fast_cold, and misses also at 1.65 V with slow transistors at −20 C
+(22.57%) and with fast transistors and wcs passives at −20 C (21.79%,
+both in `make crossings`, `doc/crossings.md`), and fails with fast
+transistors at 1.65 V and 85 C (23.61%, `signoff sim signoff/libpa.toml
+hp_sweep --corner fast_cold --at temp=85` on 725a3f5). Where the limiter
+acts (typical and fast_cold), the `hp_sweep` staircase reads HP P1dB about
+0.5 dB above a settled carrier: at typical the `model` bench's transistor
+sweep, whose levels settle, gives 11.43 dBm against the 12.01 dBm above
+(design failure notes, "Staircase levels shorter than the bias
+settling"). The stress rows at
 slow_cold are our own, and the 2:1 VSWR row is our own at the worst of the
 eight phases of `doc/load_mismatch.md`. The design failure notes give the
 attempts and the analysis. The specification holds the settling
@@ -214,8 +232,9 @@ hp_p1db row reads it. The LP pair sits near class B and its gain rises by
 5 dB from the lowest drive, so LP compression is read against its peak gain.
 Every large-signal level holds 40 to 128 periods, long enough for the gate
 lines to settle, so the model is the steady response to a carrier, and its
-figures differ from the 24-period staircases of the locked sweeps by the
-lag given above.
+figures differ from the 24-period staircases of the locked sweeps, which
+read each level before the stage has settled (the Results give the HP
+compression point both ways).
 
 Results of `signoff sim signoff/libpa.toml model --corner typical`, the
 model run of `make plots` on commit 138c159 (`build/plots/model`), at typical, fitted to and

@@ -48,6 +48,12 @@ tank is unchanged.
 ### hp_de_10dbm (HP drain efficiency at 10 dBm at least 25%, every corner)
 
 Best figure: 24.2% at fast_cold, and slow_hot never reaches 10 dBm output.
+The row also misses at 1.65 V with slow transistors at −20 C (22.57%) and
+with fast transistors and wcs passives at −20 C (21.79%), both in `make
+crossings` on a04a7d6 ("Crossings of the supply, temperature and process
+ranges"), and fails with fast transistors at 1.65 V and 85 C (23.61%,
+`signoff sim signoff/libpa.toml hp_sweep --corner fast_cold --at temp=85`
+on 725a3f5).
 
 | Attempt | Change | DE at 10 dBm, fast_cold | Run |
 |---|---|---|---|
@@ -374,15 +380,23 @@ figures:
 | LP, +5 dBm available | 2.52 dBm / 23.9% | 1.87 dBm / 22.2% (`lp_sweep`) |
 | HP, +7 dBm available | 11.37 dBm / 28.5% | 11.23 dBm / 28.2% (`hp_sweep`) |
 
-So the 24-period staircases of `hp_sweep`, `lp_sweep` and `backoff` read
-the output low at a given drive, by about 0.65 dB in LP mode and 0.14 dB in
-HP mode near compression. The HP compression point that they read is
-therefore on the pessimistic side. Drain efficiency at a given output
-moves much less. Interpolated at 2.52 dBm, `lp_sweep` gives 24.1% against
-the settled 23.9%, so the LP efficiency rows read about 0.2 points high,
-against margins of 1.2 points or more. We keep the staircases as they are,
-since settled levels (about 128 periods instead of 24) would cost about
-five times their CPU, by our estimate.
+So, on the design before the CGH limiter, the 24-period staircases of
+`hp_sweep`, `lp_sweep` and `backoff` read the output low at a given drive,
+by about 0.65 dB in LP mode and 0.14 dB in HP mode near compression. Drain
+efficiency at a given output moves much less. Interpolated at 2.52 dBm,
+`lp_sweep` gives 24.1% against the settled 23.9%, so the LP efficiency rows
+read about 0.2 points high, against margins of 1.2 points or more. We keep
+the staircases as they are, since settled levels (about 128 periods
+instead of 24) would cost about five times their CPU, by our estimate.
+
+With the limiter, the HP staircase reads high where the limiter acts
+(typical and fast_cold). After a step of drive near compression the limiter
+lowers CGH and the settled output falls with it, but `hp_sweep` reads each
+level before it has fallen. At typical it gives HP P1dB = 12.01 dBm
+against 11.43 dBm from the model bench's transistor sweep, whose levels
+settle (CI run of d705264). At fast_cold it gives 11.92 dBm, while the
+settled output of the `steps` record is 11.43 dBm at +8 dBm available and
+11.28 dBm at +12 dBm (`doc/limiter_steps.md`).
 
 A rate-matched pair of sweeps (2 dB per 64 periods against 0.5 dB per 16)
 still left the LP levels of the fine sweep 0.3 to 0.5 dB below the coarse
@@ -520,3 +534,20 @@ cannot use fewer, larger npn13G2: the kit gives every npn13G2 the same
 10% area mismatch whatever its emitter count, so four units against 32
 is what holds the knee and the trip (attempt 7 of the limiter, above). The
 row `ci_time` stays in `signoff/pending`.
+
+## Documents that overstated the HP stage
+
+Four statements in the README, the datasheet, the pending list and these
+notes said more than the design does. The datasheet gave the drive for
+10 dBm in HP mode from the plotted runs of 138c159, made before the CGH
+limiter (+3.6 dBm; the present `hp_sweep` at typical gives about
++2.6 dBm). These notes called the HP staircase pessimistic, which held
+only before the limiter ("Staircase levels shorter than the bias
+settling"). The H2 row gave only the extracted core, while the
+specification names the schematic, on which no sample reaches 10 dBm at
+slow_cold. The HP efficiency misses named fast_cold alone, while `make
+crossings` also missed at 1.65 V with slow transistors and with wcs
+passives, and a run with fast transistors at 1.65 V and 85 C fails too.
+Cause: figures of earlier design states and of one view or corner were
+carried forward unread. Fix: each statement now gives the present figure,
+the view and the run that made it.
