@@ -26,9 +26,9 @@ LP CG gates at VDD, both bypassed. Tuning cap_cmim across HPP-HPN.
 Every row below runs on the drawn core, extracted with its wiring
 capacitance, with the driver, tank and top level as schematics. The
 figures come from the whole `signoff run signoff/libpa.toml` that
-`bash .ci/run` made on a fresh clone of commit d705264 (its report is
+`bash .ci/run` made on a fresh clone of commit 9d00167 (its report is
 `build/signoff/libpa/report.json`), with the same circuits and figures as
-the runs of 2ecf225 and b803ebc that earlier notes name. Later commits
+the runs of d705264, 2ecf225 and b803ebc that earlier notes name. Later commits
 change documents and the pending list only. A dash means that the
 sweep never reached the level at which the row is read, and the sweep's
 top output is given instead.
@@ -103,7 +103,7 @@ still reaches 3.40 V at fast_cold while the drive rises from nothing in
 20 ns, which `signoff/pending` lists. `doc/failures.md` gives the attempts
 and the analysis, and `signoff/pending` lists every row that is not met.
 
-The `model` bench of the CI run of d705264 gives the model row
+The `model` bench of the CI run of 9d00167 gives the model row
 (0.0724 dB). The complex-envelope model, fitted to
 the extracted core at typical, gives P1dB of 11.48 dBm (HP) and 5.96 dBm
 (LP) against 11.43 and 5.89 dBm from an independent transistor sweep, and
@@ -137,7 +137,8 @@ passed in 3748 s (verdict OPEN for libpa, every failing row pending, and
 PASS for libpa_core), for its first minutes beside the end of other long
 runs. The CI run on landing 6f23097 took 3281 s, and `bash .ci/run` on a
 fresh clone of d705264, alone on the machine, passed in 3939 s (the spec
-check 3511 s, the faults 362 s).
+check 3511 s, the faults 362 s), and on a fresh clone of 9d00167, alone
+on the machine, in 3794 s (the spec check 3340 s, the faults 384 s).
 The design failure notes ("CI over its 30-minute aim") give the CPU of
 each bench. signoff starts runs in the order of the
 rows, so `stress` and `sequence` start after the sweeps, H2 and

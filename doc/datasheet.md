@@ -110,8 +110,8 @@ HP) and rings by at most 16.5 mV (`make steps` on 1403cd8,
 
 The figures are those of the README's Results section, from the whole
 `signoff run signoff/libpa.toml` that `bash .ci/run` made on a fresh clone
-of commit d705264, which gave the same figures as the earlier runs of
-2ecf225 and b803ebc, on the same circuits. Every row
+of commit 9d00167, which gave the same figures as the earlier runs of
+d705264, 2ecf225 and b803ebc, on the same circuits. Every row
 ran on the extracted core, with the driver,
 transformer and top level as schematics, and the bench column names the
 bench of that run. The corners are typical (tt, 1.5 V, 27 C), slow_cold (ss,
@@ -241,7 +241,7 @@ model run of `make plots` on commit 138c159 (`build/plots/model`), at typical, f
 compared with the extracted core:
 
 The table below is of the design before the CGH limiter. The `model` bench
-of the CI run of d705264, on the present design, gives P1dB of 11.48 dBm
+of the CI run of 9d00167, on the present design, gives P1dB of 11.48 dBm
 (HP) and 5.96 dBm (LP) against 11.43 and 5.89 dBm from the transistors,
 an error of 0.0724 dB, and an average drain efficiency of 20.05%.
 

@@ -520,8 +520,9 @@ their folders' file times, took about 398 CPU-minutes: `sequence` 99 at
 four corners, `h2` 64 over ten samples, `stress` 50 at two corners,
 `hp_sweep` 46, `limiter` 42 over ten samples, `lp_sweep` 39, `quiescent`
 19, `model` 17, `vswr` 15 and `backoff` 7. The CI run on landing 6f23097
-took 3281 s, and `.ci/run` on a fresh clone of d705264, alone on the
-machine, 3939 s (the spec check 3511 s).
+took 3281 s, and `.ci/run` on fresh clones of d705264 and 9d00167,
+alone on the machine, 3939 s and 3794 s (the spec check 3511 s and
+3340 s).
 
 | Attempt | Change | Figure | Run |
 |---|---|---|---|
