@@ -152,8 +152,9 @@ the 26 drawn fingers. HP drain efficiency at 10 dBm misses by 0.7 points
 at fast_cold, and misses also at 1.65 V with slow transistors at −20 C
 (22.57%) and with fast transistors and wcs passives at −20 C (21.79%,
 both in `make crossings`, `doc/crossings.md`), and fails with fast
-transistors at 1.65 V and 85 C (23.61%, `signoff sim signoff/libpa.toml
-hp_sweep --corner fast_cold --at temp=85` on 725a3f5). Where the limiter
+transistors at 1.65 V and 85 C (23.61%), all on the extracted core (the
+last from `signoff sim signoff/libpa.toml hp_sweep --corner fast_cold
+--at temp=85` on 725a3f5). Where the limiter
 acts (typical and fast_cold), the `hp_sweep` staircase reads HP P1dB about
 0.5 dB above a settled carrier: at typical the `model` bench's transistor
 sweep, whose levels settle, gives 11.43 dBm against the 12.01 dBm above

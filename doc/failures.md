@@ -52,8 +52,8 @@ The row also misses at 1.65 V with slow transistors at −20 C (22.57%) and
 with fast transistors and wcs passives at −20 C (21.79%), both in `make
 crossings` on a04a7d6 ("Crossings of the supply, temperature and process
 ranges"), and fails with fast transistors at 1.65 V and 85 C (23.61%,
-`signoff sim signoff/libpa.toml hp_sweep --corner fast_cold --at temp=85`
-on 725a3f5).
+extracted core, `signoff sim signoff/libpa.toml hp_sweep --corner
+fast_cold --at temp=85` on 725a3f5).
 
 | Attempt | Change | DE at 10 dBm, fast_cold | Run |
 |---|---|---|---|
