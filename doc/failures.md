@@ -550,5 +550,5 @@ slow_cold. The HP efficiency misses named fast_cold alone, while `make
 crossings` also missed at 1.65 V with slow transistors and with wcs
 passives, and a run with fast transistors at 1.65 V and 85 C fails too.
 Cause: figures of earlier design states and of one view or corner were
-carried forward unread. Fix: each statement now gives the present figure,
-the view and the run that made it.
+kept after the design, the view or the corner had changed. Fix: each
+statement now gives the present figure, the view and the run that made it.
