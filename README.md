@@ -86,10 +86,8 @@ misses at fast_cold, and misses also at 1.65 V with slow transistors at
 −20 C (22.57%) and with fast transistors and wcs passives at −20 C
 (21.79%, both in `make crossings`, `doc/crossings.md`), and fails with
 fast transistors at 1.65 V and 85 C (23.61%), all on the extracted core
-(the last from `signoff sim
-signoff/libpa.toml hp_sweep --corner fast_cold --at temp=85` on 725a3f5).
-The drawn HP stage
-is strong enough at 1.65 V to swing the outer taps past what the off LP
+(the last from `signoff sim signoff/libpa.toml hp_sweep --corner fast_cold
+--at temp=85` on 725a3f5). The drawn HP stage is strong enough at 1.65 V to swing the outer taps past what the off LP
 cascode is rated for, so the HP CG gates sit on CGH. A knee made from a
 PTAT current lowers CGH as VDD rises, and the CGH limiter senses the
 outer-tap peaks against a replica of the off LP cascode node plus an

@@ -154,13 +154,12 @@ at fast_cold, and misses also at 1.65 V with slow transistors at −20 C
 both in `make crossings`, `doc/crossings.md`), and fails with fast
 transistors at 1.65 V and 85 C (23.61%), all on the extracted core (the
 last from `signoff sim signoff/libpa.toml hp_sweep --corner fast_cold
---at temp=85` on 725a3f5). Where the limiter
-acts (typical and fast_cold), the `hp_sweep` staircase reads HP P1dB about
-0.5 dB above a settled carrier: at typical the `model` bench's transistor
-sweep, whose levels settle, gives 11.43 dBm against the 12.01 dBm above
-(design failure notes, "Staircase levels shorter than the bias
-settling"). The stress rows at
-slow_cold are our own, and the 2:1 VSWR row is our own at the worst of the
+--at temp=85` on 725a3f5). Where the limiter acts (typical and
+fast_cold), the `hp_sweep` staircase reads HP P1dB about 0.5 dB above a
+settled carrier: at typical the `model` bench's transistor sweep, whose
+levels settle, gives 11.43 dBm against the 12.01 dBm above (design failure
+notes, "Staircase levels shorter than the bias settling"). The stress rows
+at slow_cold are our own, and the 2:1 VSWR row is our own at the worst of the
 eight phases of `doc/load_mismatch.md`. The design failure notes give the
 attempts and the analysis. The specification holds the settling
 time at typical, and the other corners come from our own row on the same
